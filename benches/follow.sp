@@ -1,0 +1,31 @@
+drago-rail follower tracking a 1 kHz triangle
+* ----------------------------------------------------------------------------
+* follow.sp  Follower error over one period of a 1 kHz triangle
+* ----------------------------------------------------------------------------
+.include ../cells/drago_rail.spice
+
+* Supply and load
+* The supply ramps from 0 V in 10 us so that the reference starts as it will
+* on the chip. mid follows it, so that the load never feeds out above vdd.
+vsup  vdd  0    pwl(0 0 10u {vdd})
+vgnd  vss  0    0
+vmid  mid  0    pwl(0 0 10u {vdd/2})
+cload out  mid  10p
+rload out  mid  10k
+
+* Input held at 0.1 V, then one triangle period from 30 us to 1030 us
+vin   src  0    pwl(0 0.1 30u 0.1 530u {vdd-0.1} 1030u 0.1)
+rinp  src  inp  1k
+vfb   out  inn  0
+
+xdut  inp inn out vdd vss drago_rail
+
+.control
+set wr_singlescale
+set wr_vecnames
+* A failed operating point must stop the run, not fall back to a transient
+optran 1 1 1 0 10u 0
+tran 1u 1040u 0 1u
+wrdata follow.txt src out vdd
+.endc
+.end

@@ -1,0 +1,59 @@
+drago-rail follower loop gain and phase margin against input level
+* ----------------------------------------------------------------------------
+* loopgain.sp  Follower loop gain, broken for AC at inn
+* ----------------------------------------------------------------------------
+.include ../cells/drago_rail.spice
+.csparam supply = {vdd}
+
+* Supply and load
+vsup  vdd  0    {vdd}
+vgnd  vss  0    0
+vmid  mid  0    {vdd/2}
+cload out  mid  10p
+rload out  mid  10k
+
+* Input drive
+vin   src  0    0
+rinp  src  inp  1k
+
+* Loop break, bench only
+* The loop stays closed for DC through lbrk and is driven for AC through cbrk.
+lbrk  out  inn  1t
+cbrk  inn  test 1t
+vtest test 0    dc 0 ac 1
+
+xdut  inp inn out vdd vss drago_rail
+
+.control
+set wr_singlescale
+set wr_vecnames
+* A failed operating point must stop the run, not fall back to a transient
+optran 1 1 1 0 10u 0
+
+* input-level grid
+let top = supply - 0.1
+let count = floor((top - 0.1)/0.1 - 1e-6) + 1
+let grid = vector(count + 1)
+let index = 0
+while index < count
+  let grid[index] = 0.1 + index*0.1
+  let index = index + 1
+end
+let grid[count] = top
+* end of grid
+
+* ac at each level
+unset appendwrite
+let index = 0
+while index < length(grid)
+  alter vin dc = grid[index]
+  ac dec 20 1 1g
+  let loop = -v(out)/v(inn)
+  let cm = 0*real(frequency) + grid[index]
+  let vdd_v = 0*real(frequency) + supply
+  wrdata loopgain.txt loop cm vdd_v
+  set appendwrite
+  let index = index + 1
+end
+.endc
+.end

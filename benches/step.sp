@@ -1,0 +1,34 @@
+drago-rail follower settling after a 0.8 V step
+* ----------------------------------------------------------------------------
+* step.sp  Follower step response, rising and falling
+* ----------------------------------------------------------------------------
+.include ../cells/drago_rail.spice
+
+* The 0.8 mV settling band is below the default reltol at 1.3 V
+.option reltol=1e-4
+
+* Supply and load
+* The supply ramps from 0 V in 10 us so that the reference starts as it will
+* on the chip. mid follows it, so that the load never feeds out above vdd.
+vsup  vdd  0    pwl(0 0 10u {vdd})
+vgnd  vss  0    0
+vmid  mid  0    pwl(0 0 10u {vdd/2})
+cload out  mid  10p
+rload out  mid  10k
+
+* Input steps at 30 us and 45 us
+vin   src  0    pwl(0 {vdd/2-0.4} 30u {vdd/2-0.4} 30.01u {vdd/2+0.4} 45u {vdd/2+0.4} 45.01u {vdd/2-0.4})
+rinp  src  inp  1k
+vfb   out  inn  0
+
+xdut  inp inn out vdd vss drago_rail
+
+.control
+set wr_singlescale
+set wr_vecnames
+* A failed operating point must stop the run, not fall back to a transient
+optran 1 1 1 0 10u 0
+tran 10n 60u 0 10n
+wrdata step.txt src out vdd
+.endc
+.end

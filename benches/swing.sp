@@ -1,0 +1,31 @@
+drago-rail follower output swing at both rails
+* ----------------------------------------------------------------------------
+* swing.sp  Follower output with the input at 0 V and at VDD
+* ----------------------------------------------------------------------------
+.include ../cells/drago_rail.spice
+
+* Supply and load
+* The supply ramps from 0 V in 10 us so that the reference starts as it will
+* on the chip. mid follows it, so that the load never feeds out above vdd.
+vsup  vdd  0    pwl(0 0 10u {vdd})
+vgnd  vss  0    0
+vmid  mid  0    pwl(0 0 10u {vdd/2})
+cload out  mid  10p
+rload out  mid  10k
+
+* Input at 0 V, then at VDD from 30 us
+vin   src  0    pwl(0 0 30u 0 30.01u {vdd})
+rinp  src  inp  1k
+vfb   out  inn  0
+
+xdut  inp inn out vdd vss drago_rail
+
+.control
+set wr_singlescale
+set wr_vecnames
+* A failed operating point must stop the run, not fall back to a transient
+optran 1 1 1 0 10u 0
+tran 100n 45u
+wrdata swing.txt src out vdd
+.endc
+.end

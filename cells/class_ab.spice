@@ -1,0 +1,46 @@
+* ----------------------------------------------------------------------------
+* class_ab.spice  Floating source, class-AB control and output stage
+* ----------------------------------------------------------------------------
+
+.subckt class_ab vdd vss fp fn gp gn out iab
+
+* stack currents from iab
+xmad  iab  iab  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4   l=2   as=1.16  ad=1.16  ps=8.58   pd=8.58   $ diode for iab
+xmac1 vabn iab  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4   l=2   as=1.16  ad=1.16  ps=8.58   pd=8.58   $ 2 uA into the NMOS stack
+xmac2 nb   iab  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4   l=2   as=1.16  ad=1.16  ps=8.58   pd=8.58   $ 2 uA into the sink diode
+xmand nb   nb   vss vss sky130_fd_pr__nfet_01v8     w=2   l=4   as=0.58  ad=0.58  ps=4.58   pd=4.58   $ sink bias diode
+xmas  vabp nb   vss vss sky130_fd_pr__nfet_01v8     w=2   l=4   as=0.58  ad=0.58  ps=4.58   pd=4.58   $ iab sink under the PMOS stack, keeps 0.2 V at ss_cold
+
+* NMOS stack
+xmabnr vabn vabn xn  vss sky130_fd_pr__nfet_01v8_lvt w=2  l=1   as=0.58  ad=0.58  ps=4.58   pd=4.58   $ replica of xmabn at its current density
+xmnr   xn   xn   vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3   l=1     as=0.377  ad=0.377  ps=3.18    pd=3.18      $ replica of xmn, 1/15.4
+
+* PMOS stack, second device in a well of its own
+xmpr   yp   yp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.6   l=1     as=0.754  ad=0.754  ps=5.78    pd=5.78      $ replica of xmp, 1/15.4
+xmabpr vabp vabp yp  yp  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5   as=2.32   ad=2.32   ps=16.58   pd=16.58     $ replica of xmabp, well at its source
+
+* floating current source
+xmfp  fn   vabp fp  fp  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5   as=5.8    ad=5.8    ps=40.58   pd=40.58    $ matched to xmabp, well at fp
+xmfn  fp   vabn fn  vss sky130_fd_pr__nfet_01v8_lvt w=5   l=1   as=1.45  ad=1.45  ps=10.58  pd=10.58  $ matched to xmabn
+
+* class-AB control
+xmabp gn   vabp gp  gp  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5   as=5.8    ad=5.8    ps=40.58   pd=40.58    $ 2.5 x replica, well at gp
+xmabn gp   vabn gn  vss sky130_fd_pr__nfet_01v8_lvt w=5   l=1   as=1.45  ad=1.45  ps=10.58  pd=10.58  $ 2.5 x replica
+
+* output devices
+xmp   out  gp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40  l=1   as=11.6  ad=11.6  ps=80.58  pd=80.58  $ about 40 uA idle, lvt for the stack at 1.62 V
+xmn   out  gn   vss vss sky130_fd_pr__nfet_01v8_lvt w=20  l=1   as=5.8   ad=5.8   ps=40.58  pd=40.58  $ about 40 uA idle, drives the load to 40 mV of vss
+
+* Miller compensation, one branch to each gate
+xrzp  out  rzp  vss     sky130_fd_pr__res_high_po w=1 l=16                                          $ nulling resistor to gp
+xccp  gp   rzp          sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                        $ 2.1 pF, top plate at the gate
+xrzn  out  rzn  vss     sky130_fd_pr__res_high_po w=1 l=16                                          $ nulling resistor to gn
+xccn  gn   rzn          sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                        $ 2.1 pF, top plate at the gate
+
+* wire loads (estimates)
+cgp   gp   vss 20f
+cgn   gn   vss 20f
+cfp   fp   vss 10f
+cfn   fn   vss 10f
+
+.ends class_ab

@@ -1,0 +1,179 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Faults found in the plan and what covers them
+.. ----------------------------------------------------------------------------
+
+==============================
+drago-rail design review table
+==============================
+
+1. Findings
+===========
+
+The plan of the buffer was read against the specification before design work
+began, and the faults that could be shown with a concrete failing case were
+fixed in the plan. The table below gives each finding with its failing case,
+its severity, the fix or the reason for none, and the test or run that covers
+it. A run marked "not run yet" belongs to later work on the buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - A
+     - An offset sigma of 2.7 mV at each common-mode level puts about 3 of
+       200 samples past 8 mV, so the offset_yield row fails on a third to
+       half of the seed sets.
+     - High
+     - Gate areas set from the kit's Avt: p pair 165 um2 per device, n pair
+       42 um2, summing sources 216 um2, bottom mirror 80 um2. The mirror's
+       gate capacitance is part of the phase margin budget.
+     - offset_yield row at ss_cold with 200 samples (offset bench, which
+       prints offset_max_mv beside held).
+   * - B
+     - A reference that never starts sits within 2% of its own final value
+       (zero), and a start-up device left on also passes the start-up row.
+     - High
+     - The startup bench runs to 40 us and prints start_us only when the
+       final reference current lies between 1 and 4 uA and the start-up
+       device carries under 1% of it. The iq bench prints no figure when the
+       reference lies outside the same band.
+     - startup and supply_current rows at every listed corner; tests of
+       meas/startup.py and meas/iq.py (dead reference, start-up left on);
+       the planted fault startup_stuck, caught by the supply_current row.
+   * - C
+     - With its well at the source the p pair keeps only 30 to 80 mV of Vsd
+       at CM 0 V at ff_hot, loses about 30% of its gm and pushes the spread
+       near 0.66. The n pair starves the same way at CM = VDD.
+     - High
+     - p pair n-well at vdd, n pair bulk at vss. The bottom fold nodes sit
+       near 0.18 V and the top fold nodes near VDD - 0.25 V.
+     - openloop bench at CM 0 V and VDD at every corner; block bench
+       input_block printing both pairs' Vds at the CM ends at ff_hot and at
+       ff, 85 C, 1.62 V (section 2).
+   * - D
+     - Model block runs from ideal currents and a fixed vsw, with Cc read
+       from the netlist, miss the corner's bias and the MIM corner, so the
+       model's UGF errs by up to 25%.
+     - Medium
+     - vsw is made inside input_stage from a copy of ibt. The model's block
+       runs will include bias_ref at the same corner and measure Cc at the
+       corner.
+     - model_agreement row (not run yet: the model is not built).
+   * - E
+     - A 0.1 V grid that starts at 0 V never holds VDD - 0.1 V or VDD at
+       1.62 V and 1.98 V, so the ends of the range are never measured.
+     - High
+     - Every grid holds 0 V, 0.1 V, VDD - 0.1 V and VDD exactly.
+     - Tests of meas/grid.py and of the deck's grid loop at 1.62, 1.8 and
+       1.98 V; the openloop post fails on a grid that lacks a required point.
+   * - F
+     - A stacked class-AB PMOS in a shared well leaves the iab sink 0.07 to
+       0.17 V at ss_cold, so the quiescent current collapses.
+     - High
+     - The stacked PMOS and its loop partners sit in n-wells of their own
+       tied to their sources, and all class-AB devices are lvt.
+     - Block bench class_ab_block at ss_cold and ff_hot, printing the iab
+       sink's Vds and the output quiescent current (section 2).
+   * - G
+     - The gain basis did not add up and the CM ends at ff_hot cost about
+       8 dB that the budget never held.
+     - Medium
+     - Gain is checked at both CM ends at every corner.
+     - dc_gain row at every corner; the openloop post prints gain_low_db and
+       gain_high_db.
+   * - H
+     - The gm/Id bump at half current alone is 16 to 19%, so a spread budget
+       of 0.20 was spent before slope and end terms.
+     - High
+     - Named terms (bump 0.17, slope 0.06, ends 0.05, total 0.30). Both
+       pairs sit near gm/Id 22, and Msw is twice a pair device so the split
+       is even at CM = vsw.
+     - ugf_spread row at every corner; UGF against CM in the datasheet (not
+       made yet).
+   * - I
+     - Flicker noise of a plain nfet_01v8 summing mirror gives 110 to
+       150 nV/rtHz at 10 kHz at the input, far over the 60 nV/rtHz stretch
+       row.
+     - Low
+     - Summing flicker is a budget line of its own. The stretch row may
+       print unmet with its figure.
+     - noise bench at every corner, whose log lists the largest device
+       contributions at 10 kHz.
+   * - J
+     - The output stage inverts, so inp-side drains on the mirror's input
+       branch would close the follower loop with positive feedback.
+     - High
+     - inn-side drains (dn2, dp2) feed the mirror's input branch (fp, fn);
+       inp-side drains (dn1, dp1) feed the output branch (gp, gn).
+     - function_tt and function rows (follow bench).
+   * - K
+     - One Rz and Cc shared between gp and gn leaves each gate with half the
+       nulling resistance it needs.
+     - Medium
+     - One Rz and Cc from out to gp and another to gn.
+     - phase_margin row (loopgain bench).
+   * - L
+     - With 0.1 V steps the openloop grid can miss the UGF peak of the
+       steering transition. At ss_cold a split midway between two points
+       reads the peak about 4% low, so a true spread of 0.44 prints as 0.38.
+     - High
+     - The openloop grid steps by 20 mV from 0 V to VDD - 0.1 V, so the
+       whole transition is sampled at every corner.
+     - ugf_spread row; tests of meas/grid.py that refuse a step over 20 mV.
+
+2. Block runs
+=============
+
+The block runs below were made with ``signoff sim`` on the schematic, with
+bias currents from bench sources at the design value (2 uA). Figures are in mV
+and uA.
+
+The input_block run holds out at mid-supply with a bench servo and prints the
+Vds of the p pair at CM 0 V and of the n pair at CM = VDD. Saturation in weak
+inversion needs about 4 UT, which is 123 mV at 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - p pair Vds at CM 0 V
+     - n pair Vds at CM = VDD
+   * - tt (1.8 V, 27 C)
+     - 274
+     - 375
+   * - ss_cold (1.62 V, 0 C)
+     - 364
+     - 409
+   * - ff_hot (1.98 V, 85 C)
+     - 130
+     - 312
+   * - ff, 85 C, 1.62 V
+     - 92
+     - 275
+
+The p pair at ff, 85 C and 1.62 V falls short of 4 UT with the first bottom
+mirror. See section 3 for the change and the figures after it.
+
+The class_ab_block run drives the fold nodes with bench currents and prints
+the iab sink's Vds and the output quiescent current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iab sink Vds
+     - Quiescent current of Mp and Mn
+   * - tt (1.8 V, 27 C)
+     - 770
+     - 38.5
+   * - ss_cold (1.62 V, 0 C)
+     - 330
+     - 34.2
+   * - ff_hot (1.98 V, 85 C)
+     - 1306
+     - 42.8
