@@ -21,7 +21,7 @@ xmabpr vabp vabp yp  yp  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5   as=2.32   a
 
 * floating current source
 xmfp  fn   vabp fp  fp  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5   as=5.8    ad=5.8    ps=40.58   pd=40.58    $ matched to xmabp, well at fp
-xmfn  fp   vabn fn  vss sky130_fd_pr__nfet_01v8_lvt w=5   l=1   as=1.45  ad=1.45  ps=10.58  pd=10.58  $ matched to xmabn
+xmfn  fp   vabn fn  vss sky130_fd_pr__nfet_01v8_lvt w=2   l=1   as=0.58  ad=0.58  ps=4.58   pd=4.58   $ 0.4 x xmabn, keeps xmfp on when the n pair starves the mirror
 
 * class-AB control
 xmabp gn   vabp gp  gp  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5   as=5.8    ad=5.8    ps=40.58   pd=40.58    $ 2.5 x replica, well at gp

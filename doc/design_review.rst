@@ -129,13 +129,14 @@ it. A run marked "not run yet" belongs to later work on the buffer.
 2. Block runs
 =============
 
-The block runs below were made with ``signoff sim`` on the schematic, with
-bias currents from bench sources at the design value (2 uA). Figures are in mV
-and uA.
+The block runs below were made with ``signoff sim`` on the schematic, one
+block bench at one corner, with the circuit in this tree. Each block runs from
+a bench bias current of 2 uA and is loaded with its next stage. Figures are in
+mV and uA.
 
 The input_block run holds out at mid-supply with a bench servo and prints the
-Vds of the p pair at CM 0 V and of the n pair at CM = VDD. Saturation in weak
-inversion needs about 4 UT, which is 123 mV at 85 C.
+Vds of the p pair at CM 0 V and of the n pair at CM = VDD (finding C).
+Saturation in weak inversion needs about 4 UT, which is 123 mV at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -144,23 +145,20 @@ inversion needs about 4 UT, which is 123 mV at 85 C.
      - p pair Vds at CM 0 V
      - n pair Vds at CM = VDD
    * - tt (1.8 V, 27 C)
-     - 274
+     - 320
      - 375
    * - ss_cold (1.62 V, 0 C)
-     - 364
+     - 416
      - 409
    * - ff_hot (1.98 V, 85 C)
-     - 130
+     - 171
      - 312
-   * - ff, 85 C, 1.62 V
-     - 92
+   * - ff, 85 C, 1.62 V (``--at vdd=1.62``)
+     - 131
      - 275
 
-The p pair at ff, 85 C and 1.62 V falls short of 4 UT with the first bottom
-mirror. See section 3 for the change and the figures after it.
-
 The class_ab_block run drives the fold nodes with bench currents and prints
-the iab sink's Vds and the output quiescent current.
+the iab sink's Vds and the output quiescent current (finding F).
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +175,30 @@ the iab sink's Vds and the output quiescent current.
    * - ff_hot (1.98 V, 85 C)
      - 1306
      - 42.8
+
+The summing_block run prints the Vds (or Vsd) of each summing device at its
+quiescent point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Top source
+     - Top cascode
+     - Bottom cascode
+     - Bottom mirror
+   * - tt (1.8 V, 27 C)
+     - 237
+     - 403
+     - 392
+     - 188
+   * - ss_cold (1.62 V, 0 C)
+     - 217
+     - 535
+     - 414
+     - 193
+   * - ff_hot (1.98 V, 85 C)
+     - 271
+     - 214
+     - 353
+     - 190
