@@ -13,7 +13,7 @@ all: signoff
 
 # whole buffer, every row at every corner
 signoff:
-	signoff run signoff/drago_rail.toml
+	signoff run signoff/drago_rail.toml -v
 
 # measurement tests, then every configuration
 test: meas-test
@@ -21,6 +21,8 @@ test: meas-test
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
 	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
 
 meas-test:
 	$(PYTHON) -m pytest -q tests
