@@ -30,7 +30,10 @@ to 21.8.
 Fix. xmfn is now 2 um wide, 0.4 of xmabn, so it carries well under the least
 branch current and xmfp stays on at every common mode. The openloop spread
 after the fix is 0.095 at ff_hot, 0.083 at tt and 0.072 at ss_cold, and the
-least phase margin at ff_hot is 71.1 degrees.
+least phase margin at ff_hot is 71.1 degrees. Two openloop runs at crossings of
+the ranges (``--at vdd=1.62`` at ff_hot and ``--at vdd=1.98`` at ss_cold)
+print spreads of 0.111 and 0.104. The offset bench without mismatch prints a
+systematic offset of at most 0.19 mV (ff_hot, CM 0.1 V) after the change.
 
 2. Top cascode without headroom at ff_hot
 =========================================
