@@ -6,8 +6,10 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= follow
 CORNER  ?= tt
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/input_stage.gds
 
-.PHONY: all signoff test meas-test sim lock clean
+.PHONY: all signoff layout test meas-test sim crossings lock clean
 
 all: signoff
 
@@ -15,8 +17,16 @@ all: signoff
 signoff:
 	signoff run signoff/drago_rail.toml -v
 
+# drawn input stage, from its Magic script
+layout:
+	rm -f $(LAYOUT)
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_stage.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $(LAYOUT) || { cat build/layout/magic.log; exit 1; }
+	@grep "input_stage bbox" build/layout/magic.log
+
 # measurement tests, then every configuration
-test: meas-test
+test: layout meas-test
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
@@ -30,6 +40,10 @@ meas-test:
 # one bench at one corner while designing
 sim:
 	signoff sim signoff/drago_rail.toml $(BENCH) --corner $(CORNER)
+
+# every bench at every range crossing, into doc/crossings.rst
+crossings:
+	$(PYTHON) crossings/record.py --view $(or $(VIEW),schematic) $(if $(JOBS),-j $(JOBS))
 
 lock:
 	signoff lock

@@ -6,14 +6,16 @@ drago-rail follower loop gain and phase margin against input level
 .csparam supply = {vdd}
 
 * Supply and load
-vsup  vdd  0    {vdd}
+* The ramps serve the transient that seeds the first operating point alone.
+vsup  vdd  0    dc {vdd}   pwl(0 0 10u {vdd})
 vgnd  vss  0    0
-vmid  mid  0    {vdd/2}
+vmid  mid  0    dc {vdd/2} pwl(0 0 10u {vdd/2})
 cload out  mid  10p
 rload out  mid  10k
 
 * Input drive
-vin   src  0    0
+.param level = 0.1
+vin   src  0    {level}
 rinp  src  inp  1k
 
 * Loop break, bench only
@@ -23,6 +25,9 @@ cbrk  inn  test 1t
 vtest test 0    dc 0 ac 1
 
 xdut  inp inn out vdd vss drago_rail
+
+* Operating point hints
+.include hints.inc
 
 .control
 set wr_singlescale
@@ -42,16 +47,28 @@ end
 let grid[count] = top
 * end of grid
 
-* ac at each level
+* first hints from a ramped supply
+tran 50n 30u uic
+.include hints_take.inc
+
+* op then ac at each level, each op starting from the one before
 unset appendwrite
 let index = 0
 while index < length(grid)
-  alter vin dc = grid[index]
+  let hint = grid[index]
+  set level = $&hint
+  alterparam level = $level
+  reset
+  op
+  .include hints_take.inc
+  let hint = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
+  set iref_op = $&hint
   ac dec 20 1 1g
   let loop = -v(out)/v(inn)
-  let cm = 0*real(frequency) + grid[index]
+  let cm = 0*real(frequency) + $level
+  let iref = 0*real(frequency) + $iref_op
   let vdd_v = 0*real(frequency) + supply
-  wrdata loopgain.txt loop cm vdd_v
+  wrdata loopgain.txt loop cm iref vdd_v
   set appendwrite
   let index = index + 1
 end

@@ -8,26 +8,42 @@ drago-rail follower input noise at 10 kHz
 .option sparse
 
 * Supply and load
-vsup  vdd  0    {vdd}
+* The ramps serve the transient that seeds the operating point alone.
+vsup  vdd  0    dc {vdd}   pwl(0 0 10u {vdd})
 vgnd  vss  0    0
-vmid  mid  0    {vdd/2}
+vmid  mid  0    dc {vdd/2} pwl(0 0 10u {vdd/2})
 cload out  mid  10p
 rload out  mid  10k
 
 * Input at mid-supply, with the ac value that .noise needs
-vin   src  0    {vdd/2} ac 1
+vin   src  0    dc {vdd/2} ac 1 pwl(0 0 10u {vdd/2})
 rinp  src  inp  1k
 vfb   out  inn  0
 
 xdut  inp inn out vdd vss drago_rail
+
+* Operating point hints
+.include hints.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
 * A failed operating point must stop the run, not fall back to a transient
 optran 1 1 1 0 10u 0
+
+* op from a ramped supply, then the noise run from that op
+tran 50n 30u uic
+.include hints_take.inc
+reset
+op
+.include hints_take.inc
+let hint = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
+set iref_op = $&hint
+reset
+
 * one point, with each device's share kept for the listing
 noise v(out) vin dec 1 10k 10k 1
+let iref = 0*real(frequency) + $iref_op
 wrdata noise.txt all
 .endc
 .end

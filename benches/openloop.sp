@@ -6,14 +6,16 @@ drago-rail open-loop gain and unity-gain frequency against common mode
 .csparam supply = {vdd}
 
 * Supply and load
-vsup  vdd  0    {vdd}
+* The ramps serve the transient that seeds the first operating point alone.
+vsup  vdd  0    dc {vdd}   pwl(0 0 10u {vdd})
 vgnd  vss  0    0
-vmid  mid  0    {vdd/2}
+vmid  mid  0    dc {vdd/2} pwl(0 0 10u {vdd/2})
 cload out  mid  10p
 rload out  mid  10k
 
 * Input drive
-vcm   cm   0    0
+.param cm_level = 0
+vcm   cm   0    {cm_level}
 vac   src  drive dc 0 ac 1
 rinp  src  inp  1k
 rinn  cm   inn  1k
@@ -27,6 +29,13 @@ csrv  hold 0    1k
 eadj  drive cm  hold 0 -1
 
 xdut  inp inn out vdd vss drago_rail
+
+* Operating point hints
+.include hints.inc
+.param hint_hold  = 0
+.param hint_err   = 0
+.param hint_drive = 0
+.nodeset v(hold)={hint_hold} v(err)={hint_err} v(drive)={hint_drive}
 
 .control
 set wr_singlescale
@@ -47,20 +56,37 @@ let grid[count] = top
 let grid[count + 1] = supply
 * end of grid
 
-* op then ac at each step
+* first hints from a ramped supply
+tran 50n 30u uic
+.include hints_take.inc
+
+* op then ac at each step, each op starting from the one before
 unset appendwrite
 let index = 0
 while index < length(grid)
-  alter vcm dc = grid[index]
+  let hint = grid[index]
+  set level = $&hint
+  alterparam cm_level = $level
+  reset
   op
-  let level = v(out)
-  set level = $&level
+  .include hints_take.inc
+  let hint = v(hold)
+  alterparam hint_hold = $&hint
+  let hint = v(err)
+  alterparam hint_err = $&hint
+  let hint = v(drive)
+  alterparam hint_drive = $&hint
+  let hint = v(out)
+  set out_op = $&hint
+  let hint = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
+  set iref_op = $&hint
   ac dec 20 1 1g
   let gain = v(out)/(v(inp) - v(inn))
-  let cm = 0*real(frequency) + grid[index]
-  let out_dc = 0*real(frequency) + $level
+  let cm = 0*real(frequency) + $level
+  let out_dc = 0*real(frequency) + $out_op
+  let iref = 0*real(frequency) + $iref_op
   let vdd_v = 0*real(frequency) + supply
-  wrdata openloop.txt gain cm out_dc vdd_v
+  wrdata openloop.txt gain cm out_dc iref vdd_v
   set appendwrite
   let index = index + 1
 end

@@ -75,3 +75,96 @@ start-up device carries more than 1% of the reference current), so the
 startup row has no figure and is an error rather than a miss. signoff counts
 only a miss as a catch, so the planted fault startup_stuck is aimed at the
 supply_current row, which the extra reference current pushes over 130 uA.
+
+7. AC operating point lost at some crossings
+============================================
+
+At fs, 0 C and 1.62 V the openloop bench stopped with "The operating point
+could not be simulated successfully" at 11 of its 78 common-mode steps, and
+loopgain and noise stopped in the same way, while every transient bench ran
+there. The run of ``openloop`` at that crossing therefore had no figure.
+
+Cause. Every ``op`` that ngspice runs starts from its own initial guess and
+ignores the solution of the step before. The buffer closes two high-gain
+loops at DC (the bench servo or the follower around 80 dB of open-loop gain,
+and the class-AB translinear loop), and the self-biased reference has a
+zero-current state, so gmin stepping and source stepping both failed at some
+steps. Solver settings did not cure it: ``itl1=1000``, ``gminsteps`` and
+``srcsteps`` of 100, ``reltol=1e-4``, ``gshunt`` of 1e-12 and 1e-10, and Gear
+integration each left 6 to 18 of the 78 steps failing. Fixed ``.nodeset``
+values taken from one good corner still left 2 or 3.
+
+Fix. The AC benches seed their first operating point from the last point of a
+ramped transient (supply from 0 V in 10 us, run to 30 us, ``uic``), and every
+later ``op`` starts from the one before it. benches/hints.inc holds a
+``.nodeset`` on 33 nodes of the buffer, set from parameters, and
+benches/hints_take.inc copies the current solution into those parameters,
+which the next ``reset`` applies. The transient-op fallback stays off. Each
+``op`` records the reference current, and the post scripts refuse a step whose
+reference lies outside 1 to 4 uA, so a false operating point gives no figure.
+After the fix the openloop, loopgain and noise benches found every operating
+point at all 11 crossings (doc/crossings.rst), and their figures at tt are
+unchanged to the fourth digit.
+
+8. Offset sigma above budget at 0.1 V
+=====================================
+
+The offset bench at ss_cold held 200 of 200 samples, but the worst offset was
+7.51 mV against the 8 mV window and the sigma at CM 0.1 V was 2.35 mV (1.89 mV
+at mid-supply, 1.91 mV at VDD - 0.1 V), so the row rested on the seed set.
+
+Cause. At CM 0.1 V only the p pair works, and its 4 uA per side meets 16 uA in
+each bottom mirror device. Referred to the input by the kit's Avt, the pair
+gave about 1.2 mV, the top sources about 1.0 mV and the bottom mirror
+(nfet_01v8, W 40 um, L 2 um) about 1.75 mV.
+
+Fix. The bottom mirror is L 3 um at the same width, which lowers its gm and
+raises its area, and the top sources are W 81 um, L 6 um, with their bias
+diodes scaled to keep the 1:6 ratio. The drawn finger split of the input stage
+moved the sigma as well, so both steps are given below, each from
+``signoff sim signoff/drago_rail.toml offset --corner ss_cold --samples 200``
+on the schematic.
+
+The offset sigma at each level and the worst sample are listed below, in mV.
+
+=====================================  ======  ==========  =============  =====
+Circuit                                0.1 V   mid-supply  VDD - 0.1 V    worst
+=====================================  ======  ==========  =============  =====
+First circuit                          2.35    1.89        1.91           7.51
+Input stage in its drawn finger split  2.12    1.66        1.72           6.71
+Summing mirror and sources resized     1.75    1.37        1.53           5.37
+=====================================  ======  ==========  =============  =====
+
+The mirror's pole, taken from the -3 dB point of its gate in an .ac of the
+summing block (``summing_block`` bench), fell from 55.6 MHz to 34.0 MHz at tt.
+It is 38.1 MHz at ss_cold and 27.4 MHz at ff_hot, 6.4 times the UGF there.
+With both steps the phase margin moved from 78.0 to 74.3 degrees at tt and
+from 71.1 to 68.1 degrees at ff_hot. The p pair keeps 133.8 mV of Vds at CM 0 V at ff, 85 C and
+1.62 V (``input_block`` with ``--at vdd=1.62``), above the 123 mV of 4 UT.
+
+The same change is the first attempt at the 60 nV/rtHz stretch row. With both
+steps the noise at 10 kHz fell from 115, 147 and 101 nV/rtHz to 82.4, 97.8 and 79.8 nV/rtHz at
+tt, ss_cold and ff_hot. The bottom mirror still gives 83% of it at tt. Its
+flicker referred to the input falls as 1/L, so the row would need L near
+4.5 um at a width that keeps its Vds,sat under the 0.19 V that the fold node
+allows, and no such size keeps the mirror's pole above 20 MHz.
+
+9. Tail current off its design value in one wide device
+=======================================================
+
+The first schematic gave every device as one instance of its total width, so
+the kit chose each model bin by that width. The tail Mb2 (W 16 um) and its
+diode Mb1 (W 4 um) then fell in different bins and the tail gave 7.28 uA in
+place of 8 uA at tt. The drawn input stage splits them into 1 um fingers, and
+the schematic now gives the same split with ``nf``, which signoff's ngspice
+(in the kit's HSPICE-compatible mode) uses to pick the bin by finger width.
+The tail gives 8.28 uA at tt, the UGF at tt rose from 2.82 to 3.11 MHz and the
+supply current from 101.1 to 103.6 uA.
+
+10. Follower error taken for a figure without its prefix
+========================================================
+
+At ss, 0 C and 1.62 V with low resistors and capacitors the follow bench
+printed an error of 0.3027 mV, and signoff refused to judge it, since a value
+that small looks like a figure printed in volts. The error is in mV, so the
+follow bench lists ``error_max_mv`` in ``as_printed``.

@@ -4,6 +4,7 @@
 import numpy as np
 
 from meas import grid, signals
+from meas.startup import check_band
 from meas.wrdata import MeasureError, column, main, read_blocks
 
 DATA = "loopgain.txt"
@@ -14,7 +15,8 @@ def margin(block, path):
     """(input level, VDD, least phase margin in degrees) of one .ac block."""
     frequency = column(block, "frequency", path)
     loop = column(block, "loop.re", path) + 1j * column(block, "loop.im", path)
-    level, vdd = (float(np.median(column(block, name, path))) for name in ("cm", "vdd_v"))
+    level, vdd, iref = (float(np.median(column(block, name, path))) for name in ("cm", "vdd_v", "iref"))
+    check_band(iref, f"{path} at {level:.4g} V")
     if abs(np.degrees(np.angle(loop[0]))) > LOW_PHASE_LIMIT_DEG:
         raise MeasureError(f"{path}: at {level:.4g} V the loop gain at {frequency[0]:.3g} Hz is not positive")
     crossings = signals.unity_crossings(frequency, loop)

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # noise.py  Input-referred noise at 10 kHz and its largest sources
 # ----------------------------------------------------------------------------
+from meas.startup import check_band
 from meas.wrdata import MeasureError, column, main, read_table
 
 DATA = "noise.txt"
@@ -25,6 +26,7 @@ def measure(folder):
     frequency = column(table, "frequency" if "frequency" in table else "frequency.re", path)
     if frequency.size != 1 or abs(frequency[0] / FREQUENCY_HZ - 1) > 1e-6:
         raise MeasureError(f"{path}: the noise run is not at {FREQUENCY_HZ:g} Hz alone")
+    check_band(float(column(table, "iref", path)[0]), path)
     referred = float(column(table, "inoise_spectrum", path)[0])
     total = float(column(table, "onoise_spectrum", path)[0])
     if not referred > 0 or not total > 0:

@@ -6,6 +6,7 @@ import math
 import numpy as np
 
 from meas import grid, signals
+from meas.startup import check_band
 from meas.wrdata import MeasureError, column, main, read_blocks
 
 DATA = "openloop.txt"
@@ -18,7 +19,8 @@ def sweep(block, path):
     """(CM, VDD, DC gain in dB, UGF in Hz) of one .ac block."""
     frequency = column(block, "frequency", path)
     response = column(block, "gain.re", path) + 1j * column(block, "gain.im", path)
-    level, vdd, output = (float(np.median(column(block, name, path))) for name in ("cm", "vdd_v", "out_dc"))
+    level, vdd, output, iref = (float(np.median(column(block, name, path))) for name in ("cm", "vdd_v", "out_dc", "iref"))
+    check_band(iref, f"{path} at CM {level:.4g} V")
     if abs(output - vdd / 2) > SERVO_TOLERANCE_V:
         raise MeasureError(f"{path}: at CM {level:.4g} V the servo left out at {output:.4g} V, not {vdd / 2:.4g} V")
     if abs(math.degrees(np.angle(response[0]))) > LOW_PHASE_LIMIT_DEG:

@@ -90,7 +90,8 @@ def test_follower_grid_at_rails_is_refused():
 # ----------------------------------------------------------------------------
 # The decks' own grid loops, run in ngspice
 # ----------------------------------------------------------------------------
-LOOPS = [("openloop.sp", "common-mode grid", grid.openloop_grid), ("loopgain.sp", "input-level grid", grid.follower_grid)]
+LOOPS = [("openloop.sp", "common-mode grid", grid.openloop_grid), ("loopgain.sp", "input-level grid", grid.follower_grid),
+         ("blocks/input_alone.sp", "common-mode grid", grid.openloop_grid)]
 
 
 def deck_grid(deck, marker, vdd, folder):

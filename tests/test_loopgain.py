@@ -69,6 +69,13 @@ def test_positive_feedback_is_refused(tmp_path):
         loopgain.measure(tmp_path)
 
 
+@pytest.mark.parametrize("iref", [0.0, 0.9e-6, 4.2e-6])
+def test_reference_out_of_band_is_refused(tmp_path, iref):
+    generate.loopgain(tmp_path / loopgain.DATA, VDD, lambda level: (95.0, 6e6), iref=iref)
+    with pytest.raises(MeasureError, match="reference current"):
+        loopgain.measure(tmp_path)
+
+
 def test_grid_missing_top_level_is_refused(tmp_path):
     levels = np.arange(0.1, 1.65, 0.1)
     generate.loopgain(tmp_path / loopgain.DATA, VDD, lambda level: (95.0, 6e6), levels=levels)

@@ -48,6 +48,13 @@ def test_other_frequency_fails(tmp_path, run_post):
     assert code == 1 and not found
 
 
+@pytest.mark.parametrize("iref", [0.0, 0.9e-6, 4.2e-6])
+def test_reference_out_of_band_fails(tmp_path, run_post, iref):
+    generate.noise(tmp_path / noise.DATA, 40e-9, SOURCES, iref=iref)
+    code, found, _, err = run_post(noise, tmp_path)
+    assert code == 1 and not found and "reference current" in err
+
+
 def test_missing_file_fails_and_prints_no_figure(tmp_path, run_post):
     code, found, out, err = run_post(noise, tmp_path)
     assert code == 1 and not found and "no such file" in err

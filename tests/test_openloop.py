@@ -97,6 +97,14 @@ def test_servo_off_mid_supply_is_refused(tmp_path):
         openloop.measure(tmp_path)
 
 
+@pytest.mark.parametrize("iref", [0.0, 0.9e-6, 4.2e-6])
+def test_reference_out_of_band_is_refused(tmp_path, iref):
+    # a dead or runaway reference gives a false operating point
+    generate.openloop(tmp_path / openloop.DATA, VDD, lambda cm: 3e6, lambda cm: 90.0, iref=iref)
+    with pytest.raises(MeasureError, match="reference current"):
+        openloop.measure(tmp_path)
+
+
 def test_gain_that_never_falls_through_one_is_refused(tmp_path):
     generate.openloop(tmp_path / openloop.DATA, VDD, lambda cm: 3e9, lambda cm: 90.0)
     with pytest.raises(MeasureError, match="never falls"):

@@ -59,8 +59,8 @@ def two_pole_margin(gain_db, first_hz, second_hz):
     return crossing, 180 - np.degrees(np.arctan(crossing / first_hz) + np.arctan(crossing / second_hz))
 
 
-def openloop(path, vdd, ugf_of, gain_of, levels=None, out_of=None, sign=1):
-    """openloop.txt with UGF and DC gain given as functions of CM."""
+def openloop(path, vdd, ugf_of, gain_of, levels=None, out_of=None, sign=1, iref=2e-6):
+    """openloop.txt with UGF and DC gain given as functions of CM, and a reference current."""
     levels = grid.openloop_grid(vdd) if levels is None else levels
     frequency = frequencies()
     blocks = []
@@ -68,11 +68,12 @@ def openloop(path, vdd, ugf_of, gain_of, levels=None, out_of=None, sign=1):
         size = np.ones_like(frequency)
         output = vdd / 2 if out_of is None else out_of(level)
         blocks.append({"frequency": frequency, "gain": sign * one_pole(frequency, gain_of(level), ugf_of(level)),
-                       "cm": level * size, "out_dc": output * size, "vdd_v": vdd * size})
+                       "cm": level * size, "out_dc": output * size, "iref": iref * size,
+                       "vdd_v": vdd * size})
     write(path, blocks)
 
 
-def loopgain(path, vdd, poles_of, gain_db=90.0, levels=None, sign=1, factor=None):
+def loopgain(path, vdd, poles_of, gain_db=90.0, levels=None, sign=1, factor=None, iref=2e-6):
     """loopgain.txt with the loop's two poles given as a function of the input level, times factor(f) if given."""
     levels = grid.follower_grid(vdd) if levels is None else levels
     frequency = frequencies()
@@ -82,7 +83,7 @@ def loopgain(path, vdd, poles_of, gain_db=90.0, levels=None, sign=1, factor=None
         size = np.ones_like(frequency)
         loop = sign * two_pole(frequency, gain_db, first, second) * (1 if factor is None else factor(frequency))
         blocks.append({"frequency": frequency, "loop": loop,
-                       "cm": level * size, "vdd_v": vdd * size})
+                       "cm": level * size, "iref": iref * size, "vdd_v": vdd * size})
     write(path, blocks)
 
 
@@ -174,8 +175,8 @@ def follow(path, vdd, delay, shift, start=30e-6, period=1e-3, stop=1040e-6, step
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
-def noise(path, referred, sources, gain=1.0, frequency=1e4):
-    """noise.txt as `wrdata all` writes it: the scale twice, totals, and each device with its parts.
+def noise(path, referred, sources, gain=1.0, frequency=1e4, iref=2e-6):
+    """noise.txt as `wrdata all` writes it: the scale twice, totals, each device with its parts, and the reference current.
 
     As in ngspice, a MOSFET (m.) is named onoise.M with parts onoise.M.PART, others onoise_R with onoise_R_PART.
     """
@@ -185,4 +186,5 @@ def noise(path, referred, sources, gain=1.0, frequency=1e4):
         table.append((f"onoise{joint}{device}", [np.sqrt(sum(value**2 for value in parts.values()))]))
         table += [(f"onoise{joint}{device}{joint}{part}", [value]) for part, value in parts.items()]
     table.append(("onoise_spectrum", [referred * gain]))
+    table.append(("iref", [iref]))
     write(path, [table])
