@@ -14,7 +14,7 @@ LAYOUT  := build/layout/input_stage.gds
 all: signoff
 
 # whole buffer, every row at every corner
-signoff:
+signoff: layout
 	signoff run signoff/drago_rail.toml -v
 
 # drawn input stage, from its Magic script
@@ -38,7 +38,7 @@ meas-test:
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing
-sim:
+sim: layout
 	signoff sim signoff/drago_rail.toml $(BENCH) --corner $(CORNER)
 
 # every bench at every range crossing, into doc/crossings.rst

@@ -13,7 +13,9 @@ The plan of the buffer was read against the specification before design work
 began, and the faults that could be shown with a concrete failing case were
 fixed in the plan. The table below gives each finding with its failing case,
 its severity, the fix or the reason for none, and the test or run that covers
-it. A run marked "not run yet" belongs to later work on the buffer.
+it. Findings L to N came from a review of the first circuit, and O to S from
+a review of the work that drew the input stage. A run marked "not run yet"
+belongs to later work on the buffer.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +32,8 @@ it. A run marked "not run yet" belongs to later work on the buffer.
        half of the seed sets.
      - High
      - Gate areas set from the kit's Avt: p pair 165 um2 per device, n pair
-       42 um2, summing sources 216 um2, bottom mirror 80 um2. The mirror's
-       gate capacitance is part of the phase margin budget.
+       42 um2, summing sources 486 um2, bottom mirror 120 um2 (after finding
+       N). The mirror's gate capacitance is part of the phase margin budget.
      - offset_yield row at ss_cold with 200 samples (offset bench, which
        prints offset_max_mv beside held).
    * - B
@@ -52,9 +54,10 @@ it. A run marked "not run yet" belongs to later work on the buffer.
      - High
      - p pair n-well at vdd, n pair bulk at vss. The bottom fold nodes sit
        near 0.18 V and the top fold nodes near VDD - 0.25 V.
-     - openloop bench at CM 0 V and VDD at every corner; block bench
-       input_block printing both pairs' Vds at the CM ends at ff_hot and at
-       ff, 85 C, 1.62 V (section 2).
+     - openloop bench at CM 0 V and VDD at every corner, on the extracted
+       input stage; block bench input_block printing both pairs' Vds at the
+       CM ends at ff_hot and at ff, 85 C, 1.62 V (section 2), and at every
+       range crossing (doc/crossings.rst).
    * - D
      - Model block runs from ideal currents and a fixed vsw, with Cc read
        from the netlist, miss the corner's bias and the MIM corner, so the
@@ -63,7 +66,7 @@ it. A run marked "not run yet" belongs to later work on the buffer.
      - vsw is made inside input_stage from a copy of ibt. The model's block
        runs will include bias_ref at the same corner and measure Cc at the
        corner.
-     - model_agreement row (not run yet: the model is not built).
+     - model_agreement row (not run yet, because the model is not built).
    * - E
      - A 0.1 V grid that starts at 0 V never holds VDD - 0.1 V or VDD at
        1.62 V and 1.98 V, so the ends of the range are never measured.
@@ -77,8 +80,10 @@ it. A run marked "not run yet" belongs to later work on the buffer.
      - High
      - The stacked PMOS and its loop partners sit in n-wells of their own
        tied to their sources, and all class-AB devices are lvt.
-     - Block bench class_ab_block at ss_cold and ff_hot, printing the iab
-       sink's Vds and the output quiescent current (section 2).
+     - Block bench class_ab_block at every locked corner (section 2) and at
+       every range crossing, ss at 0 C and 1.62 V among them
+       (doc/crossings.rst), printing the iab sink's Vds and the output
+       quiescent current.
    * - G
      - The gain basis did not add up and the CM ends at ff_hot cost about
        8 dB that the budget never held.
@@ -125,14 +130,92 @@ it. A run marked "not run yet" belongs to later work on the buffer.
      - The openloop grid steps by 20 mV from 0 V to VDD - 0.1 V, so the
        whole transition is sampled at every corner.
      - ugf_spread row; tests of meas/grid.py that refuse a step over 20 mV.
+   * - M
+     - At fs, 0 C and 1.62 V the openloop, loopgain and noise benches
+       stopped with "The operating point could not be simulated
+       successfully" at some common-mode steps, while the transient benches
+       ran there, so the AC rows had no figure at that crossing.
+     - High
+     - The AC benches seed their first operating point from a ramped
+       transient and start every later one from the one before, through
+       .nodeset hints. The transient-op fallback stays off, and each step's
+       reference current is checked in band (doc/design_failures.rst,
+       section 7).
+     - openloop, loopgain and noise at all 11 range crossings on the
+       schematic and on the extracted input stage (doc/crossings.rst), and
+       at the project's own corner fs_cold in every sign-off; tests of
+       meas/openloop.py, meas/loopgain.py and meas/noise.py that refuse a
+       reference outside its band.
+   * - N
+     - 200 of 200 offset samples held at ss_cold, but the worst was 7.51 mV
+       and the sigma at CM 0.1 V 2.35 mV, so the offset_yield row rested on
+       the seed set.
+     - High
+     - Bottom mirror L 3 um and top sources W 81 um, L 6 um. The sigma is
+       1.64, 1.27 and 1.47 mV at 0.1 V, mid-supply and VDD - 0.1 V on the
+       extracted input stage, and the worst sample is 5.56 mV
+       (doc/design_failures.rst, section 8).
+     - offset_yield row at ss_cold with 200 samples; ``signoff sim
+       signoff/drago_rail.toml offset --corner ss_cold --samples 200``
+       prints the sigma of each level.
+   * - O
+     - Once input_stage is simulated from its extraction, a circuit fault
+       patched into cells/input_stage.spice alone moves no figure and can
+       never be caught.
+     - Medium
+     - The circuit fault that must move a model figure goes into a block
+       that stays schematic (summing or class_ab), or patches both the
+       Magic script and the schematic and rebuilds the layout.
+     - The model fault in the buffer's sign-off (not built yet, with the
+       model).
+   * - P
+     - Kind models has no DRC or LVS check, so a layout fault aimed at LVS
+       in signoff/drago_rail.toml is refused, and a guard ring left open is
+       a wire to the same net that nothing can catch.
+     - Medium
+     - The layout fault n_pair_drain_swap sits in signoff/input_stage.toml
+       (kind analog). It lands the inp-side n pair fingers on the dn2 bus
+       and is rebuilt with ``make layout``.
+     - LVS of input_stage, which catches the fault in every sign-off of
+       signoff/input_stage.toml.
+   * - Q
+     - ``signoff run`` leaves out a bench that has no row, and values.csv
+       holds row figures only, so block bench and crossing figures taken
+       from a sign-off run would be missing.
+     - Medium
+     - ``make crossings`` runs each bench by ``signoff sim`` and records
+       what it prints, with the command of each row.
+     - doc/crossings.rst; tests of crossings/record.py.
+   * - R
+     - Growing the summing mirror for finding N lowers its pole, which
+       stood only 5 to 7 times above the UGF at ff_hot by estimate, so the
+       phase margin can fall at the fast crossings.
+     - High
+     - The mirror grew from L 2 um to L 3 um only, and the rest of the
+       margin came from the top sources. The measured pole is 34.0, 38.1
+       and 27.4 MHz at tt, ss_cold and ff_hot (27.2 MHz at ff, 85 C,
+       1.62 V), and the least phase margin over the crossings is 66.6
+       degrees on the extracted input stage.
+     - loopgain at every range crossing; summing_block .ac of the mirror
+       gate (section 2).
+   * - S
+     - Crossings recorded on the schematic alone miss the extracted stage's
+       load on the fold nodes and on the switch, which moves the UGF spread
+       and the phase margin at the fast end.
+     - Medium
+     - The crossings are run on the schematic and again on the extracted
+       input stage, and both parts are kept.
+     - doc/crossings.rst, parts 2 and 3.
 
 2. Block runs
 =============
 
-The block runs below were made with ``signoff sim`` on the schematic, one
-block bench at one corner, with the circuit in this tree. Each block runs from
-a bench bias current of 2 uA and is loaded with its next stage. Figures are in
-mV and uA.
+The block runs below were made with ``signoff sim signoff/drago_rail.toml
+BENCH --corner C``, one block bench at one corner, with the input stage
+simulated from its extraction and the other blocks from their schematics.
+Each block runs from a bench bias current of 2 uA and is loaded with its next
+stage. Figures are in mV, uA and MHz. The same benches at the 11 range
+crossings are in doc/crossings.rst.
 
 The input_block run holds out at mid-supply with a bench servo and prints the
 Vds of the p pair at CM 0 V and of the n pair at CM = VDD (finding C).
@@ -145,17 +228,22 @@ Saturation in weak inversion needs about 4 UT, which is 123 mV at 85 C.
      - p pair Vds at CM 0 V
      - n pair Vds at CM = VDD
    * - tt (1.8 V, 27 C)
-     - 320
-     - 375
+     - 325
+     - 382
    * - ss_cold (1.62 V, 0 C)
-     - 416
-     - 409
+     - 424
+     - 418
    * - ff_hot (1.98 V, 85 C)
-     - 171
-     - 312
+     - 174
+     - 316
    * - ff, 85 C, 1.62 V (``--at vdd=1.62``)
-     - 131
-     - 275
+     - 134
+     - 280
+
+Over the crossings the p pair's least Vds at CM 0 V is 109 mV (3.5 UT), at fs,
+85 C and 1.98 V. The UGF at CM 0 V is the least of that crossing's sweep, and
+its spread of 0.137 and gain of 72.9 dB at CM 0.1 V are well inside their
+limits.
 
 The class_ab_block run drives the fold nodes with bench currents and prints
 the iab sink's Vds and the output quiescent current (finding F).
@@ -168,16 +256,21 @@ the iab sink's Vds and the output quiescent current (finding F).
      - Quiescent current of Mp and Mn
    * - tt (1.8 V, 27 C)
      - 770
-     - 38.5
+     - 38.3
    * - ss_cold (1.62 V, 0 C)
      - 330
-     - 34.2
+     - 34.1
    * - ff_hot (1.98 V, 85 C)
      - 1306
-     - 42.8
+     - 42.5
+
+Over the crossings the sink keeps 228 mV or more, and the output quiescent
+current 31.0 uA or more, both at sf, 0 C and 1.62 V.
 
 The summing_block run prints the Vds (or Vsd) of each summing device at its
-quiescent point.
+quiescent point and the mirror's pole, taken where the mirror gate fn falls
+3 dB below its low-frequency response to a current into the input fold node
+(finding R).
 
 .. list-table::
    :header-rows: 1
@@ -187,18 +280,22 @@ quiescent point.
      - Top cascode
      - Bottom cascode
      - Bottom mirror
+     - Mirror pole
    * - tt (1.8 V, 27 C)
      - 237
      - 403
      - 392
-     - 188
+     - 187
+     - 34.0
    * - ss_cold (1.62 V, 0 C)
-     - 217
+     - 216
      - 535
      - 414
-     - 193
+     - 192
+     - 38.1
    * - ff_hot (1.98 V, 85 C)
      - 271
-     - 214
-     - 353
-     - 190
+     - 213
+     - 352
+     - 189
+     - 27.4

@@ -40,44 +40,66 @@ The blocks and their ports, in SPICE order, are listed below. The buffer is inn 
 
 ## 2. Results
 
-The figures below come from the schematic of the cells in this tree, with junction areas and
-estimated wire loads. Each was printed by `signoff sim signoff/drago_rail.toml BENCH --corner C`,
-one bench at one corner, and `make` prints them all again. No layout is drawn and no model is built
-yet, so no figure comes from an extracted layout or from the model. The corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 85 C).
+The input stage is drawn in Magic (layout/input_stage.tcl, 42.6 um by 54.4 um, 2336 um2) and every
+row below simulates its capacitance-only extraction, with the other three blocks on their schematics
+(junction areas and estimated wire loads). Each figure comes from one run of `signoff run
+signoff/drago_rail.toml`, and `make` prints them again. No model is built yet, so no figure comes
+from the model. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff,
+1.98 V, 85 C). The project adds fs_cold (fs, 1.62 V, 0 C), where the AC benches once lost their
+operating point.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| dc_gain | at least 65 dB | 79.5 | 78.3 | 76.1 | openloop | met |
-| ugf | at least 1.5 MHz | 2.83 | 1.91 | 4.18 | openloop | met |
-| ugf_spread | at most 0.40 | 0.083 | 0.072 | 0.095 | openloop | met |
-| phase_margin | at least 55 deg | 78.0 | 81.8 | 71.1 | loopgain | met |
-| settling | at most 4 us | 0.70 | 1.14 | 0.41 | step | met |
-| offset_yield | at least 0.99 | | 1.00 (200 of 200, worst 7.51 mV) | | offset, 200 mismatch samples | met |
-| swing at 1.62 V | at most 80 mV | 24.6 | 25.5 | 25.7 | swing | met |
-| startup | at most 20 us | 10.1 | 11.8 | 8.78 | startup | met |
-| supply_current | at most 130 uA | 101.2 | | | iq | met |
-| function_tt | at most 10 mV | 0.52 | | | follow | met |
-| function | at most 10 mV | 0.52 | 0.54 | 0.52 | follow | met |
-| noise (stretch) | at most 60 nV/rtHz | 115 | 147 | 101 | noise | unmet |
-| model_agreement | at most 10% | | | | model | not built |
-| thd (stretch) | at most -60 dBc | | | | model | not built |
+| Row | Limit | tt | ss_cold | ff_hot | fs_cold | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| dc_gain | at least 65 dB | 79.9 | 79.4 | 76.0 | 79.0 | openloop | met |
+| ugf | at least 1.5 MHz | 3.12 | 2.24 | 4.32 | 2.84 | openloop | met |
+| ugf_spread | at most 0.40 | 0.083 | 0.072 | 0.091 | 0.119 | openloop | met |
+| phase_margin | at least 55 deg | 73.9 | 78.0 | 67.6 | 73.2 | loopgain | met |
+| settling | at most 4 us | 0.61 | 0.94 | 0.39 | 0.67 | step | met |
+| offset_yield | at least 0.99 | | 1.00 (200 of 200) | | | offset, 200 mismatch samples | met |
+| swing at 1.62 V | at most 80 mV | 24.5 | 25.3 | 25.8 | 20.3 | swing | met |
+| startup | at most 20 us | 10.1 | 11.8 | 8.80 | 11.5 | startup | met |
+| supply_current | at most 130 uA | 103.6 | | | | iq | met |
+| function_tt | at most 10 mV | 0.48 | | | | follow | met |
+| function | at most 10 mV | 0.48 | 0.46 | 0.51 | 0.42 | follow | met |
+| noise (stretch) | at most 60 nV/rtHz | 82.4 | 98.8 | 79.2 | 97.3 | noise | unmet |
+| model_agreement | at most 10% | | | | | model | not built |
+| thd (stretch) | at most -60 dBc | | | | | model | not built |
 
-The noise at 10 kHz is flicker of the plain nfet_01v8 summing mirror, as the noise bench's list of
-device contributions shows (each mirror device 44% at tt). Open items, with their best figures,
-are listed in signoff/pending.
+The offset sigma at ss_cold over the 200 samples is 1.64, 1.27 and 1.47 mV at 0.1 V, mid-supply and
+VDD - 0.1 V, and the worst sample is 5.56 mV (`signoff sim signoff/drago_rail.toml offset --corner
+ss_cold --samples 200`, extracted input stage). The noise at 10 kHz is flicker of the plain
+nfet_01v8 summing mirror, which gives 83% of it at tt. Open items, with their best figures, are
+listed in signoff/pending.
+
+The input stage has a sign-off of its own, `signoff run signoff/input_stage.toml`, which ends in
+SIGNOFF PASS. Its DRC (KLayout and Magic) is clean, its LVS matches, its extraction adds 722 fF of
+wiring, and its row holds the summed gm of the two pairs, with the stage alone, to a spread of at
+most 0.40 over CM 0 V to VDD.
+
+The following table gives that row at each corner, on the extracted input stage.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| gm_spread | at most 0.40 | 0.087 | 0.089 | 0.103 | input_alone |
+
+Every bench also ran once at 11 crossings of the supply, temperature and process ranges, on the
+schematic and on the extracted input stage. Every run found its operating point and every binding
+row held. The least phase margin there is 66.6 degrees and the largest UGF spread 0.137. The figures
+are in doc/crossings.rst.
 
 ## 3. Use
 
-The sign-off command `signoff` is a tool this project needs, together with ngspice and the SKY130
-kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+The sign-off command `signoff` is a tool this project needs, together with ngspice, Magic, Netgen,
+KLayout and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that fails is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the sign-off of the whole buffer (`signoff run signoff/drago_rail.toml`) and prints the results. |
-| `make test` | Runs the measurement tests, then `signoff run` on each configuration in signoff/. |
+| `make` | Draws the input stage, then runs the sign-off of the whole buffer (`signoff run signoff/drago_rail.toml`) and prints the results. |
+| `make layout` | Draws the input stage from layout/input_stage.tcl into build/layout/input_stage.gds with Magic. |
+| `make test` | Draws the input stage, runs the measurement tests, then `signoff run` on each configuration in signoff/. |
 | `make sim BENCH=openloop CORNER=ff_hot` | Runs one bench at one corner while designing. |
+| `make crossings VIEW=extracted` | Runs every bench at every range crossing by `signoff sim` and rewrites that part of doc/crossings.rst (VIEW is schematic or extracted). It is not part of CI. |
 
 The measurements under meas/ need Python with NumPy, and their tests need pytest. .ci/run installs
 both, pinned, and calls `make test`.
@@ -87,3 +109,7 @@ both, pinned, and calls `make test`.
 - doc/design_review.rst holds the faults found in the plan, each with the run or test that covers
   it, and the block runs of the pairs' headroom and the class-AB stack.
 - doc/design_failures.rst holds each design failure met so far, with its cause and fix.
+- doc/crossings.rst holds every bench's figures at the 11 range crossings, on the schematic and on
+  the extracted input stage. It is written by `make crossings`.
+- doc/input_stage_layout.png is a picture of the drawn input stage, made by
+  `klayout -zz -r doc/input_stage_layout.py` after `make layout`.
