@@ -97,7 +97,8 @@ values taken from one good corner still left 2 or 3.
 Fix. The AC benches seed their first operating point from the last point of a
 ramped transient (supply from 0 V in 10 us, run to 30 us, ``uic``), and every
 later ``op`` starts from the one before it. benches/hints.inc holds a
-``.nodeset`` on 33 nodes of the buffer, set from parameters, and
+``.nodeset`` on 29 nodes of the buffer (the openloop bench adds its servo's
+three), set from parameters, and
 benches/hints_take.inc copies the current solution into those parameters,
 which the next ``reset`` applies. The transient-op fallback stays off. Each
 ``op`` records the reference current, and the post scripts refuse a step whose
