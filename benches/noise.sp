@@ -1,4 +1,4 @@
-drago-rail follower input noise at 10 kHz
+drago-rail follower input noise spectrum from 10 Hz to 10 MHz
 * ----------------------------------------------------------------------------
 * noise.sp  Follower noise referred to the input source
 * ----------------------------------------------------------------------------
@@ -41,8 +41,11 @@ let hint = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
 set iref_op = $&hint
 reset
 
-* one point, with each device's share kept for the listing
-noise v(out) vin dec 1 10k 10k 1
+* spectrum with each device's share at every point
+* 10 per decade from 10 Hz puts 1 kHz and 10 kHz exactly on points. A swept
+* .noise leaves its integrated plot current, so the spectrum is picked first.
+noise v(out) vin dec 10 10 10meg 1
+setplot noise1
 let iref = 0*real(frequency) + $iref_op
 wrdata noise.txt all
 .endc

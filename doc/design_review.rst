@@ -14,8 +14,7 @@ began, and the faults that could be shown with a concrete failing case were
 fixed in the plan. The table below gives each finding with its failing case,
 its severity, the fix or the reason for none, and the test or run that covers
 it. Findings L to N came from a review of the first circuit, and O to S from
-a review of the work that drew the input stage. A run marked "not run yet"
-belongs to later work on the buffer.
+a review of the work that drew the input stage.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +62,12 @@ belongs to later work on the buffer.
        from the netlist, miss the corner's bias and the MIM corner, so the
        model's UGF errs by up to 25%.
      - Medium
-     - vsw is made inside input_stage from a copy of ibt. The model's block
-       runs will include bias_ref at the same corner and measure Cc at the
-       corner.
-     - model_agreement row (not run yet, because the model is not built).
+     - vsw is made inside input_stage from a copy of ibt. The model bench's
+       block runs (benches/model/) put bias_ref, the extracted input stage,
+       summing and class_ab together at the bench's corner, and Cc and Rz
+       are measured from class_ab's two branches by .ac at that corner.
+     - model_agreement row at every corner (model bench, with the model's
+       own UGF rows model_ugf and model_ugf_spread).
    * - E
      - A 0.1 V grid that starts at 0 V never holds VDD - 0.1 V or VDD at
        1.62 V and 1.98 V, so the ends of the range are never measured.
@@ -166,8 +167,9 @@ belongs to later work on the buffer.
      - The circuit fault that must move a model figure goes into a block
        that stays schematic (summing or class_ab), or patches both the
        Magic script and the schematic and rebuilds the layout.
-     - The model fault in the buffer's sign-off (not built yet, with the
-       model).
+     - Fault miller_cap_doubled (class_ab's Miller capacitors each drawn
+       at the whole compensation) in the buffer's sign-off, caught by the
+       model_ugf row at the slow corners.
    * - P
      - Kind models has no DRC or LVS check, so a layout fault aimed at LVS
        in signoff/drago_rail.toml is refused, and a guard ring left open is

@@ -15,12 +15,17 @@ SERVO_TOLERANCE_V = 0.01
 LOW_PHASE_LIMIT_DEG = 45
 
 
-def sweep(block, path):
-    """(CM, VDD, DC gain in dB, UGF in Hz) of one .ac block."""
+def sweep(block, path, reference=True):
+    """(CM, VDD, DC gain in dB, UGF in Hz) of one .ac block.
+
+    reference=False takes a table with no reference current, as the
+    behavioural model writes.
+    """
     frequency = column(block, "frequency", path)
     response = column(block, "gain.re", path) + 1j * column(block, "gain.im", path)
-    level, vdd, output, iref = (float(np.median(column(block, name, path))) for name in ("cm", "vdd_v", "out_dc", "iref"))
-    check_band(iref, f"{path} at CM {level:.4g} V")
+    level, vdd, output = (float(np.median(column(block, name, path))) for name in ("cm", "vdd_v", "out_dc"))
+    if reference:
+        check_band(float(np.median(column(block, "iref", path))), f"{path} at CM {level:.4g} V")
     if abs(output - vdd / 2) > SERVO_TOLERANCE_V:
         raise MeasureError(f"{path}: at CM {level:.4g} V the servo left out at {output:.4g} V, not {vdd / 2:.4g} V")
     if abs(math.degrees(np.angle(response[0]))) > LOW_PHASE_LIMIT_DEG:
@@ -31,19 +36,25 @@ def sweep(block, path):
     return level, vdd, 20 * math.log10(abs(response[0])), crossings[0][0]
 
 
-def measure(folder):
-    path = folder / DATA
-    rows = [sweep(block, path) for block in read_blocks(path)]
+def table(path, reference=True):
+    """CM levels, VDD, DC gains in dB and UGFs in Hz of a whole open-loop file."""
+    rows = [sweep(block, path, reference) for block in read_blocks(path)]
     levels, supplies, gains, ugfs = (np.array(values) for values in zip(*rows))
     vdd = supplies[0]
     if np.ptp(supplies) > grid.TOLERANCE_V:
         raise MeasureError(f"{path}: the blocks disagree on VDD")
     grid.check_openloop_grid(levels, vdd)
+    return levels, vdd, gains, ugfs
 
-    with open(folder / PLOT, "w") as table:
-        table.write("cm_v,ugf_mhz,gain_db\n")
+
+def measure(folder):
+    path = folder / DATA
+    levels, vdd, gains, ugfs = table(path)
+
+    with open(folder / PLOT, "w") as stream:
+        stream.write("cm_v,ugf_mhz,gain_db\n")
         for level, ugf, gain in zip(levels, ugfs, gains):
-            table.write(f"{level:.6g},{ugf / 1e6:.6g},{gain:.6g}\n")
+            stream.write(f"{level:.6g},{ugf / 1e6:.6g},{gain:.6g}\n")
 
     def gain_at(level):
         return float(gains[np.argmin(np.abs(levels - level))])

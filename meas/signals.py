@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # signals.py  Crossings, settling and held levels of sampled signals
 # ----------------------------------------------------------------------------
+import math
+
 import numpy as np
 
 from meas.wrdata import MeasureError
@@ -25,8 +27,8 @@ def crossing(x, y, level, start=None, rising=None):
     return None
 
 
-def unity_crossings(frequency, response):
-    """Frequencies where |response| passes 1, interpolated on log scales, with the unwrapped phase there in degrees."""
+def _log_axes(frequency, response):
+    """log10 of frequency and of |response|, and the unwrapped phase in degrees."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
     if frequency.size < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
@@ -34,13 +36,34 @@ def unity_crossings(frequency, response):
     magnitude = np.abs(response)
     if np.any(magnitude == 0):
         raise MeasureError("the response is exactly zero at some frequency")
-    log_f, log_m = np.log10(frequency), np.log10(magnitude)
-    phase = np.degrees(np.unwrap(np.angle(response)))
+    return np.log10(frequency), np.log10(magnitude), np.degrees(np.unwrap(np.angle(response)))
+
+
+def unity_crossings(frequency, response):
+    """Frequencies where |response| passes 1, interpolated on log scales, with the unwrapped phase there in degrees."""
+    frequency = np.asarray(frequency, dtype=float)
+    log_f, log_m, phase = _log_axes(frequency, response)
     found = []
     for i in range(frequency.size - 1):
         if (log_m[i] >= 0) != (log_m[i + 1] >= 0):
             share = -log_m[i] / (log_m[i + 1] - log_m[i])
             found.append((10 ** (log_f[i] + share * (log_f[i + 1] - log_f[i])), phase[i] + share * (phase[i + 1] - phase[i])))
+    return found
+
+
+def phase_crossings(frequency, response):
+    """Frequencies where the unwrapped phase passes an odd multiple of 180 degrees, with |response| there.
+
+    Phase is interpolated on a log frequency scale and magnitude on log scales.
+    """
+    log_f, log_m, phase = _log_axes(frequency, response)
+    turns = (phase + 180) / 360
+    found = []
+    for i in range(turns.size - 1):
+        low, high = sorted((turns[i], turns[i + 1]))
+        for whole in range(math.floor(low) + 1, math.floor(high) + 1):
+            share = (whole - turns[i]) / (turns[i + 1] - turns[i])
+            found.append((10 ** (log_f[i] + share * (log_f[i + 1] - log_f[i])), 10 ** (log_m[i] + share * (log_m[i + 1] - log_m[i]))))
     return found
 
 

@@ -46,44 +46,86 @@ def one_pole(frequency, gain_db, ugf_hz):
     return gain / (1 + 1j * frequency / pole)
 
 
-def two_pole(frequency, gain_db, first_hz, second_hz):
-    gain = 10 ** (gain_db / 20)
-    return gain / ((1 + 1j * frequency / first_hz) * (1 + 1j * frequency / second_hz))
+def many_pole(frequency, gain_db, poles):
+    """A0 / product of (1 + j f / p) over the real poles p."""
+    response = 10 ** (gain_db / 20) * np.ones_like(frequency, dtype=complex)
+    for pole in poles:
+        response = response / (1 + 1j * frequency / pole)
+    return response
 
 
-def two_pole_margin(gain_db, first_hz, second_hz):
-    """Exact unity crossing and phase margin of two_pole."""
+def _bisect(rising, target, low=1e-3, high=1e12):
+    """The f where the rising function of f reaches target, halving on a log scale."""
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if rising(middle) < target else (low, middle)
+    return np.sqrt(low * high)
+
+
+def margins(gain_db, poles):
+    """Exact (unity crossing, phase margin in degrees, phase crossing, gain margin in dB) of many_pole."""
     gain = 10 ** (gain_db / 20)
-    a, b, c = 1 / (first_hz * second_hz) ** 2, 1 / first_hz**2 + 1 / second_hz**2, 1 - gain**2
-    crossing = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
-    return crossing, 180 - np.degrees(np.arctan(crossing / first_hz) + np.arctan(crossing / second_hz))
+
+    def lag(frequency):
+        return np.degrees(sum(np.arctan(frequency / pole) for pole in poles))
+
+    def loss(frequency):
+        return np.sqrt(np.prod([1 + (frequency / pole) ** 2 for pole in poles])) / gain
+
+    unity = _bisect(loss, 1.0)
+    turn = _bisect(lag, 180.0) if len(poles) > 2 else None
+    gain_margin = None if turn is None else 20 * np.log10(loss(turn))
+    return unity, 180 - lag(unity), turn, gain_margin
 
 
 def openloop(path, vdd, ugf_of, gain_of, levels=None, out_of=None, sign=1, iref=2e-6):
-    """openloop.txt with UGF and DC gain given as functions of CM, and a reference current."""
+    """openloop.txt with UGF and DC gain given as functions of CM, and a reference current (none for the model's)."""
     levels = grid.openloop_grid(vdd) if levels is None else levels
     frequency = frequencies()
     blocks = []
     for level in levels:
         size = np.ones_like(frequency)
         output = vdd / 2 if out_of is None else out_of(level)
-        blocks.append({"frequency": frequency, "gain": sign * one_pole(frequency, gain_of(level), ugf_of(level)),
-                       "cm": level * size, "out_dc": output * size, "iref": iref * size,
-                       "vdd_v": vdd * size})
+        block = {"frequency": frequency, "gain": sign * one_pole(frequency, gain_of(level), ugf_of(level)),
+                 "cm": level * size, "out_dc": output * size, "vdd_v": vdd * size}
+        if iref is not None:
+            block["iref"] = iref * size
+        blocks.append(block)
     write(path, blocks)
 
 
 def loopgain(path, vdd, poles_of, gain_db=90.0, levels=None, sign=1, factor=None, iref=2e-6):
-    """loopgain.txt with the loop's two poles given as a function of the input level, times factor(f) if given."""
+    """loopgain.txt with the loop's real poles given as a function of the input level, times factor(f) if given."""
     levels = grid.follower_grid(vdd) if levels is None else levels
     frequency = frequencies()
     blocks = []
     for level in levels:
-        first, second = poles_of(level)
         size = np.ones_like(frequency)
-        loop = sign * two_pole(frequency, gain_db, first, second) * (1 if factor is None else factor(frequency))
+        loop = sign * many_pole(frequency, gain_db, poles_of(level)) * (1 if factor is None else factor(frequency))
         blocks.append({"frequency": frequency, "loop": loop,
                        "cm": level * size, "iref": iref * size, "vdd_v": vdd * size})
+    write(path, blocks)
+
+
+def rejection(path, vdd, leaks_of, gain_db=90.0, ugf_hz=3e6, levels=None, out_of=None, iref=2e-6,
+              frequency=None, left_out=(), sign=1):
+    """rejection.txt: a one-pole differential gain and, per level, the vdd, vss and cm responses from leaks_of(level).
+
+    leaks_of returns three functions of frequency; (level, name) pairs in left_out are not written.
+    """
+    levels = (0.1, vdd / 2, vdd - 0.1) if levels is None else levels
+    frequency = np.logspace(0, 7, 71) if frequency is None else frequency
+    blocks = []
+    for level in levels:
+        size = np.ones_like(frequency)
+        output = vdd / 2 if out_of is None else out_of(level)
+        leaks = [np.asarray(leak(frequency), dtype=complex) * size for leak in leaks_of(level)]
+        responses = {"dm_gain": sign * one_pole(frequency, gain_db, ugf_hz), **dict(zip(("vdd_gain", "vss_gain", "cm_gain"), leaks))}
+        for name, value in responses.items():
+            if (level, name) in left_out:
+                continue
+            blocks.append({"frequency": frequency, name: value, "cm": level * size, "out_dc": output * size,
+                           "iref": iref * size, "vdd_v": vdd * size})
     write(path, blocks)
 
 
@@ -175,16 +217,73 @@ def follow(path, vdd, delay, shift, start=30e-6, period=1e-3, stop=1040e-6, step
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
-def noise(path, referred, sources, gain=1.0, frequency=1e4, iref=2e-6):
+def noise(path, referred, sources, gain=1.0, frequency=None, iref=2e-6):
     """noise.txt as `wrdata all` writes it: the scale twice, totals, each device with its parts, and the reference current.
 
-    As in ngspice, a MOSFET (m.) is named onoise.M with parts onoise.M.PART, others onoise_R with onoise_R_PART.
+    referred and each part's density are numbers or functions of frequency. As in ngspice, a MOSFET (m.) is named
+    onoise.M with parts onoise.M.PART, others onoise_R with onoise_R_PART.
     """
-    table = [("frequency", [frequency]), ("frequency", [frequency]), ("inoise_spectrum", [referred])]
+    frequency = np.logspace(1, 7, 61) if frequency is None else np.asarray(frequency, dtype=float)
+
+    def spread(value):
+        return value(frequency) if callable(value) else value * np.ones_like(frequency)
+
+    table = [("frequency", frequency), ("frequency", frequency), ("inoise_spectrum", spread(referred))]
     for device, parts in sources.items():
         joint = "." if device.startswith("m.") else "_"
-        table.append((f"onoise{joint}{device}", [np.sqrt(sum(value**2 for value in parts.values()))]))
-        table += [(f"onoise{joint}{device}{joint}{part}", [value]) for part, value in parts.items()]
-    table.append(("onoise_spectrum", [referred * gain]))
-    table.append(("iref", [iref]))
+        table.append((f"onoise{joint}{device}", np.sqrt(sum(spread(value) ** 2 for value in parts.values()))))
+        table += [(f"onoise{joint}{device}{joint}{part}", spread(value)) for part, value in parts.items()]
+    table.append(("onoise_spectrum", spread(referred) * gain))
+    table.append(("iref", spread(iref)))
     write(path, [table])
+
+
+# ----------------------------------------------------------------------------
+# Model bench
+# ----------------------------------------------------------------------------
+def model_block(path, vdd, gm_of, offset_of, r1=20e6, gm_low_share=0.6, itail=8e-6, levels=None, out_of=None,
+                iref=2e-6, pins=(0.3, 0.2, 1.3, 0.5, 1.2)):
+    """block.txt of the model bench: gm at 100 kHz, a lower one at 1 Hz, the gates' gain at 1 Hz."""
+    levels = grid.openloop_grid(vdd) if levels is None else levels
+    frequency = np.array([1.0, 10.0, 100.0, 1e3, 1e4, 1e5])
+    blocks = []
+    for level in levels:
+        size = np.ones_like(frequency)
+        gm = gm_of(level)
+        share = np.where(frequency < 1e3, gm_low_share, 1.0)
+        output = vdd / 2 if out_of is None else out_of(level)
+        fp, fn, gp, gn, iab = pins
+        blocks.append([("frequency", frequency), ("gm", gm * share + 0j), ("av1", -gm * r1 * size + 0.01j),
+                       ("cm", level * size), ("offset", offset_of(level) * size), ("out_dc", output * size),
+                       ("in_dc", itail * level / vdd * size), ("ip_dc", itail * (1 - level / vdd) * size),
+                       ("iref", iref * size), ("vdd_v", vdd * size), ("fp_dc", fp * size), ("fn_dc", fn * size),
+                       ("gp_dc", gp * size), ("gn_dc", gn * size), ("iab_dc", iab * size)])
+    write(path, blocks)
+
+
+def miller(out_path, gate_path, rz, cc, c1, gm2, ro):
+    """miller_out.txt and miller_gate.txt of a series Rz Cc branch, a gate load c1 and an output stage."""
+    frequency = np.logspace(3, 7, 41)
+    s = 2j * np.pi * frequency
+    branch = s * cc / (1 + s * rz * cc)
+    output = 1 / ro + branch
+    write(out_path, [[("frequency", frequency), ("branch", branch), ("output", output)]])
+    gate = s * c1 + branch
+    write(gate_path, [[("frequency", frequency), ("gate", gate), ("drive", gm2 + s * 1e-15)]])
+
+
+def overdriven(path, vdd, high, low, step_s=100e-9, stop=80e-6):
+    """swing.txt of the model bench: out settles at high until 40 us, then at low."""
+    time = np.arange(0, stop + step_s / 2, step_s)
+    out = np.where(time < 40e-6, high - (high - vdd / 2) * np.exp(-time / 2e-6),
+                   low + (high - low) * np.exp(-(time - 40e-6) / 2e-6))
+    write(path, [{"time": time, "out": out, "vdd": np.full_like(time, vdd)}])
+
+
+def follower_sine(path, amplitude, harmonics, fundamental=1e3, step_s=0.5e-6, stop=10e-3, offset=0.9):
+    """thd.txt: a sine with the given harmonic amplitudes {order: volts}, uniformly sampled."""
+    time = np.arange(0, stop + step_s / 2, step_s)
+    out = offset + amplitude * np.sin(2 * np.pi * fundamental * time)
+    for order, level in harmonics.items():
+        out = out + level * np.sin(2 * np.pi * order * fundamental * time + 0.3 * order)
+    write(path, [{"time": time, "out": out}])
