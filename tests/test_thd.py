@@ -81,3 +81,20 @@ def test_missing_or_garbled_record_is_refused(tmp_path):
     (tmp_path / thd.DATA).write_text(" time out\n 0 0.9\n 0.5e-6 x\n")
     with pytest.raises(MeasureError):
         thd.measure_record(tmp_path / thd.DATA, tmp_path)
+
+
+def test_transistor_post_reads_the_run_folder(tmp_path, run_post):
+    from meas import thd_transistors
+
+    generate.follower_sine(tmp_path / thd.DATA, 0.7, {2: 0.7e-3}, stop=10.1e-3)
+    code, figures, _, _ = run_post(thd_transistors, tmp_path)
+    assert code == 0
+    assert figures["thd_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert (tmp_path / thd.SPECTRUM).is_file()
+
+
+def test_transistor_post_without_a_record_fails(tmp_path, run_post):
+    from meas import thd_transistors
+
+    code, figures, _, err = run_post(thd_transistors, tmp_path)
+    assert code == 1 and not figures and "no such file" in err
