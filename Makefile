@@ -2,14 +2,15 @@
 # Makefile  Sign-off, tests and single bench runs of drago-rail
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCH   ?= follow
-CORNER  ?= tt
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT  := build/layout/input_stage.gds
+PYTHON     ?= python3
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH      ?= follow
+CORNER     ?= tt
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT     := build/layout/input_stage.gds
+MATPLOTLIB := 3.11.2
 
-.PHONY: all signoff layout test meas-test sim crossings lock clean
+.PHONY: all signoff layout test meas-test sim crossings datasheet lock clean
 
 all: signoff
 
@@ -44,6 +45,17 @@ sim: layout
 # every bench at every range crossing, into doc/crossings.rst
 crossings:
 	$(PYTHON) crossings/record.py --view $(or $(VIEW),schematic) $(if $(JOBS),-j $(JOBS))
+
+# whole sign-off, the datasheet's bench runs, plots and doc/datasheet.rst.
+# Not part of CI, so matplotlib is installed here alone. SIGNOFF OPEN exits 0
+# and goes on, while FAIL and ERROR stop the target.
+datasheet: layout
+	$(PYTHON) -m pip install --quiet matplotlib==$(MATPLOTLIB)
+	signoff run signoff/drago_rail.toml
+	signoff run signoff/input_stage.toml
+	$(PYTHON) -m meas.datasheet
+	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/datasheet.py
 
 lock:
 	signoff lock

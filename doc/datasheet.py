@@ -1,0 +1,817 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# datasheet.py  Writes datasheet.rst from the datasheet runs
+# ----------------------------------------------------------------------------
+import json
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import plots  # noqa: E402
+from meas.datasheet import (CONFIG, CORNERS, DRAWN, FIGURES, FOLDER, MODEL_BENCHES, OFFSET_SAMPLES, RUNS,  # noqa: E402
+                            STATE, need, read_csv, read_figures, read_runs, read_state, run_folder)
+from meas.wrdata import MeasureError  # noqa: E402
+
+LIMITS = "signoff/drago_rail.limits.toml"
+SIGNOFF = ROOT / "build" / "signoff" / "drago_rail"
+CROSSINGS = ROOT / "doc" / "crossings.rst"
+CROSSING_CONFIG = "crossings/crossings.toml"
+CROSSING_VIEW = "extracted"
+README = ROOT / "README.md"
+MAGIC_LOG = ROOT / "build" / "layout" / "magic.log"
+STAGE_SIGNOFF = ROOT / "build" / "signoff" / "input_stage"
+LAYOUT_PICTURE = "input_stage_layout.png"
+OUTPUT = ROOT / "doc" / "datasheet.rst"
+RUN_COMMAND = "signoff run signoff/drago_rail.toml"
+PINS = ["inp", "inn", "out", "vdd", "vss"]
+
+AT_WORDS = {"vdd": "VDD = {value:g} V", "temp": "{value:g} C"}
+PREFIXES = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: "", 3: "k", 6: "M", 9: "G"}
+AGAINST = {"model.ugf_error_pct"}
+
+EXTRACTED = "extracted input stage"
+SCHEMATIC = "schematic"
+MODEL = "model"
+
+BLOCKS = {
+    "bias_ref":    "Beta-multiplier reference with start-up",
+    "input_stage": "Complementary lvt pairs, tail-current steering",
+    "summing":     "Folded-cascode summing of both pairs",
+    "class_ab":    "Floating source, class-AB output, Miller network",
+}
+
+
+# ----------------------------------------------------------------------------
+# Numbers and rst
+# ----------------------------------------------------------------------------
+def number(value, digits=3):
+    """value to digits significant figures, keeping every digit left of the point."""
+    value = float(value)
+    if value == 0:
+        return "0"
+    if abs(value) >= 10 ** (digits - 1):
+        return f"{value:.0f}"
+    text = f"{value:#.{digits}g}"
+    if "e" in text:
+        return f"{value:.{digits - 1}e}"
+    return text.rstrip(".")
+
+
+def table(header, rows):
+    rows = [[str(cell) for cell in row] for row in rows]
+    for row in rows:
+        if len(row) != len(header) or not row[0].strip():
+            raise MeasureError(f"table row {row} does not fit the header {header}")
+    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return "\n".join([rule, line(header), rule, *map(line, rows), rule])
+
+
+def wrap(text, width=78):
+    lines, line = [], ""
+    for word in re.findall(r"\S*``.*?``\S*|\S+", text):
+        if line and len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = word
+        else:
+            line = f"{line} {word}".strip()
+    return "\n".join(lines + [line])
+
+
+def listing(names):
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else names[0]
+
+
+def heading(title, mark):
+    return f"{title}\n{mark * len(title)}"
+
+
+def sim_command(bench, corner="C"):
+    return f"``signoff sim {CONFIG} {bench} --corner {corner}``"
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def read_values(path):
+    """{row: [(where, value)]} from the sign-off's values.csv."""
+    table = read_csv(path, ["row", "where", "value", "unit", "netlist"], text=("row", "where", "unit", "netlist"))
+    values = {}
+    for row, where, value in zip(table["row"], table["where"], table["value"]):
+        values.setdefault(row, []).append((where, value))
+    return values
+
+
+def corner_of(where):
+    """The corner of a values.csv place such as 'tt vdd=1.62' or 'ss_cold, mean of 200 samples'."""
+    return re.split(r"[\s,]", where.strip(), maxsplit=1)[0]
+
+
+def read_verdict(folder):
+    """(verdict, {row: pending reason}) of the sign-off's report.json."""
+    path = Path(folder) / "report.json"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        report = json.loads(path.read_text())
+        items = report["checks"]["spec"]["items"]
+        verdict = report["verdict"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: no verdict or spec items ({error})") from None
+    return verdict, {item["name"]: item["pending"] for item in items if item.get("pending")}
+
+
+def check_signoff_view(folder):
+    """Refuse a sign-off run that did not simulate the extraction of the drawn block."""
+    netlists = Path(folder) / "netlists"
+    names = {path.name for path in netlists.glob("*.spice")}
+    if f"{DRAWN}.schematic.spice" in names or f"{DRAWN}.spice" not in names:
+        raise MeasureError(f"{netlists}: the sign-off did not simulate the extracted {DRAWN}")
+
+
+def check_fresh(paths, layout=ROOT / "build" / "layout" / "input_stage.gds"):
+    """Refuse results older than the drawn block that they simulate."""
+    if not Path(layout).is_file():
+        raise MeasureError(f"{layout}: no such file; run make layout")
+    for path in paths:
+        if Path(path).stat().st_mtime < Path(layout).stat().st_mtime:
+            raise MeasureError(f"{path} is older than {layout}; run make datasheet")
+
+
+def view_of(runs, bench, corner):
+    """The view of the drawn block in one datasheet run."""
+    if (bench, corner) not in runs:
+        raise MeasureError(f"no datasheet run of {bench} at {corner} in {RUNS}")
+    run = runs[(bench, corner)]
+    if DRAWN in run.schematic:
+        return SCHEMATIC
+    if DRAWN not in run.layout:
+        raise MeasureError(f"the run of {bench} at {corner} names no netlist of {DRAWN}")
+    return EXTRACTED
+
+
+def source_of(runs, bench, corners=CORNERS):
+    """The view of a bench's figures at the given corners, in words."""
+    views = {corner: view_of(runs, bench, corner) for corner in corners}
+    if len(set(views.values())) == 1:
+        return next(iter(views.values()))
+    return ", ".join(f"{view} at {corner}" for corner, view in views.items())
+
+
+def read_crossings(path, view=CROSSING_VIEW):
+    """(commit, {bench: {crossing: {column: cell}}}) of one part of the crossings record."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text()
+    begin, end = f".. begin part {view}\n", f".. end part {view}\n"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise MeasureError(f"{path}: no single part {view}")
+    part = text[text.index(begin):text.index(end)]
+    made = re.search(r"were made on commit (.+?)\. They took", " ".join(part.split()))
+    if not made:
+        raise MeasureError(f"{path}: the part {view} does not say on which commit it was made")
+
+    tables = {}
+    sections = list(re.finditer(r"^\d+\.\d+ (\w+)\n-+\n", part, re.M))
+    for index, section in enumerate(sections):
+        body = part[section.end():sections[index + 1].start() if index + 1 < len(sections) else len(part)]
+        tables[section[1]] = simple_table(body.splitlines(), f"{path} {section[1]}")
+    if not tables:
+        raise MeasureError(f"{path}: the part {view} holds no bench")
+    return made[1], tables
+
+
+def simple_table(lines, where):
+    """{first cell: {column: cell}} of the first rst simple table in lines."""
+    rules = [index for index, line in enumerate(lines) if re.fullmatch(r"=+(  +=+)*", line)]
+    if len(rules) < 3 or rules[1] != rules[0] + 2:
+        raise MeasureError(f"{where}: no table")
+    spans = [match.span() for match in re.finditer(r"=+", lines[rules[0]])]
+
+    def cells(line):
+        return [line[start:stop if index + 1 < len(spans) else None].strip()
+                for index, (start, stop) in enumerate(spans)]
+
+    header = cells(lines[rules[0] + 1])
+    rows = {}
+    for line in lines[rules[1] + 1:rules[2]]:
+        row = cells(line)
+        if not all(row):
+            raise MeasureError(f"{where}: a cell is empty in {line!r}")
+        rows[row[0]] = dict(zip(header[1:], row[1:]))
+    if not rows:
+        raise MeasureError(f"{where}: the table has no rows")
+    return rows
+
+
+def crossing_range(tables, bench, name, unit=""):
+    """Least to greatest of a figure over the crossings, in words, or None where the record has no such figure."""
+    if bench not in tables or not any(name in row for row in tables[bench].values()):
+        return None
+    values, lacking = [], []
+    for crossing, row in tables[bench].items():
+        try:
+            values.append(float(row.get(name, "")))
+        except ValueError:
+            lacking.append(crossing)
+    if not values:
+        return f"no figure ({', '.join(lacking)})"
+    text = f"{number(min(values))} to {number(max(values))}" + f" {unit}" * bool(unit)
+    return text + (f", none at {', '.join(lacking)}" if lacking else "")
+
+
+def read_diagram(path):
+    """The block diagram of the README, the first fenced block under its block diagram heading."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = re.search(r"^## \d+\. Block diagram\n.*?^```\n(.*?)^```", path.read_text(), re.M | re.S)
+    if not found:
+        raise MeasureError(f"{path}: no block diagram")
+    return found[1].rstrip("\n")
+
+
+def read_ports(path):
+    """(name, ports) of the first .subckt of a SPICE file, continuation lines included."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = re.search(r"^\.subckt\s+(\S+)((?:[ \t]+[^\s=]+(?!\S))*)", text, re.M | re.I)
+    if not found:
+        raise MeasureError(f"{path}: no .subckt line")
+    return found[1], found[2].split()
+
+
+def read_bbox(path):
+    """(width, height) in um of the input stage, from the bbox line that make layout prints."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file; run make layout")
+    found = re.findall(r"^input_stage bbox um: (\S+) (\S+) (\S+) (\S+)\s*$", path.read_text(), re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} input_stage bbox lines, not one")
+    try:
+        left, bottom, right, top = map(float, found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: the bbox is not four numbers") from None
+    if right <= left or top <= bottom:
+        raise MeasureError(f"{path}: the bbox is empty")
+    return right - left, top - bottom
+
+
+def read_stage_area(folder):
+    """(area in um2, verdict) of the input stage's own sign-off, from its report.json."""
+    path = Path(folder) / "report.json"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file; run signoff run signoff/input_stage.toml")
+    try:
+        report = json.loads(path.read_text())
+        area = float(report["figures"]["input_stage.area_um2"])
+        verdict = report["verdict"]
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"{path}: no input_stage.area_um2 or verdict ({error})") from None
+    if not math.isfinite(area) or area <= 0:
+        raise MeasureError(f"{path}: the input stage's area is {area}")
+    return area, verdict
+
+
+def read_model_params(path):
+    """{name: (value, unit)} of the model's model_params.csv."""
+    table = read_csv(path, ["name", "value", "unit"], text=("name", "unit"))
+    params = {}
+    for name, value, unit in zip(table["name"], table["value"], table["unit"]):
+        if name in params:
+            raise MeasureError(f"{path}: {name} is listed twice")
+        params[name] = (value, unit)
+    return params
+
+
+# ----------------------------------------------------------------------------
+# Sections
+# ----------------------------------------------------------------------------
+def banner():
+    return """\
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  drago-rail datasheet
+.. ----------------------------------------------------------------------------
+.. Generated by `make datasheet` from doc/datasheet.py. Nothing in this file
+.. is edited by hand.
+
+=========================================================
+drago-rail rail-to-rail unity-gain buffer on SKY130
+========================================================="""
+
+
+def corner_words(corner):
+    words = f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C"
+    return words + (f", resistors and capacitors {corner['res']}" if "res" in corner else "")
+
+
+def description(limits, config, state, runs):
+    corners = [[corner["name"], "locked", corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+                corner.get("res", "typical")] for corner in limits["corner"]]
+    corners += [[corner["name"], "project", corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+                 corner.get("res", "typical")] for corner in config.get("corner", [])]
+    conditions = [
+        ["Supply (VDD)", "1.62 V to 1.98 V, 1.8 V typical"],
+        ["Temperature", "0 C to 85 C, 27 C typical"],
+        ["Load on out", "10 pF in parallel with 10 kohm to VDD/2"],
+        ["Source at inp", "1 kohm, 10 ns edges"],
+        ["Connection", "inn tied to out (unity gain)"],
+    ]
+    return "\n\n".join([
+        heading("1. Description", "="),
+        wrap("drago-rail is a rail-to-rail input and output unity-gain buffer on SKY130. It drives the ADC in "
+             "the analog front end of a wearable ECG and bio-impedance patch, whose input is taken as 10 pF in "
+             "parallel with 10 kohm to mid-supply. Its unity-gain frequency stays nearly constant as the input "
+             "common mode moves from 0 V to VDD, so the buffer settles alike at every electrode level."),
+        wrap("Two complementary input pairs of lvt devices (nfet_01v8_lvt and pfet_01v8_lvt) are biased in weak "
+             "to moderate inversion, at a gm/Id of about 20, where gm follows the drain current. The summed gm is "
+             "held constant by steering one tail current between the pairs. A PMOS switch at the p pair's common "
+             "source takes over the tail as the common mode rises, and a 1:1 NMOS mirror hands that current to the "
+             "n pair. A folded-cascode circuit sums the drain currents of both pairs, and a class-AB output stage "
+             "with a floating current source drives out from rail to rail. Miller compensation uses cap_mim_m3_1 "
+             "capacitors with res_high_po nulling resistors."),
+        wrap("Every figure in this datasheet is taken under the conditions of the following table, unless its "
+             "own table names others."),
+        table(["Condition", "Value"], conditions),
+        wrap("The figures are given at the three locked corners of the specification in the following table. The "
+             "sign-off also holds every row at the project corner, where the AC benches once lost their operating "
+             "point."),
+        table(["Corner", "Kind", "Process", "VDD (V)", "Temp (C)", "Resistors and capacitors"], corners),
+        wrap(f"The input stage is drawn in Magic, and the transistor figures simulate its capacitance-only "
+             f"extraction with bias_ref, summing and class_ab on their schematics (junction areas and estimated "
+             f"wire loads). Such figures are marked \"{EXTRACTED}\". "
+             + (f"Figures of runs that simulated the schematic of {DRAWN} are marked \"{SCHEMATIC}\". " if any(
+                 DRAWN in run.schematic for run in runs.values()) else "")
+             + f"Figures of the Verilog-A model are marked \"{MODEL}\". The bench runs of this datasheet were "
+             f"made by ``make datasheet`` on commit {state}, right after its sign-off run."),
+    ])
+
+
+def pins_and_supply(ports, values, limits, figures, runs):
+    if ports != PINS:
+        raise MeasureError(f"drago_rail has the ports {' '.join(ports)}, not {' '.join(PINS)}")
+    pins = [
+        ["inp", "input", "Non-inverting input, the signal to buffer, 0 V to VDD"],
+        ["inn", "input", "Inverting input, tied to out for the unity-gain buffer"],
+        ["out", "output", "Buffer output, rail to rail into 10 pF and 10 kohm"],
+        ["vdd", "supply", "Positive supply, 1.62 V to 1.98 V"],
+        ["vss", "supply", "Ground"],
+    ]
+    row = spec_row(limits, "supply_current")
+    signed = single(values, row)
+    currents = [need(figures, "iq", corner, "idd_ua") for corner in CORNERS]
+    supply = [
+        ["Supply voltage", "1.62", "1.8", "1.98", "V", "specification"],
+        ["Temperature", "0", "27", "85", "C", "specification"],
+        ["Supply current, input at mid-supply", number(min(currents)), number(signed[1]),
+         number(max(currents)), "uA", f"{source_of(runs, 'iq')}"],
+    ]
+    return "\n\n".join([
+        heading("2. Pins and supply", "="),
+        wrap("The pins of drago_rail are listed in SPICE order in the following table."),
+        table(["Pin", "Direction", "Function"], pins),
+        wrap(f"The supply range and current are given in the following table. The typical current is the "
+             f"supply_current row of ``{RUN_COMMAND}`` at tt, whose limit is {limit_words(row)} at typical alone. "
+             f"The least and greatest are over the locked corners, from {sim_command('iq')} with the input at "
+             f"mid-supply. The current at every range crossing is given in section 5."),
+        table(["Parameter", "Min", "Typ", "Max", "Unit", "Source"], supply),
+    ])
+
+
+def block_diagram(diagram, config):
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    rows = []
+    for name in config["library"]["cells"]:
+        if name not in BLOCKS:
+            raise MeasureError(f"{name} has no description in the datasheet")
+        cell, ports = read_ports(ROOT / config["library"]["schematic"].format(cell=name))
+        if cell != name:
+            raise MeasureError(f"cells/{name}.spice holds {cell}, not {name}")
+        rows.append([name, " ".join(ports), "extracted layout" if name in drawn else "schematic", BLOCKS[name]])
+    return "\n\n".join([
+        heading("3. Block diagram", "="),
+        wrap("The buffer is four leaf blocks under one wiring level, cells/drago_rail.spice. Bias crosses the "
+             "block boundaries as currents, each into a diode-connected device of the block that uses it."),
+        "::\n\n" + "\n".join(f"   {line}".rstrip() for line in diagram.splitlines()),
+        wrap("The blocks are listed in the following table, with their ports in SPICE order and the view that "
+             "every transistor figure simulates."),
+        table(["Block", "Ports", "View", "Function"], rows),
+    ])
+
+
+def spec_row(limits, name):
+    for row in limits["spec"]:
+        if row["name"] == name:
+            return row
+    raise MeasureError(f"{LIMITS} has no row {name}")
+
+
+def limit_words(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    words = []
+    if "min" in row:
+        words.append(f"at least {row['min']:g}{unit}")
+    if "max" in row:
+        words.append(f"at most {row['max']:g}{unit}")
+    return " and ".join(words)
+
+
+def at_words(row):
+    """The settings of a row's at key, in words."""
+    if not row.get("at"):
+        raise MeasureError(f"row {row['name']} sets no conditions of its own")
+    return listing([AT_WORDS.get(key, "{key} = {value}").format(key=key, value=value)
+                    for key, value in row["at"].items()])
+
+
+def within(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def single(values, row):
+    """(corner, value) of a row that the sign-off sets at one corner."""
+    found = locked(values, row)
+    if len(found) != 1:
+        raise MeasureError(f"row {row['name']} has {len(found)} figures at the locked corners, not one")
+    return next(iter(found.items()))
+
+
+def locked(values, row):
+    """{corner: value} of a row at the locked corners, in the sign-off's values.csv."""
+    if row["name"] not in values:
+        raise MeasureError(f"the sign-off has no figure for row {row['name']}")
+    found = {}
+    for where, value in values[row["name"]]:
+        corner = corner_of(where)
+        if corner in CORNERS:
+            if corner in found:
+                raise MeasureError(f"row {row['name']} has two figures at {corner}")
+            found[corner] = value
+    wanted = row.get("corners", list(CORNERS))
+    if sorted(found) != sorted(wanted):
+        raise MeasureError(f"row {row['name']} has figures at {', '.join(found) or 'no corner'}, not at {', '.join(wanted)}")
+    return found
+
+
+def spread(found):
+    """Min, Typ and Max cells of {corner: value}; a figure at one corner alone fills Typ and names it."""
+    if len(found) == 1:
+        corner, value = next(iter(found.items()))
+        return "-", number(value) + ("" if corner == "tt" else f" at {corner}"), "-"
+    if "tt" not in found:
+        raise MeasureError(f"no typical figure among {', '.join(found)}")
+    low, high = min(found, key=found.get), max(found, key=found.get)
+    return f"{number(found[low])} ({low})", number(found["tt"]), f"{number(found[high])} ({high})"
+
+
+def row_source(row):
+    if row["figure"] in AGAINST:
+        return f"{MODEL} against {EXTRACTED}"
+    return MODEL if row["figure"].split(".")[0] in MODEL_BENCHES else EXTRACTED
+
+
+def signoff_rows(limits, config, values, verdict, pending, crossings):
+    commit, tables = crossings
+    rows, notes, lacking, alone = [], [], [], []
+    own = [row["name"] for row in config.get("spec", [])]
+    for row in limits["spec"] + config.get("spec", []):
+        least, typical, greatest = spread(locked(values, row))
+        bench, name = row["figure"].split(".")
+        crossing = crossing_range(tables, bench, name) or "no crossing run"
+        held = all(within(row, value) for _, value in values[row["name"]])
+        if row.get("stretch"):
+            status = "stretch, met" if held else "stretch, unmet"
+        else:
+            status = ("met" if held else "missed") + ", pending" * (row["name"] in pending)
+        rows.append([row["name"] + " (project)" * (row["name"] in own), limit_words(row), least, typical, greatest,
+                     crossing,
+                     row_source(row), status])
+        if row.get("at"):
+            notes.append(f"The {row['name']} row runs at {at_words(row)} at every corner, as the specification "
+                         f"sets it.")
+        if row.get("samples"):
+            notes.append(f"The {row['name']} row is the mean of a 0/1 figure over {row['samples']} mismatch samples "
+                         f"at {', '.join(row.get('corners', CORNERS))}.")
+        if crossing == "no crossing run":
+            lacking.append(row["name"])
+        elif len(row.get("corners", CORNERS)) == 1:
+            alone.append(row["name"])
+    text = [
+        heading("4. Sign-off rows", "="),
+        wrap(f"Every row of the sign-off is listed in the following table with its figure at the locked corners, "
+             f"from one run of ``{RUN_COMMAND}``, which ended in SIGNOFF {verdict}. The specification's rows come "
+             f"first, and the project's own rows follow, marked (project). Min and Max are the "
+             f"least and greatest figure over tt, ss_cold and ff_hot, and Typ is the figure at tt. A row that the "
+             f"specification sets at one corner shows that corner alone. Crossings gives the least and greatest "
+             f"figure over the eleven range crossings, on the {EXTRACTED}, from ``make crossings VIEW=extracted`` "
+             f"(each run ``signoff sim {CROSSING_CONFIG} BENCH --corner C``) on commit {commit}. Status is judged "
+             f"over every corner of the sign-off, the project corner fs_cold included. Figures are in the unit of "
+             f"their limit."),
+        table(["Row", "Limit", "Min", "Typ", "Max", "Crossings", "Source", "Status"], rows),
+    ]
+    if pending:
+        text.append(wrap("The rows below are on the pending list of the sign-off, with their reasons: "
+                         + "; ".join(f"{name} ({reason})" for name, reason in pending.items()) + "."))
+    if alone:
+        notes.append(f"The specification sets {listing(alone)} at one corner alone, so their crossing figures "
+                     f"are given for information and are not held to the limit.")
+    if lacking:
+        notes.append(f"The crossings record holds no figure for {listing(lacking)}, because the offset bench is a "
+                     f"mismatch run and the model benches are not run at the crossings.")
+    if notes:
+        text.append(wrap(" ".join(notes)))
+    return "\n\n".join(text)
+
+
+def corner_table(figures, rows):
+    """Rows of (label, bench, name, unit) against the locked corners."""
+    return table(["Parameter", *CORNERS, "Unit"],
+                 [[label, *(number(need(figures, bench, corner, name)) for corner in CORNERS), unit]
+                  for label, bench, name, unit in rows])
+
+
+def more_figures(limits, figures, runs, crossings, crossing_config, bbox, stage):
+    _, tables = crossings
+    levels = (("low", "CM 0.1 V"), ("mid", "CM VDD/2"), ("high", "CM VDD - 0.1 V"))
+    rejection = []
+    for what, stem in (("PSRR+ (vdd)", "psrr_vdd"), ("PSRR- (vss)", "psrr_vss"), ("CMRR", "cmrr")):
+        for frequency, hertz in (("1k", "1 kHz"), ("100k", "100 kHz")):
+            for level, words in levels:
+                rejection.append((f"{what}, {hertz}, {words}", "rejection", f"{stem}_{frequency}_db_{level}", "dB"))
+            rejection.append((f"{what}, {hertz}, least of the three", "rejection", f"{stem}_{frequency}_db_min", "dB"))
+
+    crossing_rows = []
+    if "iq" not in tables:
+        raise MeasureError(f"{CROSSINGS}: no iq runs in the part {CROSSING_VIEW}")
+    for corner in crossing_config["corner"]:
+        row = tables["iq"].get(corner["name"])
+        if row is None or "idd_ua" not in row:
+            raise MeasureError(f"{CROSSINGS}: no iq figure at {corner['name']}")
+        try:
+            current = number(float(row["idd_ua"]))
+        except ValueError:
+            current = row["idd_ua"]
+        crossing_rows.append([corner["name"], corner_words(corner), current])
+
+    offsets = [[f"Offset at {words}", *(number(need(figures, "offset", "ss_cold", f"{name}.{part}"))
+                                        for part in ("least", "greatest", "sigma"))]
+               for name, words in plots.OFFSET_LEVELS.items()]
+    width, height = bbox
+    area, stage_verdict = stage
+    return "\n\n".join([
+        heading("5. Further figures", "="),
+        wrap("The figures of this section have no row in the specification. Unless a table says otherwise, each "
+             "comes from a plain bench run at tt, ss_cold and ff_hot, and each table names its command, with C the "
+             "corner."),
+
+        heading("5.1 Slew rate and settling", "-"),
+        wrap(f"The slew rates below are taken between 10% and 90% of the 0.8 V follower step about mid-supply, "
+             f"from {sim_command('step')} on the {source_of(runs, 'step')}."),
+        corner_table(figures, [("Slew rate, rising", "step", "slew_rise_vus", "V/us"),
+                               ("Slew rate, falling", "step", "slew_fall_vus", "V/us"),
+                               ("Settling to 0.1%, rising", "step", "settle_rise_us", "us"),
+                               ("Settling to 0.1%, falling", "step", "settle_fall_us", "us"),
+                               ("Overshoot", "step", "overshoot_pct", "%")]),
+
+        heading("5.2 Stability", "-"),
+        wrap(f"The follower's least phase and gain margins over its input levels are given in the following "
+             f"table, from {sim_command('loopgain')} on the {source_of(runs, 'loopgain')}."),
+        corner_table(figures, [("Phase margin, least", "loopgain", "pm_min_deg", "deg"),
+                               ("Gain margin, least", "loopgain", "gain_margin_min_db", "dB")]),
+
+        heading("5.3 Supply and common-mode rejection", "-"),
+        wrap(f"The rejection of vdd (PSRR+), of vss (PSRR-) and of the input common mode (CMRR), each referred "
+             f"to the input as the differential gain over the gain from that source, is given in the following "
+             f"table at 1 kHz and 100 kHz. It is taken at input common-mode levels of 0.1 V, VDD/2 and "
+             f"VDD - 0.1 V with the output held at mid-supply, from {sim_command('rejection')} on the "
+             f"{source_of(runs, 'rejection')}."),
+        corner_table(figures, rejection),
+
+        heading("5.4 Noise", "-"),
+        wrap(f"The input-referred noise density of the follower, from .noise, is given in the following table, "
+             f"from {sim_command('noise')} on the {source_of(runs, 'noise')}. The stretch limit is 60 nV/rtHz at "
+             f"10 kHz."),
+        corner_table(figures, [("Noise at 1 kHz", "noise", "en_1k_nv", "nV/rtHz"),
+                               ("Noise at 10 kHz", "noise", "en_10k_nv", "nV/rtHz")]),
+
+        heading("5.5 Supply current", "-"),
+        wrap(f"The quiescent supply current with the input at mid-supply, averaged over a transient after the "
+             f"supply ramp, is given at the locked corners in the following table, from {sim_command('iq')} on "
+             f"the {source_of(runs, 'iq')}."),
+        corner_table(figures, [("Supply current", "iq", "idd_ua", "uA"),
+                               ("Reference current", "iq", "iref_ua", "uA")]),
+        wrap(f"The supply current at each range crossing is given in the following table, on the {EXTRACTED}, "
+             f"from ``signoff sim {CROSSING_CONFIG} iq --corner C`` as recorded in the crossings record. The "
+             f"specification sets its limit of 130 uA at typical alone."),
+        table(["Crossing", "Conditions", "Supply current (uA)"], crossing_rows),
+
+        heading("5.6 Output swing", "-"),
+        wrap(f"The output's distance from each rail into 10 kohm to mid-supply, with the input at 0 V and at VDD, "
+             f"is given in the following table, from {sim_command('swing')} on the {source_of(runs, 'swing')}. "
+             f"The bench runs at {at_words(spec_row(limits, 'swing'))} at every corner, as the swing row sets it."),
+        corner_table(figures, [("Gap to the low rail", "swing", "gap_low_mv", "mV"),
+                               ("Gap to the high rail", "swing", "gap_high_mv", "mV"),
+                               ("Gap, worse rail", "swing", "rail_gap_mv", "mV")]),
+
+        heading("5.7 Offset", "-"),
+        wrap(f"The untrimmed follower offset (out - src) over {OFFSET_SAMPLES} mismatch samples at ss_cold is "
+             f"given in the following table at the three input levels, from "
+             f"``signoff sim {CONFIG} offset --corner ss_cold --samples {OFFSET_SAMPLES}`` on the "
+             f"{source_of(runs, 'offset', ['ss_cold'])}. Its histogram is in section 7."),
+        table(["Parameter", "Least (mV)", "Greatest (mV)", "Sigma (mV)"], offsets),
+
+        heading("5.8 Area", "-"),
+        wrap(f"The drawn input stage has an area of {number(area)} um2, as ``signoff run "
+             f"signoff/input_stage.toml`` reports it (that sign-off ended in {stage_verdict}). Its bounding box, "
+             f"as ``make layout`` printed it from layout/input_stage.tcl, is {number(width)} um by "
+             f"{number(height)} um. The other three blocks are not drawn, so the buffer has no area figure."),
+    ])
+
+
+def model_params(runs):
+    """{corner: {name: (value, unit)}} of the model bench, the same names and units at every corner."""
+    params = {corner: read_model_params(run_folder(out_of(runs, "model", corner), "model", corner) / "model_params.csv")
+              for corner in CORNERS}
+    names = list(params["tt"])
+    for corner, found in params.items():
+        if list(found) != names or any(found[name][1] != params["tt"][name][1] for name in names):
+            raise MeasureError(f"model_params.csv at {corner} does not list the parameters and units of tt")
+    return params
+
+
+def out_of(runs, bench, corner):
+    if (bench, corner) not in runs:
+        raise MeasureError(f"no datasheet run of {bench} at {corner} in {RUNS}")
+    return runs[(bench, corner)].out
+
+
+def engineering(value, unit):
+    """value with an SI prefix that leaves 1 to 999 before the point."""
+    if value == 0 or not unit:
+        return f"{number(value)} {unit}".strip()
+    power = min(max(3 * math.floor(math.log10(abs(value)) / 3), -15), 9)
+    return f"{number(value / 10 ** power)} {PREFIXES[power]}{unit}"
+
+
+def model_section(figures, runs):
+    params = model_params(runs)
+    knots, scalars = {}, []
+    for name in params["tt"]:
+        knot = re.fullmatch(r"([a-z]+)_(\d+)", name)
+        if knot:
+            knots.setdefault(knot[1], []).append(int(knot[2]))
+        else:
+            scalars.append(name)
+    scalar_rows = [[name, *(engineering(*params[corner][name]) for corner in CORNERS)] for name in scalars]
+    count = {len(found) for found in knots.values()}
+    if len(count) > 1 or any(found != list(range(len(found))) for found in knots.values()):
+        raise MeasureError("the model's knot parameters do not share one grid of knots from 0")
+    last = max(count, default=1) - 1
+    knot_rows = [[f"{index:02d}", f"{index / last:.2f}",
+                  *(engineering(*params[corner][f"{family}_{index:02d}"]) for family in knots for corner in CORNERS)]
+                 for index in range(last + 1)]
+
+    compare = []
+    for corner in CORNERS:
+        curve = plots.read_ugf_compare(run_folder(out_of(runs, "model", corner), "model", corner) / "ugf_compare.csv")
+        compare.append(100 * max(abs(curve["ugf_model_mhz"] / curve["ugf_transistors_mhz"] - 1)))
+    transistors = source_of(runs, "model")
+    against = [
+        ("Least UGF", MODEL, "ugf_min_mhz", "MHz"),
+        ("Least UGF", transistors, "transistors_ugf_min_mhz", "MHz"),
+        ("UGF spread", MODEL, "ugf_spread", ""),
+        ("UGF spread", transistors, "transistors_ugf_spread", ""),
+        ("DC gain at mid-supply", MODEL, "gain_mid_db", "dB"),
+        ("DC gain at mid-supply", transistors, "transistors_gain_mid_db", "dB"),
+        ("UGF error, worst over CM", "model against transistors", "ugf_error_pct", "%"),
+        ("CM of the worst UGF error", "model against transistors", "cm_error_max_v", "V"),
+    ]
+    against_rows = [[label, source, *(number(need(figures, "model", corner, name)) for corner in CORNERS), unit]
+                    for label, source, name, unit in against]
+    against_rows.append(["UGF error from ugf_compare.csv", "model against transistors", *map(number, compare), "%"])
+    thd = [need(figures, "thd", "tt", name) for name in ("thd_dbc", "fundamental_v")]
+    thd_transistors = need(figures, "thd_transistors", "tt", "thd_dbc")
+    return "\n\n".join([
+        heading("6. Model", "="),
+        wrap("The Verilog-A model of the buffer (model/drago_rail.va, compiled with OpenVAF) takes its parameters "
+             "from block simulations of the transistors at the same corner, and the model bench then runs the "
+             "model and the whole buffer on the transistors in the open-loop set-up. Its figures against the "
+             f"transistors' at each locked corner are given in the following table, from {sim_command('model')}. "
+             f"The transistor figures are on the {transistors}. The last line is worked out here from the two UGF "
+             f"curves that the bench wrote, as a check of its printed error, which the model_agreement row holds to "
+             f"10%."),
+        table(["Parameter", "Source", *CORNERS, "Unit"], against_rows),
+        wrap("The model's parameters other than those at its common-mode knots are given in the following table, "
+             "as the model bench wrote them at each corner."),
+        table(["Parameter", *CORNERS], scalar_rows),
+        wrap(f"The parameters that the model interpolates over common mode are given at each of its {last + 1} "
+             f"knots in the following table. Knot k sits at a common mode of k/{last} of VDD, given as a share of "
+             f"VDD in the second column."),
+        table(["Knot", "CM / VDD", *(f"{family} {corner}" for family in knots for corner in CORNERS)], knot_rows),
+        wrap(f"The follower THD of the model for a {number(2 * thd[1])} Vpp sine at 1 kHz and 1.8 V is "
+             f"{number(thd[0])} dBc, from {sim_command('thd', 'tt')}, whose model takes its parameters from block "
+             f"runs on the {source_of(runs, 'thd', ['tt'])}. The same record on transistors, "
+             f"{sim_command('thd_transistors', 'tt')}, gives {number(thd_transistors)} dBc on the "
+             f"{source_of(runs, 'thd_transistors', ['tt'])}, as a check of the model."),
+    ])
+
+
+def curves(runs, plot_folder, figures_path):
+    made = Path(figures_path).stat().st_mtime
+    for name in (plots.UGF, plots.BODE, plots.STEP, plots.OFFSET, plots.NOISE, plots.THD):
+        path = Path(plot_folder) / name
+        if not path.is_file() or path.stat().st_mtime < made:
+            raise MeasureError(f"{path} is missing or older than {FIGURES}; run doc/plots.py first")
+    if not (ROOT / "doc" / LAYOUT_PICTURE).is_file():
+        raise MeasureError(f"doc/{LAYOUT_PICTURE} is missing; run klayout -zz -r doc/input_stage_layout.py")
+    captions = [
+        (plots.UGF, f"UGF and DC gain against input common mode at tt, ss_cold and ff_hot, {source_of(runs, 'openloop')} "
+                    f"({sim_command('openloop')}), with the model's UGF dashed ({sim_command('model')})."),
+        (plots.BODE, f"Open-loop gain and phase at mid-supply at tt, {source_of(runs, 'openloop', ['tt'])} "
+                     f"({sim_command('openloop', 'tt')})."),
+        (plots.STEP, f"Follower response to the 0.8 V step at tt, {source_of(runs, 'step', ['tt'])} "
+                     f"({sim_command('step', 'tt')})."),
+        (plots.OFFSET, f"Offset of the {OFFSET_SAMPLES} mismatch samples at ss_cold at each input level, "
+                       f"{source_of(runs, 'offset', ['ss_cold'])} "
+                       f"(``signoff sim {CONFIG} offset --corner ss_cold --samples {OFFSET_SAMPLES}``)."),
+        (plots.NOISE, f"Input-referred noise density at tt, ss_cold and ff_hot, {source_of(runs, 'noise')} "
+                      f"({sim_command('noise')})."),
+        (plots.THD, f"Output spectrum of the model as a follower for 1.4 Vpp at 1 kHz at tt, {MODEL} "
+                    f"({sim_command('thd', 'tt')})."),
+    ]
+    text = [heading("7. Curves", "="),
+            wrap("The curves below are drawn by doc/plots.py from the runs of the tables above.")]
+    for name, caption in captions:
+        text.append(f".. figure:: plots/{name}\n\n" + "\n".join(f"   {line}" for line in wrap(caption, 75).splitlines()))
+    text.append(f".. figure:: {LAYOUT_PICTURE}\n\n"
+                + "\n".join(f"   {line}" for line in wrap(
+                    "The drawn input stage, from layout/input_stage.tcl by ``make layout``, pictured by "
+                    "``klayout -zz -r doc/input_stage_layout.py``.", 75).splitlines()))
+    return "\n\n".join(text)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def compose(folder=FOLDER, signoff=SIGNOFF, plot_folder=plots.PLOTS):
+    limits = read_toml(ROOT / LIMITS)
+    config = read_toml(ROOT / CONFIG)
+    crossing_config = read_toml(ROOT / CROSSING_CONFIG)
+    figures, _ = read_figures(folder / FIGURES)
+    runs = read_runs(folder / RUNS)
+    values = read_values(Path(signoff) / "spec" / "values.csv")
+    verdict, pending = read_verdict(signoff)
+    check_signoff_view(signoff)
+    check_fresh([folder / FIGURES, folder / RUNS, Path(signoff) / "spec" / "values.csv"])
+    crossings = read_crossings(CROSSINGS)
+    _, ports = read_ports(ROOT / "cells" / "drago_rail.spice")
+
+    sections = [
+        banner(),
+        description(limits, config, read_state(folder / STATE), runs),
+        pins_and_supply(ports, values, limits, figures, runs),
+        block_diagram(read_diagram(README), config),
+        signoff_rows(limits, config, values, verdict, pending, crossings),
+        more_figures(limits, figures, runs, crossings, crossing_config, read_bbox(MAGIC_LOG),
+                     read_stage_area(STAGE_SIGNOFF)),
+        model_section(figures, runs),
+        curves(runs, plot_folder, folder / FIGURES),
+    ]
+    return "\n\n\n".join(sections) + "\n"
+
+
+def main():
+    try:
+        text = compose()
+    except MeasureError as error:
+        sys.exit(f"datasheet: {error}; doc/datasheet.rst was not written")
+    OUTPUT.write_text(text)
+    print(f"doc/datasheet.rst: {len(text.splitlines())} lines")
+
+
+if __name__ == "__main__":
+    main()

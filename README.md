@@ -43,8 +43,8 @@ The blocks and their ports, in SPICE order, are listed below. The buffer is inn 
 The input stage is drawn in Magic (layout/input_stage.tcl, 42.6 um by 54.4 um, 2336 um2) and every
 row below simulates its capacitance-only extraction, with the other three blocks on their schematics
 (junction areas and estimated wire loads). Each figure comes from one run of `signoff run
-signoff/drago_rail.toml`, and `make` prints them again. No model is built yet, so no figure comes
-from the model. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff,
+signoff/drago_rail.toml`, and `make` prints them again. The model rows compare the Verilog-A model
+(model/drago_rail.va) with the same transistors, and thd comes from the model alone. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff,
 1.98 V, 85 C). The project adds fs_cold (fs, 1.62 V, 0 C), where the AC benches once lost their
 operating point.
 
@@ -62,14 +62,29 @@ operating point.
 | function_tt | at most 10 mV | 0.48 | | | | follow | met |
 | function | at most 10 mV | 0.48 | 0.46 | 0.51 | 0.42 | follow | met |
 | noise (stretch) | at most 60 nV/rtHz | 82.4 | 98.8 | 79.2 | 97.3 | noise | unmet |
-| model_agreement | at most 10% | | | | | model | not built |
-| thd (stretch) | at most -60 dBc | | | | | model | not built |
+| model_agreement | at most 10% | 5.42 | 5.16 | 5.01 | 4.65 | model | met |
+| thd (stretch) | at most -60 dBc | -95.7 | | | | thd (model) | met |
+| model_ugf (project) | at least 1.5 MHz | 3.21 | 2.30 | 4.45 | 2.97 | model (model's own) | met |
+| model_ugf_spread (project) | at most 0.40 | 0.080 | 0.076 | 0.083 | 0.093 | model (model's own) | met |
 
 The offset sigma at ss_cold over the 200 samples is 1.64, 1.27 and 1.47 mV at 0.1 V, mid-supply and
 VDD - 0.1 V, and the worst sample is 5.56 mV (`signoff sim signoff/drago_rail.toml offset --corner
 ss_cold --samples 200`, extracted input stage). The noise at 10 kHz is flicker of the plain
 nfet_01v8 summing mirror, which gives 83% of it at tt. Open items, with their best figures, are
 listed in signoff/pending.
+
+The model's UGF lies 3% to 5% above the transistors' over the whole common-mode grid at every corner.
+The project's rows model_ugf and model_ugf_spread hold the model itself to the specification's UGF
+and spread limits, so that a circuit slip that moves the model fails on the model. The planted fault
+miller_cap_doubled (each class_ab Miller capacitor drawn at the whole compensation) is caught by
+model_ugf, and startup_stuck by supply_current. As a check of the model, the thd record on
+transistors (bench thd_transistors, no row) gives -95.2 dBc at tt. The model's equations, the block
+runs that give its parameters and its limits are in doc/model.rst.
+
+The datasheet, doc/datasheet.rst, gives every row at the locked corners with the crossings'
+extremes, and the figures that have no row (slew rate, gain margin, PSRR and CMRR, noise at 1 kHz
+and 10 kHz, supply current at every corner and crossing, swing, area, the model's parameters) with
+the command of each run, and its curves.
 
 The input stage has a sign-off of its own, `signoff run signoff/input_stage.toml`, which ends in
 SIGNOFF PASS. Its DRC (KLayout and Magic) is clean, its LVS matches, its extraction adds 722 fF of
@@ -89,7 +104,7 @@ are in doc/crossings.rst.
 
 ## 3. Use
 
-The sign-off command `signoff` is a tool this project needs, together with ngspice, Magic, Netgen,
+The sign-off command `signoff` is a tool this project needs, together with ngspice, OpenVAF, Magic, Netgen,
 KLayout and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that fails is on the pending list.
 
@@ -99,13 +114,19 @@ everything that fails is on the pending list.
 | `make layout` | Draws the input stage from layout/input_stage.tcl into build/layout/input_stage.gds with Magic. |
 | `make test` | Draws the input stage, runs the measurement tests, then `signoff run` on each configuration in signoff/. |
 | `make sim BENCH=openloop CORNER=ff_hot` | Runs one bench at one corner while designing. |
+| `make datasheet` | Runs the whole sign-off, the input stage's sign-off and every datasheet bench at tt, ss_cold and ff_hot by `signoff sim`, then draws doc/plots/ and writes doc/datasheet.rst. It installs matplotlib (pinned) for the plots and is not part of CI. |
 | `make crossings VIEW=extracted` | Runs every bench at every range crossing by `signoff sim` and rewrites that part of doc/crossings.rst (VIEW is schematic or extracted). It is not part of CI. |
 
-The measurements under meas/ need Python with NumPy, and their tests need pytest. .ci/run installs
-both, pinned, and calls `make test`.
+The model is compiled by OpenVAF (`openvaf`) inside the model and thd benches. The measurements
+under meas/ need Python with NumPy, and their tests need pytest. .ci/run installs both, pinned, and
+calls `make test`.
 
 ## 4. Documents
 
+- doc/datasheet.rst is the datasheet, with its curves in doc/plots/. Both are generated by `make
+  datasheet` (doc/datasheet.py and doc/plots.py).
+- doc/model.rst describes the Verilog-A model, where each of its parameters comes from, and its
+  agreement with the transistors.
 - doc/design_review.rst holds the faults found in the plan, each with the run or test that covers
   it, and the block runs of the pairs' headroom and the class-AB stack.
 - doc/design_failures.rst holds each design failure met so far, with its cause and fix.
