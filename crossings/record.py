@@ -8,12 +8,17 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas.rst import listing, table, wrap  # noqa: E402
+
 CONFIG = "crossings/crossings.toml"
 BUFFER_CONFIG = "signoff/drago_rail.toml"
 RECORD = ROOT / "doc" / "crossings.rst"
@@ -191,13 +196,6 @@ def tree_state():
 # ----------------------------------------------------------------------------
 # Writing the record
 # ----------------------------------------------------------------------------
-def table(header, rows):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(header), rule, *map(line, rows), rule]) + "\n"
-
-
 def head(corners):
     rows = [[corner["name"], corner["process"], f"{corner['temp']:g}", f"{corner['vdd']:g}",
              corner.get("res", "typical")] for corner in corners]
@@ -231,6 +229,7 @@ signoff/drago_rail.toml, so the benches, cells and simulator settings are
 those of the sign-off. They are listed in the following table.
 
 {table(["Crossing", "Process", "Temp (C)", "VDD (V)", "Resistors and capacitors"], rows)}
+
 """
 
 
@@ -263,7 +262,7 @@ def bench_section(number, bench, runs):
              f"crossing's name.")
     if conditions:
         intro += " The Run at column gives the settings that a row of this bench sets in place of the crossing's."
-    lines += ["", wrap(intro), "", table(header, rows).rstrip()]
+    lines += ["", wrap(intro), "", table(header, rows)]
 
     if failed := [(run.crossing, run.failure) for run in runs if run.failure]:
         lines += ["", "The failed runs and the first error that each printed are quoted below.", ""]
@@ -296,21 +295,6 @@ def placeholder(view):
     title = f"{list(VIEWS).index(view) + 2}. {VIEWS[view]}"
     return (f".. begin part {view}\n\n{title}\n{'=' * len(title)}\n\n"
             f"No run is recorded for this view yet.\n\n.. end part {view}\n")
-
-
-def listing(names):
-    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else names[0]
-
-
-def wrap(text, width=78):
-    lines, line = [], ""
-    for word in re.findall(r"``.*?``\S*|\S+", text):
-        if line and len(line) + 1 + len(word) > width:
-            lines.append(line)
-            line = word
-        else:
-            line = f"{line} {word}".strip()
-    return "\n".join(lines + [line])
 
 
 def find_part(text, view):

@@ -16,6 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import plots  # noqa: E402
 from meas.datasheet import (CONFIG, CORNERS, DRAWN, FIGURES, FOLDER, MODEL_BENCHES, OFFSET_SAMPLES, RUNS,  # noqa: E402
                             STATE, need, read_csv, read_figures, read_runs, read_state, run_folder)
+from meas import rst  # noqa: E402
+from meas.rst import listing, wrap  # noqa: E402
 from meas.wrdata import MeasureError  # noqa: E402
 
 LIMITS = "signoff/drago_rail.limits.toml"
@@ -64,32 +66,10 @@ def number(value, digits=3):
 
 
 def table(header, rows):
-    rows = [[str(cell) for cell in row] for row in rows]
     for row in rows:
-        if len(row) != len(header) or not row[0].strip():
-            raise MeasureError(f"table row {row} does not fit the header {header}")
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return "\n".join([rule, line(header), rule, *map(line, rows), rule])
-
-
-def wrap(text, width=78):
-    lines, line = [], ""
-    for word in re.findall(r"\S*``.*?``\S*|\S+", text):
-        if line and len(line) + 1 + len(word) > width:
-            lines.append(line)
-            line = word
-        else:
-            line = f"{line} {word}".strip()
-    return "\n".join(lines + [line])
-
-
-def listing(names):
-    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else names[0]
+        if not str(row[0]).strip():
+            raise MeasureError(f"table row {row} has no label")
+    return rst.table(header, rows)
 
 
 def heading(title, mark):
@@ -127,17 +107,21 @@ def corner_of(where):
     return re.split(r"[\s,]", where.strip(), maxsplit=1)[0]
 
 
-def read_verdict(folder):
-    """(verdict, {row: pending reason}) of the sign-off's report.json."""
+def read_report(folder, pick, what, hint=""):
+    """pick(report) of a sign-off's report.json, where what names the parts that pick takes."""
     path = Path(folder) / "report.json"
     if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
+        raise MeasureError(f"{path}: no such file{hint}")
     try:
-        report = json.loads(path.read_text())
-        items = report["checks"]["spec"]["items"]
-        verdict = report["verdict"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise MeasureError(f"{path}: no verdict or spec items ({error})") from None
+        return pick(json.loads(path.read_text()))
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"{path}: no {what} ({error})") from None
+
+
+def read_verdict(folder):
+    """(verdict, {row: pending reason}) of the sign-off's report.json."""
+    verdict, items = read_report(folder, lambda report: (report["verdict"], report["checks"]["spec"]["items"]),
+                                 "verdict or spec items")
     return verdict, {item["name"]: item["pending"] for item in items if item.get("pending")}
 
 
@@ -283,17 +267,10 @@ def read_bbox(path):
 
 def read_stage_area(folder):
     """(area in um2, verdict) of the input stage's own sign-off, from its report.json."""
-    path = Path(folder) / "report.json"
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file; run signoff run signoff/input_stage.toml")
-    try:
-        report = json.loads(path.read_text())
-        area = float(report["figures"]["input_stage.area_um2"])
-        verdict = report["verdict"]
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise MeasureError(f"{path}: no input_stage.area_um2 or verdict ({error})") from None
+    area, verdict = read_report(folder, lambda report: (float(report["figures"]["input_stage.area_um2"]), report["verdict"]),
+                                "input_stage.area_um2 or verdict", "; run signoff run signoff/input_stage.toml")
     if not math.isfinite(area) or area <= 0:
-        raise MeasureError(f"{path}: the input stage's area is {area}")
+        raise MeasureError(f"{folder}/report.json: the input stage's area is {area}")
     return area, verdict
 
 
@@ -654,19 +631,14 @@ def more_figures(limits, figures, runs, crossings, crossing_config, bbox, stage)
 
 def model_params(runs):
     """{corner: {name: (value, unit)}} of the model bench, the same names and units at every corner."""
-    params = {corner: read_model_params(run_folder(out_of(runs, "model", corner), "model", corner) / "model_params.csv")
+    params = {corner: read_model_params(run_folder(plots.out_folder(runs, "model", corner), "model", corner)
+                                        / "model_params.csv")
               for corner in CORNERS}
     names = list(params["tt"])
     for corner, found in params.items():
         if list(found) != names or any(found[name][1] != params["tt"][name][1] for name in names):
             raise MeasureError(f"model_params.csv at {corner} does not list the parameters and units of tt")
     return params
-
-
-def out_of(runs, bench, corner):
-    if (bench, corner) not in runs:
-        raise MeasureError(f"no datasheet run of {bench} at {corner} in {RUNS}")
-    return runs[(bench, corner)].out
 
 
 def engineering(value, unit):
@@ -697,7 +669,7 @@ def model_section(figures, runs):
 
     compare = []
     for corner in CORNERS:
-        curve = plots.read_ugf_compare(run_folder(out_of(runs, "model", corner), "model", corner) / "ugf_compare.csv")
+        curve = plots.read_ugf_compare(run_folder(plots.out_folder(runs, "model", corner), "model", corner) / "ugf_compare.csv")
         compare.append(100 * max(abs(curve["ugf_model_mhz"] / curve["ugf_transistors_mhz"] - 1)))
     transistors = source_of(runs, "model")
     against = [

@@ -27,6 +27,7 @@ OUTPUT_FREQUENCY_HZ = 1e3
 HIGH_WINDOW_S = (35e-6, 39e-6)
 UNITS = {"gm": "S", "vos": "V", "itail": "A", "r1": "Ohm", "rz": "Ohm", "ro": "Ohm", "cc": "F", "c1": "F", "gm2": "S", "swing": "V"}
 LOW_WINDOW_S = (75e-6, 79e-6)
+SETTLED_V = 1e-3
 
 
 # ----------------------------------------------------------------------------
@@ -127,6 +128,11 @@ def swing_parameters(path):
     table = read_table(path)
     time, out, vdd = (column(table, name, path) for name in ("time", "out", "vdd"))
     supply = float(vdd[-1])
+    for window in (HIGH_WINDOW_S, LOW_WINDOW_S):
+        _, held = signals.window(time, out, *window)
+        if np.ptp(held) > SETTLED_V:
+            raise MeasureError(f"{path}: out moves by {np.ptp(held) * 1e3:.3g} mV from {window[0] * 1e6:g} us "
+                               f"to {window[1] * 1e6:g} us, so it has not settled at its limit")
     high = signals.mean_over(time, out, *HIGH_WINDOW_S)
     low = signals.mean_over(time, out, *LOW_WINDOW_S)
     if high < 0.75 * supply or low > 0.25 * supply:

@@ -128,6 +128,13 @@ def test_swing_from_both_limits(tmp_path):
     assert found["swing_low"] == pytest.approx(0.016, abs=1e-6)
 
 
+def test_swing_run_still_moving_is_refused(tmp_path):
+    # out still slews through the high window
+    generate.overdriven(tmp_path / "swing.txt", VDD, high=VDD - 0.024, low=0.016, constant=20e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        model.swing_parameters(tmp_path / "swing.txt")
+
+
 def test_swing_run_that_never_reached_a_rail_is_refused(tmp_path):
     generate.overdriven(tmp_path / "swing.txt", VDD, high=1.0, low=0.8)
     with pytest.raises(MeasureError, match="not driven"):

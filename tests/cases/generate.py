@@ -272,11 +272,11 @@ def miller(out_path, gate_path, rz, cc, c1, gm2, ro):
     write(gate_path, [[("frequency", frequency), ("gate", gate), ("drive", gm2 + s * 1e-15)]])
 
 
-def overdriven(path, vdd, high, low, step_s=100e-9, stop=80e-6):
+def overdriven(path, vdd, high, low, step_s=100e-9, stop=80e-6, constant=2e-6):
     """swing.txt of the model bench: out settles at high until 40 us, then at low."""
     time = np.arange(0, stop + step_s / 2, step_s)
-    out = np.where(time < 40e-6, high - (high - vdd / 2) * np.exp(-time / 2e-6),
-                   low + (high - low) * np.exp(-(time - 40e-6) / 2e-6))
+    out = np.where(time < 40e-6, high - (high - vdd / 2) * np.exp(-time / constant),
+                   low + (high - low) * np.exp(-(time - 40e-6) / constant))
     write(path, [{"time": time, "out": out, "vdd": np.full_like(time, vdd)}])
 
 
