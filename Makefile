@@ -9,17 +9,19 @@ CORNER     ?= tt
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/input_stage.gds
 MATPLOTLIB := 3.11.2
+TOOLS      := magic ngspice netgen klayout openvaf signoff $(firstword $(PYTHON))
 
 .PHONY: all signoff layout test meas-test sim crossings datasheet lock clean
+.PHONY: check-kit check-layout check-tools check-signoff check-python
 
 all: signoff
 
 # whole buffer, every row at every corner
-signoff: layout
+signoff: check-tools layout
 	signoff run signoff/drago_rail.toml -v
 
 # drawn input stage, from its Magic script
-layout:
+layout: check-layout
 	rm -f $(LAYOUT)
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_stage.tcl < /dev/null > build/layout/magic.log 2>&1
@@ -27,7 +29,7 @@ layout:
 	@grep "input_stage bbox" build/layout/magic.log
 
 # measurement tests, then every configuration
-test: layout meas-test
+test: check-tools layout meas-test
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
@@ -35,21 +37,21 @@ test: layout meas-test
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-meas-test:
+meas-test: check-python
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing
-sim: layout
+sim: check-tools layout
 	signoff sim signoff/drago_rail.toml $(BENCH) --corner $(CORNER)
 
 # every bench at every range crossing, into doc/crossings.rst
-crossings:
+crossings: check-tools
 	$(PYTHON) crossings/record.py --view $(or $(VIEW),schematic) $(if $(JOBS),-j $(JOBS))
 
 # whole sign-off, the datasheet's bench runs, plots and doc/datasheet.rst.
 # Not part of CI, so matplotlib is installed here alone. SIGNOFF OPEN exits 0
 # and goes on, while FAIL and ERROR stop the target.
-datasheet: layout
+datasheet: check-tools layout
 	$(PYTHON) -m pip install --quiet matplotlib==$(MATPLOTLIB)
 	signoff run signoff/drago_rail.toml
 	signoff run signoff/input_stage.toml
@@ -57,8 +59,34 @@ datasheet: layout
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/datasheet.py
 
-lock:
+lock: check-signoff
 	signoff lock
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+# Each check stops make with one line before a tool runs, because Magic
+# without its rc file prints hundreds of lines that hide the cause.
+on-path = missing=$$(for tool in $(1); do command -v $$tool > /dev/null || printf ' %s' $$tool; done); \
+	test -z "$$missing" || { echo "missing from PATH:$$missing" >&2; exit 1; }
+
+# PDK_ROOT and its sky130A
+check-kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "PDK_ROOT=$(PDK_ROOT) holds no sky130A ($(MAGICRC) is missing)" >&2; exit 1; }
+
+# tools on PATH
+check-layout: check-kit
+	@$(call on-path,magic)
+
+check-tools: check-kit
+	@$(call on-path,$(TOOLS))
+
+check-signoff:
+	@$(call on-path,signoff)
+
+check-python:
+	@$(call on-path,$(firstword $(PYTHON)))

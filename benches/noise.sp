@@ -1,22 +1,24 @@
-drago-rail follower input noise spectrum from 10 Hz to 10 MHz
+drago-rail follower input noise spectrum at three input levels
 * ----------------------------------------------------------------------------
 * noise.sp  Follower noise referred to the input source
 * ----------------------------------------------------------------------------
 .include ../cells/drago_rail.spice
+.csparam supply = {vdd}
 
 * Sparse 1.3 is named, because KLU breaks .noise
 .option sparse
 
 * Supply and load
-* The ramps serve the transient that seeds the operating point alone.
+* The ramps serve the transient that seeds the first operating point alone.
 vsup  vdd  0    dc {vdd}   pwl(0 0 10u {vdd})
 vgnd  vss  0    0
 vmid  mid  0    dc {vdd/2} pwl(0 0 10u {vdd/2})
 cload out  mid  10p
 rload out  mid  10k
 
-* Input at mid-supply, with the ac value that .noise needs
-vin   src  0    dc {vdd/2} ac 1 pwl(0 0 10u {vdd/2})
+* Input level, with the ac value that .noise needs
+.param level = {vdd/2}
+vin   src  0    dc {level} ac 1 pwl(0 0 10u {level})
 rinp  src  inp  1k
 vfb   out  inn  0
 
@@ -31,22 +33,43 @@ set wr_vecnames
 * A failed operating point must stop the run, not fall back to a transient
 optran 1 1 1 0 10u 0
 
-* op from a ramped supply, then the noise run from that op
+* levels 0.1 V, mid-supply and VDD - 0.1 V, mid-supply first
+let grid = vector(3)
+let grid[0] = supply/2
+let grid[1] = 0.1
+let grid[2] = supply - 0.1
+
+* first hints from a ramped supply at mid-supply
 tran 50n 30u uic
 .include hints_take.inc
-reset
-op
-.include hints_take.inc
-let hint = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
-set iref_op = $&hint
-reset
 
-* spectrum with each device's share at every point
+* op then the spectrum at each level, each op starting from the one before
 * 10 per decade from 10 Hz puts 1 kHz and 10 kHz exactly on points. A swept
-* .noise leaves its integrated plot current, so the spectrum is picked first.
-noise v(out) vin dec 10 10 10meg 1
-setplot noise1
-let iref = 0*real(frequency) + $iref_op
-wrdata noise.txt all
+* .noise leaves its integrated plot current, so the spectrum plot is named.
+unset appendwrite
+setplot const
+let index = 0
+while index < length(grid)
+  let hint = grid[index]
+  set level = $&hint
+  alterparam level = $level
+  reset
+  op
+  .include hints_take.inc
+  let hint = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
+  set iref_op = $&hint
+  let hint = 2*index + 1
+  set spectrum = noise{$&hint}
+  reset
+  noise v(out) vin dec 10 10 10meg 1
+  setplot $spectrum
+  let cm = 0*real(frequency) + $level
+  let iref = 0*real(frequency) + $iref_op
+  let vdd_v = 0*real(frequency) + supply
+  wrdata noise.txt all
+  set appendwrite
+  setplot const
+  let index = index + 1
+end
 .endc
 .end

@@ -9,12 +9,12 @@
 * ---- beta multiplier ---------------------------------------------------------
 xmr1  vgn vgn vss vss sky130_fd_pr__nfet_01v8   w=40   l=4  nf=4  as=8.7    ad=5.8    ps=61.74 pd=41.16  $ diode, W/L 10 puts 2 uA near gm/Id 22, weak inversion
 xmr2  vgp vgn nr  vss sky130_fd_pr__nfet_01v8   w=160  l=4  nf=16 as=26.1   ad=23.2   ps=185.2 pd=164.6  $ K = 4 of xmr1 in one device, gm/Id near 24
-xrr   nr  vss vss     sky130_fd_pr__res_high_po w=1    l=73                                               $ 24 kohm, n UT ln(4) / R = 2 uA at tt
+xrr   nr  vss vss     sky130_fd_pr__res_high_po w=1.41 l=103.4                                            $ 24 kohm at a kit width, n UT ln(4) / R = 2 uA at tt
 xmp1  vgn vgp vdd vdd sky130_fd_pr__pfet_01v8   w=20   l=4  nf=2  as=5.8    ad=2.9    ps=41.16 pd=20.58  $ L 4 keeps the 1:1 copy within 0.3% at unequal Vsd
 xmp2  vgp vgp vdd vdd sky130_fd_pr__pfet_01v8   w=20   l=4  nf=2  as=5.8    ad=2.9    ps=41.16 pd=20.58  $ diode, Vsg near 1.1 V leaves xmr2 0.4 V at ss_cold
 
 * ---- output sinks ------------------------------------------------------------
-xmot  ibt vgn vss vss sky130_fd_pr__nfet_01v8   w=40   l=4  nf=4  as=8.7    ad=5.8    ps=61.74 pd=41.16  $ copy of xmr1, long L for bias accuracy, vdsat near 0.05 V
+xmot  ibt vgn vss vss sky130_fd_pr__nfet_01v8   w=60   l=4  nf=6  as=11.6   ad=8.7    ps=82.32 pd=61.74  $ 1.5 x xmr1, 3 uA sets the 12 uA tail
 xmos  ibs vgn vss vss sky130_fd_pr__nfet_01v8   w=40   l=4  nf=4  as=8.7    ad=5.8    ps=61.74 pd=41.16  $ copy of xmr1, long L for bias accuracy, vdsat near 0.05 V
 xmoa  iab vgn vss vss sky130_fd_pr__nfet_01v8   w=40   l=4  nf=4  as=8.7    ad=5.8    ps=61.74 pd=41.16  $ copy of xmr1, long L for bias accuracy, vdsat near 0.05 V
 

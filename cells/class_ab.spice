@@ -21,7 +21,7 @@ xmabpr vabp vabp yp  yp  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.5   as=2.32   a
 
 * floating current source
 xmfp  fn   vabp fp  fp  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5   as=5.8    ad=5.8    ps=40.58   pd=40.58    $ matched to xmabp, well at fp
-xmfn  fp   vabn fn  vss sky130_fd_pr__nfet_01v8_lvt w=2   l=1   as=0.58  ad=0.58  ps=4.58   pd=4.58   $ 0.4 x xmabn, keeps xmfp on when the n pair starves the mirror
+xmfn  fp   vabn fn  vss sky130_fd_pr__nfet_01v8_lvt w=1   l=2   as=0.29  ad=0.29  ps=2.58   pd=2.58   $ 0.1 x xmabn, keeps xmfp on when the n pair starves the mirror
 
 * class-AB control
 xmabp gn   vabp gp  gp  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5   as=5.8    ad=5.8    ps=40.58   pd=40.58    $ 2.5 x replica, well at gp
@@ -32,10 +32,13 @@ xmp   out  gp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40  l=1   as=11.6  ad=11.6
 xmn   out  gn   vss vss sky130_fd_pr__nfet_01v8_lvt w=20  l=1   as=5.8   ad=5.8   ps=40.58  pd=40.58  $ about 40 uA idle, drives the load to 40 mV of vss
 
 * Miller compensation, one branch to each gate
-xrzp  out  rzp  vss     sky130_fd_pr__res_high_po w=1 l=16                                          $ nulling resistor to gp
-xccp  gp   rzp          sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                        $ 2.1 pF, top plate at the gate
-xrzn  out  rzn  vss     sky130_fd_pr__res_high_po w=1 l=16                                          $ nulling resistor to gn
-xccn  gn   rzn          sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                        $ 2.1 pF, top plate at the gate
+* Each Cc is two 28 x 28 um units, inside the kit generator's 30 um limit.
+xrzp  out  rzp  vss     sky130_fd_pr__res_high_po w=1.41 l=23                                       $ nulling resistor to gp, 5.5 kohm
+xccp1 gp   rzp          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ 1.6 pF unit, top plate at the gate
+xccp2 gp   rzp          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ 3.2 pF in all keeps the UGF near 3 MHz at the 12 uA tail
+xrzn  out  rzn  vss     sky130_fd_pr__res_high_po w=1.41 l=23                                       $ nulling resistor to gn, 5.5 kohm
+xccn1 gn   rzn          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ 1.6 pF unit, top plate at the gate
+xccn2 gn   rzn          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ 3.2 pF in all keeps the UGF near 3 MHz at the 12 uA tail
 
 * wire loads (estimates)
 cgp   gp   vss 20f

@@ -589,11 +589,15 @@ def more_figures(limits, figures, runs, crossings, crossing_config, bbox, stage)
         corner_table(figures, rejection),
 
         heading("5.4 Noise", "-"),
-        wrap(f"The input-referred noise density of the follower, from .noise, is given in the following table, "
-             f"from {sim_command('noise')} on the {source_of(runs, 'noise')}. The stretch limit is 60 nV/rtHz at "
-             f"10 kHz."),
-        corner_table(figures, [("Noise at 1 kHz", "noise", "en_1k_nv", "nV/rtHz"),
-                               ("Noise at 10 kHz", "noise", "en_10k_nv", "nV/rtHz")]),
+        wrap(f"The input-referred noise density of the follower, from .noise at input levels of 0.1 V, VDD/2 and "
+             f"VDD - 0.1 V, is given in the following table, from {sim_command('noise')} on the "
+             f"{source_of(runs, 'noise')}. Each worst figure is the greatest of the three levels, and the stretch "
+             f"limit of 60 nV/rtHz at 10 kHz applies to it."),
+        corner_table(figures, [("Noise at 1 kHz, worst level", "noise", "en_1k_nv", "nV/rtHz"),
+                               ("Noise at 10 kHz, CM 0.1 V", "noise", "en_10k_low_nv", "nV/rtHz"),
+                               ("Noise at 10 kHz, CM VDD/2", "noise", "en_10k_mid_nv", "nV/rtHz"),
+                               ("Noise at 10 kHz, CM VDD - 0.1 V", "noise", "en_10k_high_nv", "nV/rtHz"),
+                               ("Noise at 10 kHz, worst level", "noise", "en_10k_nv", "nV/rtHz")]),
 
         heading("5.5 Supply current", "-"),
         wrap(f"The quiescent supply current with the input at mid-supply, averaged over a transient after the "
@@ -730,7 +734,7 @@ def curves(runs, plot_folder, figures_path):
         (plots.OFFSET, f"Offset of the {OFFSET_SAMPLES} mismatch samples at ss_cold at each input level, "
                        f"{source_of(runs, 'offset', ['ss_cold'])} "
                        f"(``signoff sim {CONFIG} offset --corner ss_cold --samples {OFFSET_SAMPLES}``)."),
-        (plots.NOISE, f"Input-referred noise density at tt, ss_cold and ff_hot, {source_of(runs, 'noise')} "
+        (plots.NOISE, f"Input-referred noise density at mid-supply at tt, ss_cold and ff_hot, {source_of(runs, 'noise')} "
                       f"({sim_command('noise')})."),
         (plots.THD, f"Output spectrum of the model as a follower for 1.4 Vpp at 1 kHz at tt, {MODEL} "
                     f"({sim_command('thd', 'tt')})."),

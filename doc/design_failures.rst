@@ -169,3 +169,83 @@ At ss, 0 C and 1.62 V with low resistors and capacitors the follow bench
 printed an error of 0.3027 mV, and signoff refused to judge it, since a value
 that small looks like a figure printed in volts. The error is in mV, so the
 follow bench lists ``error_max_mv`` in ``as_printed``.
+
+11. Floating source cut off again by the lvt mirror
+===================================================
+
+With the bottom mirror changed to nfet_01v8_lvt and the tail raised to
+12 uA (section 12), the openloop run at tt printed a UGF spread of 0.134.
+The UGF was smooth from 2.98 to 3.22 MHz except for a narrow dip to
+2.83 MHz at CM 0.86 V. A run in 5 mV steps put the dip between 0.85 and
+0.87 V.
+
+Cause. The same as in section 1. The lvt mirror holds its gate fn lower
+than the nfet_01v8 mirror did, which raises the Vgs of the floating source
+NMOS xmfn, and the larger tail leaves the mirror's input branch only
+12 - 6 = 6 uA once the n pair takes the tail. xmfn then carried 8 uA, the whole branch, and the
+PMOS half xmfp fell from 3.3 uA at CM 0.80 V to 0.2 nA at 0.865 V.
+
+Fix. The top sources are 14 uA (W 94.5 um, L 6 um, at the same current
+density), so a fold node keeps 8 uA with the whole tail in it, and xmfn is
+W 1 um, L 2 um, a tenth of xmabn, so it carries about 2 uA. At tt xmfp keeps
+5.6 uA at CM 0.92 V, and the UGF runs from 2.92 to 3.17 MHz with no dip
+(spread 0.087).
+
+12. Noise at 10 kHz, second attempt
+===================================
+
+The noise bench now runs .noise at 0.1 V, mid-supply and VDD - 0.1 V and
+prints the worst level as en_10k_nv. On the circuit of the first attempt
+(section 8) the worst level is 0.1 V at every corner, where the p pair's
+current adds to the top sources' in the bottom mirror, and it read 119.0,
+125.1, 113.6 and 125.4 nV/rtHz at tt, ss_cold, ff_hot and fs_cold (127.3 at
+ss, 85 C, 1.62 V). The mirror (nfet_01v8, 16 uA at 0.1 V) gave 94% of it
+at tt.
+
+Cause. Referred to the input, the mirror's noise scales with its gm over
+the input pair's gm and with its own gate-referred noise. At 0.1 V the
+mirror carried four times the current of one p pair device, and plain
+nfet_01v8 has about 4.5 times the gate-referred flicker of nfet_01v8_lvt of
+the same size and bias. Area alone could not close the gap without moving
+the mirror's pole too close to the UGF.
+
+Changes. Each of them was run with ``signoff sim signoff/drago_rail.toml
+BENCH --corner C`` on the extracted input stage:
+
+- bottom mirror nfet_01v8_lvt, W 40 um, L 4 um (160 um2, W/L 10);
+- tail 12 uA, from a 3 uA ibt (xmot in bias_ref at 1.5 times xmr1), so the
+  input stage and its drawing are unchanged and the pairs' gm rises 1.4
+  times;
+- top sources 14 uA and xmfn a tenth of xmabn (section 11);
+- Miller capacitance 3.2 pF in each branch (two 28 x 28 um units), so the
+  UGF stays near 3 MHz.
+
+With the mirror at L 3 um the offset sigma at 0.1 V was 2.12 mV at ss_cold
+(200 samples), over the 2.0 mV margin that the offset row needs, because
+the lvt mirror's Avt is 1.6 times that of nfet_01v8. L 4 um at the same
+width brought it to 1.83 mV, and cost 3 degrees of phase margin at ff_hot
+(74.3 to 71.3 degrees). L 4.6 um gave 1.71 mV but 68.5 degrees.
+
+The noise at 10 kHz after the change is given below in nV/rtHz, from the
+noise bench at each corner.
+
+=========  ======  ==========  ===========  =====
+Corner     0.1 V   mid-supply  VDD - 0.1 V  worst
+=========  ======  ==========  ===========  =====
+tt         41.4    34.7        34.6         41.4
+ss_cold    42.5    39.0        36.3         42.5
+ff_hot     41.7    36.0        35.6         41.7
+fs_cold    42.2    37.9        33.2         42.2
+=========  ======  ==========  ===========  =====
+
+The stretch row of 60 nV/rtHz is met at every level of every corner, so no
+third attempt was made. The figures at the range crossings are in
+doc/crossings.rst. What the change cost, at tt unless a corner is named:
+
+- supply current 103.6 to 109.2 uA;
+- Miller capacitance 2 x 2.1 to 2 x 3.2 pF, 1088 um2 more MIM;
+- mirror pole 34.0 to 23.3 MHz (19.6 MHz at ff_hot), with the least phase
+  margin at ff_hot 71.3 degrees (67.6 before);
+- offset sigma at ss_cold 1.64, 1.27 and 1.47 mV to 1.83, 1.55 and
+  1.45 mV at 0.1 V, mid-supply and VDD - 0.1 V;
+- rising slew rate 1.63 to 1.58 V/us.

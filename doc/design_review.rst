@@ -13,8 +13,9 @@ The plan of the buffer was read against the specification before design work
 began, and the faults that could be shown with a concrete failing case were
 fixed in the plan. The table below gives each finding with its failing case,
 its severity, the fix or the reason for none, and the test or run that covers
-it. Findings L to N came from a review of the first circuit, and O to S from
-a review of the work that drew the input stage.
+it. Findings L to N came from a review of the first circuit, O to S from
+a review of the work that drew the input stage, and T to V from a review of
+the drawn stage and the model.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,9 @@ a review of the work that drew the input stage.
        half of the seed sets.
      - High
      - Gate areas set from the kit's Avt: p pair 165 um2 per device, n pair
-       42 um2, summing sources 486 um2, bottom mirror 120 um2 (after finding
-       N). The mirror's gate capacitance is part of the phase margin budget.
+       42 um2, summing sources 567 um2, bottom mirror 160 um2 of
+       nfet_01v8_lvt (after findings N and T). The mirror's gate capacitance
+       is part of the phase margin budget.
      - offset_yield row at ss_cold with 200 samples (offset bench, which
        prints offset_max_mv beside held).
    * - B
@@ -208,6 +210,46 @@ a review of the work that drew the input stage.
      - The crossings are run on the schematic and again on the extracted
        input stage, and both parts are kept.
      - doc/crossings.rst, parts 2 and 3.
+   * - T
+     - The noise bench ran at mid-supply alone, which at tt is the n pair's
+       region. At ss, 85 C, 1.62 V the follower's noise at 10 kHz was
+       127.9 nV/rtHz at CM 0.3 V against 110.6 at mid-supply, because the
+       p pair's current adds to the bottom mirror's.
+     - Low
+     - The noise bench runs .noise at 0.1 V, mid-supply and VDD - 0.1 V and
+       prints each level and the worst as en_10k_nv. The bottom mirror is
+       nfet_01v8_lvt and the tail 12 uA, so the worst level reads 41.4 to
+       42.5 nV/rtHz at the four corners (doc/design_failures.rst,
+       section 12).
+     - noise row (stretch) at every corner; noise at the 11 range
+       crossings (doc/crossings.rst); tests of meas/noise.py with a known
+       density at each level and the worst in each place.
+   * - U
+     - cap_mim_m3_1 at 32 x 32 um is over the 30 um that the kit's Magic
+       generator draws, so the drawn Cc would be about 12% low.
+       res_high_po at w = 1 um is none of the kit's widths (0.35, 0.69,
+       1.41, 2.85, 5.73 um) and has no drawn equivalent.
+     - Medium
+     - Each Miller capacitor is two 28 x 28 um units, each its own
+       instance. Rz is w = 1.41 um, l = 23 um (5.5 kohm) and the
+       reference resistor w = 1.41 um, l = 103.4 um (24.0 kohm against
+       24.1 kohm at w = 1 um, tt). The Miller fault is rebased to four units
+       in each branch.
+     - every row of the buffer's sign-off after the change; the fault
+       miller_cap_doubled; LVS of class_ab and bias_ref once they are
+       drawn.
+   * - V
+     - The class-AB replicas (W 1.3 to 2.6 um) fall in other model bins
+       than the devices they copy (W 5 to 40 um), so the idle output
+       current is 38 uA against the 31 uA of the ratios, and each replica
+       holds 1.3 to 4 um2 of gate. Supply current sigma 4.0 uA over 40
+       mismatch samples at tt, phase margin sigma 0.6 degrees over 16 at
+       ff_hot. No row is at risk.
+     - Low
+     - No change yet. The ratios are to be built from unit fingers of one
+       width when class_ab is drawn.
+     - iq and loopgain with mismatch samples, once class_ab is drawn (not
+       run yet).
 
 2. Block runs
 =============

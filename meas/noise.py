@@ -1,15 +1,17 @@
 # ----------------------------------------------------------------------------
-# noise.py  Input-referred noise spectrum and its largest sources
+# noise.py  Input-referred noise at three input levels
 # ----------------------------------------------------------------------------
 import numpy as np
 
+from meas import grid
 from meas.startup import check_band
-from meas.wrdata import MeasureError, column, main, read_table
+from meas.wrdata import MeasureError, column, main, read_blocks
 
 DATA = "noise.txt"
 PLOT = "noise_spectrum.csv"
 LISTING_HZ = 1e4
-FIGURES = {"en_10k_nv": 1e4, "en_1k_nv": 1e3}
+FIGURES = {"en_10k": 1e4, "en_1k": 1e3}
+LEVELS = ("low", "mid", "high")
 FREQUENCY_TOLERANCE = 1e-6
 LISTED = 10
 
@@ -32,32 +34,71 @@ def point(frequency, target, path):
     return int(hits[0])
 
 
+def spectrum(block, path):
+    """(input level, VDD, frequency, input-referred density, output density) of one level's block."""
+    frequency = column(block, "frequency" if "frequency" in block else "frequency.re", path)
+    referred = column(block, "inoise_spectrum", path)
+    total = column(block, "onoise_spectrum", path)
+    level, vdd, iref = (float(np.median(column(block, name, path))) for name in ("cm", "vdd_v", "iref"))
+    where = f"{path} at {level:.4g} V"
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{where}: the frequency axis is not positive and rising")
+    check_band(iref, where)
+    if not np.all(referred > 0) or not np.all(total > 0):
+        raise MeasureError(f"{where}: the noise density is not positive at every point")
+    return level, vdd, frequency, referred, total
+
+
+def name_levels(levels, vdd, path):
+    """{'low', 'mid', 'high'}: block index, for levels of exactly 0.1 V, VDD / 2 and VDD - 0.1 V."""
+    targets = {"low": grid.EDGE_V, "mid": vdd / 2, "high": vdd - grid.EDGE_V}
+    named = {}
+    for name, target in targets.items():
+        hits = [index for index, level in enumerate(levels) if abs(level - target) <= grid.TOLERANCE_V]
+        if len(hits) != 1:
+            raise MeasureError(f"{path}: {len(hits)} noise runs at {target:.4g} V, where one was expected")
+        named[name] = hits[0]
+    if len(levels) != len(named):
+        raise MeasureError(f"{path}: {len(levels)} noise runs, where three were expected")
+    return named
+
+
 def measure(folder):
     path = folder / DATA
-    table = read_table(path)
-    frequency = column(table, "frequency" if "frequency" in table else "frequency.re", path)
-    referred = column(table, "inoise_spectrum", path)
-    total = column(table, "onoise_spectrum", path)
-    iref = column(table, "iref", path)
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MeasureError(f"{path}: the frequency axis is not positive and rising")
-    check_band(float(np.median(iref)), path)
-    if not np.all(referred > 0) or not np.all(total > 0):
-        raise MeasureError(f"{path}: the noise density is not positive at every point")
+    blocks = read_blocks(path)
+    runs = [spectrum(block, path) for block in blocks]
+    supplies = np.array([run[1] for run in runs])
+    if np.ptp(supplies) > grid.TOLERANCE_V:
+        raise MeasureError(f"{path}: the runs disagree on VDD")
+    named = name_levels([run[0] for run in runs], supplies[0], path)
+
+    # each figure at each level, and the worst level
+    figures = {}
+    for stem, target in FIGURES.items():
+        density = {name: 1e9 * float(runs[index][3][point(runs[index][2], target, path)])
+                   for name, index in named.items()}
+        worst = max(LEVELS, key=lambda name: density[name])
+        figures[f"{stem}_nv"] = density[worst]
+        figures.update({f"{stem}_{name}_nv": density[name] for name in LEVELS})
+        figures[f"cm_{stem}_worst_v"] = runs[named[worst]][0]
+
+    # largest sources at the worst level, referred to the input
+    worst = max(named.values(), key=lambda index: runs[index][3][point(runs[index][2], LISTING_HZ, path)])
+    level, _, frequency, referred, total = runs[worst]
     listing = point(frequency, LISTING_HZ, path)
-    parts = sources(table, listing)
+    parts = sources(blocks[worst], listing)
     if not parts:
         raise MeasureError(f"{path}: no device noise is listed")
-    figures = {name: 1e9 * float(referred[point(frequency, target, path)]) for name, target in FIGURES.items()}
 
+    # datasheet curve at mid-supply
+    _, _, curve_frequency, curve, _ = runs[named["mid"]]
     with open(folder / PLOT, "w") as plot:
         plot.write("frequency_hz,en_nv\n")
-        for hertz, density in zip(frequency, referred):
+        for hertz, density in zip(curve_frequency, curve):
             plot.write(f"{hertz:.6g},{1e9 * density:.6g}\n")
 
-    # largest sources, referred to the input
     gain = total[listing] / referred[listing]
-    print(f"Largest noise sources at {LISTING_HZ / 1e3:g} kHz, referred to the input:")
+    print(f"Largest noise sources at {LISTING_HZ / 1e3:g} kHz and {level:.4g} V, referred to the input:")
     for device, density in sorted(parts.items(), key=lambda item: -item[1])[:LISTED]:
         print(f"  {device:<60s} {1e9 * density / gain:9.3f} nV/rtHz {100 * (density / total[listing]) ** 2:6.1f} %")
     return figures

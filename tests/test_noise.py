@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_noise.py  Input noise spectrum and source listing
+# test_noise.py  Input noise at three levels and its largest sources
 # ----------------------------------------------------------------------------
 from pathlib import Path
 
@@ -10,11 +10,20 @@ from cases import generate
 from meas import noise
 
 CASES = Path(__file__).parent / "cases"
+VDD = 1.62
+LOW, MID, HIGH = 0.1, VDD / 2, VDD - 0.1
+BENCH_ORDER = (MID, LOW, HIGH)
+OTHER_ORDER = (HIGH, LOW, MID)
 
 
 def flicker(density):
     """A 1/f part of the given density at 10 kHz."""
     return lambda frequency: density * np.sqrt(1e4 / frequency)
+
+
+def corner(white):
+    """A white density with its flicker corner at 20 kHz."""
+    return lambda frequency: white * np.sqrt(1 + 2e4 / frequency)
 
 
 SOURCES = {
@@ -24,82 +33,160 @@ SOURCES = {
     "rinp": {"thermal": 4.07e-9, "1overf": 0.0},
 }
 
-
-def corner_noise(frequency):
-    # 40 nV/rtHz white with its flicker corner at 20 kHz
-    return 40e-9 * np.sqrt(1 + 2e4 / frequency)
-
-
-def test_known_densities_at_1k_and_10k(tmp_path, run_post):
-    generate.noise(tmp_path / noise.DATA, corner_noise, SOURCES, gain=0.999)
-    code, found, out, _ = run_post(noise, tmp_path)
-    assert code == 0
-    assert found == {"en_10k_nv": pytest.approx(40 * np.sqrt(3), rel=1e-6),
-                     "en_1k_nv": pytest.approx(40 * np.sqrt(21), rel=1e-6)}
+# the same devices ranked otherwise, for the level that is worst
+WORST_SOURCES = {
+    "m.xdut.xsum.xm7.msky130_fd_pr__nfet_01v8": {"id": 5e-9, "1overf": 0.0},
+    "r.xdut.xab.rzp": {"thermal": 4e-9, "1overf": 0.0},
+    "m.xdut.xin.xm1.msky130_fd_pr__pfet_01v8_lvt": {"id": 30e-9, "1overf": flicker(10e-9)},
+    "rinp": {"thermal": 50e-9, "1overf": 0.0},
+}
 
 
-def test_spectrum_table_is_written(tmp_path):
-    generate.noise(tmp_path / noise.DATA, corner_noise, SOURCES)
+def write_levels(folder, referred, sources=None, order=BENCH_ORDER, **options):
+    """noise.txt from {level: input density} and {level: sources}, SOURCES where none is given."""
+    sources = sources or {}
+    blocks = [generate.noise_block(level, referred[level], sources.get(level, SOURCES), VDD, **options) for level in order]
+    generate.write(folder / noise.DATA, blocks)
+
+
+def assert_fails(run_post, folder, *messages):
+    code, found, _, err = run_post(noise, folder)
+    assert code == 1 and not found, err
+    for message in messages:
+        assert message in err
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [BENCH_ORDER, OTHER_ORDER])
+def test_known_densities_at_each_level(tmp_path, order):
+    write_levels(tmp_path, {LOW: corner(60e-9), MID: corner(40e-9), HIGH: corner(50e-9)}, order=order, gain=0.999)
+    expected = {}
+    for stem, factor in (("en_10k", np.sqrt(3)), ("en_1k", np.sqrt(21))):
+        expected.update({f"{stem}_nv": 60 * factor, f"{stem}_low_nv": 60 * factor, f"{stem}_mid_nv": 40 * factor,
+                         f"{stem}_high_nv": 50 * factor, f"cm_{stem}_worst_v": LOW})
+    assert noise.measure(tmp_path) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("worst", [LOW, MID, HIGH])
+@pytest.mark.parametrize("others", [(30e-9, 45e-9), (45e-9, 30e-9)])
+def test_worst_level_is_picked_and_named(tmp_path, worst, others):
+    rest = [level for level in (LOW, MID, HIGH) if level != worst]
+    write_levels(tmp_path, {worst: 70e-9, **dict(zip(rest, others))})
+    found = noise.measure(tmp_path)
+    for stem in ("en_10k", "en_1k"):
+        assert found[f"{stem}_nv"] == pytest.approx(70, rel=1e-6)
+        assert found[f"cm_{stem}_worst_v"] == pytest.approx(worst, abs=1e-9)
+
+
+def test_each_frequency_takes_its_own_worst_level(tmp_path, capsys):
+    # flicker noise makes 0.1 V the worst at 1 kHz alone
+    write_levels(tmp_path, {LOW: corner(40e-9), MID: 30e-9, HIGH: 80e-9})
+    found = noise.measure(tmp_path)
+    assert "at 10 kHz and 1.52 V" in capsys.readouterr().out
+    assert found["en_10k_nv"] == pytest.approx(80, rel=1e-6)
+    assert found["cm_en_10k_worst_v"] == pytest.approx(HIGH, abs=1e-9)
+    assert found["en_1k_nv"] == pytest.approx(40 * np.sqrt(21), rel=1e-6)
+    assert found["cm_en_1k_worst_v"] == pytest.approx(LOW, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [BENCH_ORDER, OTHER_ORDER])
+def test_spectrum_table_is_mid_supply_when_another_level_is_worse(tmp_path, order):
+    write_levels(tmp_path, {LOW: corner(60e-9), MID: corner(40e-9), HIGH: corner(50e-9)}, order=order)
     noise.measure(tmp_path)
     table = np.genfromtxt(tmp_path / noise.PLOT, delimiter=",", names=True)
     assert list(table.dtype.names) == ["frequency_hz", "en_nv"]
     assert np.allclose(table["frequency_hz"], np.logspace(1, 7, 61), rtol=1e-5)
-    assert np.allclose(table["en_nv"], 1e9 * corner_noise(table["frequency_hz"]), rtol=1e-5)
+    assert np.allclose(table["en_nv"], 1e9 * corner(40e-9)(table["frequency_hz"]), rtol=1e-5)
 
 
-def test_sources_listed_largest_first_at_10k_without_figures(tmp_path, run_post):
-    generate.noise(tmp_path / noise.DATA, 40e-9, SOURCES, gain=2.0)
+# ----------------------------------------------------------------------------
+# Source listing
+# ----------------------------------------------------------------------------
+def test_sources_listed_largest_first_at_the_worst_level(tmp_path, run_post):
+    write_levels(tmp_path, {LOW: 40e-9, MID: 50e-9, HIGH: 60e-9}, {HIGH: WORST_SOURCES}, gain=2.0)
     code, found, out, _ = run_post(noise, tmp_path)
-    listed = [line.split()[0] for line in out.splitlines() if line.startswith("  ")]
-    assert listed == ["m.xdut.xsum.xm7.msky130_fd_pr__nfet_01v8", "m.xdut.xin.xm1.msky130_fd_pr__pfet_01v8_lvt",
-                      "rinp", "r.xdut.xab.rzp"]
-    # referred to the input through a gain of 2, sqrt(30^2 + 20^2) / 2 at 10 kHz alone
-    first = out.splitlines()[1].split()
-    assert float(first[1]) == pytest.approx(18.028, abs=1e-3)
-    assert sum("=" in line for line in out.splitlines()) == 2
+    lines = out.splitlines()
+    assert code == 0 and len(found) == 10
+    assert "at 10 kHz and 1.52 V" in lines[0]
+    listed = [line.split() for line in lines if line.startswith("  ")]
+    assert [line[0] for line in listed] == ["rinp", "m.xdut.xin.xm1.msky130_fd_pr__pfet_01v8_lvt",
+                                            "m.xdut.xsum.xm7.msky130_fd_pr__nfet_01v8", "r.xdut.xab.rzp"]
+    # rinp at 50 / 2 and the lvt device at sqrt(30^2 + 10^2) / 2, through the gain of 2
+    assert float(listed[0][1]) == pytest.approx(25.0, abs=1e-3)
+    assert float(listed[1][1]) == pytest.approx(15.811, abs=1e-3)
 
 
 def test_parts_are_not_listed_as_sources(tmp_path):
-    generate.noise(tmp_path / noise.DATA, 40e-9, SOURCES)
-    table = noise.read_table(tmp_path / noise.DATA)
-    assert set(noise.sources(table)) == set(SOURCES)
+    generate.noise(tmp_path / noise.DATA, 40e-9, SOURCES, VDD)
+    for block in noise.read_blocks(tmp_path / noise.DATA):
+        assert set(noise.sources(block)) == set(SOURCES)
+
+
+# ----------------------------------------------------------------------------
+# Refused runs
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("levels, message", [((MID, LOW), "0 noise runs at 1.52 V"),
+                                             ((MID,), "0 noise runs at 0.1 V"),
+                                             ((MID, LOW, LOW, HIGH), "2 noise runs at 0.1 V"),
+                                             ((MID, 0.15, HIGH), "0 noise runs at 0.1 V"),
+                                             ((MID + 0.1, LOW, HIGH), "0 noise runs at 0.81 V"),
+                                             ((MID, LOW, HIGH, 0.5), "4 noise runs, where three")])
+def test_levels_other_than_the_three_fail(tmp_path, run_post, levels, message):
+    generate.noise(tmp_path / noise.DATA, 40e-9, SOURCES, VDD, levels)
+    assert_fails(run_post, tmp_path, message)
+
+
+def test_levels_disagreeing_on_vdd_fail(tmp_path, run_post):
+    blocks = [generate.noise_block(level, 40e-9, SOURCES, VDD) for level in (MID, LOW)]
+    blocks.append(generate.noise_block(HIGH, 40e-9, SOURCES, VDD + 0.1))
+    generate.write(tmp_path / noise.DATA, blocks)
+    assert_fails(run_post, tmp_path, "disagree on VDD")
+
+
+@pytest.mark.parametrize("iref", [0.0, 0.9e-6, 4.2e-6])
+def test_reference_out_of_band_at_one_level_fails(tmp_path, run_post, iref):
+    blocks = [generate.noise_block(level, 40e-9, SOURCES, VDD) for level in (MID, LOW)]
+    blocks.append(generate.noise_block(HIGH, 40e-9, SOURCES, VDD, iref=iref))
+    generate.write(tmp_path / noise.DATA, blocks)
+    assert_fails(run_post, tmp_path, "reference current", "at 1.52 V")
+
+
+def test_density_that_is_not_positive_fails(tmp_path, run_post):
+    write_levels(tmp_path, {LOW: 40e-9, MID: 40e-9, HIGH: lambda frequency: np.where(frequency > 1e6, 0.0, 40e-9)})
+    assert_fails(run_post, tmp_path, "not positive", "at 1.52 V")
 
 
 @pytest.mark.parametrize("frequency, missing", [(np.logspace(1.05, 7.05, 61), "10000"),
                                                 (np.logspace(3.5, 7, 36), "1000"),
-                                                ([1e4], "1000")])
+                                                ([1e4], "1000"),
+                                                (np.sort(np.append(np.logspace(1, 7, 61), 1e4 * (1 + 5e-7))), "10000")])
 def test_sweep_without_a_figure_frequency_fails(tmp_path, run_post, frequency, missing):
-    generate.noise(tmp_path / noise.DATA, 40e-9, SOURCES, frequency=frequency)
-    code, found, _, err = run_post(noise, tmp_path)
-    assert code == 1 and not found and f"no single point at {missing} Hz" in err
+    generate.noise(tmp_path / noise.DATA, 40e-9, SOURCES, VDD, frequency=frequency)
+    assert_fails(run_post, tmp_path, f"no single point at {missing} Hz")
 
 
-def test_density_that_is_not_positive_fails(tmp_path, run_post):
-    generate.noise(tmp_path / noise.DATA, lambda frequency: np.where(frequency > 1e6, 0.0, 40e-9), SOURCES)
-    code, found, _, err = run_post(noise, tmp_path)
-    assert code == 1 and not found and "not positive" in err
+@pytest.mark.parametrize("name", ["cm", "vdd_v", "iref", "inoise_spectrum"])
+def test_block_without_a_column_fails(tmp_path, run_post, name):
+    blocks = [generate.noise_block(level, 40e-9, SOURCES, VDD) for level in BENCH_ORDER]
+    blocks[-1] = [(key, values) for key, values in blocks[-1] if key != name]
+    generate.write(tmp_path / noise.DATA, blocks)
+    assert_fails(run_post, tmp_path, f"no column {name}")
 
 
-@pytest.mark.parametrize("iref", [0.0, 0.9e-6, 4.2e-6])
-def test_reference_out_of_band_fails(tmp_path, run_post, iref):
-    generate.noise(tmp_path / noise.DATA, 40e-9, SOURCES, iref=iref)
-    code, found, _, err = run_post(noise, tmp_path)
-    assert code == 1 and not found and "reference current" in err
+def test_truncated_last_block_fails(tmp_path, run_post):
+    generate.noise(tmp_path / noise.DATA, 40e-9, SOURCES, VDD)
+    text = (tmp_path / noise.DATA).read_text()
+    (tmp_path / noise.DATA).write_text(text.rsplit(maxsplit=1)[0] + "\n")
+    assert_fails(run_post, tmp_path, "values under")
 
 
-def test_missing_file_fails_and_prints_no_figure(tmp_path, run_post):
-    code, found, out, err = run_post(noise, tmp_path)
-    assert code == 1 and not found and "no such file" in err
+def test_missing_file_fails(tmp_path, run_post):
+    assert_fails(run_post, tmp_path, "no such file")
 
 
-def test_table_without_input_noise_fails(tmp_path, run_post):
-    (tmp_path / noise.DATA).write_text((CASES / "noise_no_input.txt").read_text())
-    code, found, _, err = run_post(noise, tmp_path)
-    assert code == 1 and not found and "no column inoise_spectrum" in err
-
-
-@pytest.mark.parametrize("case", ["noise_garbled.txt", "openloop_empty.txt"])
+@pytest.mark.parametrize("case", ["noise_garbled.txt", "noise_no_input.txt", "openloop_empty.txt"])
 def test_broken_tables_fail(tmp_path, run_post, case):
     (tmp_path / noise.DATA).write_text((CASES / case).read_text())
-    code, found, out, _ = run_post(noise, tmp_path)
-    assert code == 1 and not found
+    assert_fails(run_post, tmp_path)

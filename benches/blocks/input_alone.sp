@@ -10,7 +10,7 @@
 * Supply and bias
 vsup  vdd  0    {vdd}
 vgnd  vss  0    0
-ibt   ibt  vss  2u
+ibt   ibt  vss  3u
 
 * Fold nodes
 vdp1  dp1  0    0.19

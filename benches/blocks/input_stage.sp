@@ -9,7 +9,7 @@
 vsup  vdd 0 {vdd}
 vgnd  vss 0 0
 vmid  mid 0 {vdd/2}
-ibt   ibt vss 2u
+ibt   ibt vss 3u
 .csparam vdd={vdd}
 
 xin   vdd vss inp inn ibt pd1 dp2 nd1 dn2 input_stage

@@ -217,8 +217,8 @@ def follow(path, vdd, delay, shift, start=30e-6, period=1e-3, stop=1040e-6, step
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
-def noise(path, referred, sources, gain=1.0, frequency=None, iref=2e-6):
-    """noise.txt as `wrdata all` writes it: the scale twice, totals, each device with its parts, and the reference current.
+def noise_block(level, referred, sources, vdd=1.8, gain=1.0, frequency=None, iref=2e-6):
+    """One input level's block of noise.txt as `wrdata all` writes it: the scale, then every vector sorted by name.
 
     referred and each part's density are numbers or functions of frequency. As in ngspice, a MOSFET (m.) is named
     onoise.M with parts onoise.M.PART, others onoise_R with onoise_R_PART.
@@ -228,14 +228,19 @@ def noise(path, referred, sources, gain=1.0, frequency=None, iref=2e-6):
     def spread(value):
         return value(frequency) if callable(value) else value * np.ones_like(frequency)
 
-    table = [("frequency", frequency), ("frequency", frequency), ("inoise_spectrum", spread(referred))]
+    vectors = {"frequency": frequency, "inoise_spectrum": spread(referred), "onoise_spectrum": spread(referred) * gain,
+               "cm": spread(level), "iref": spread(iref), "vdd_v": spread(vdd)}
     for device, parts in sources.items():
         joint = "." if device.startswith("m.") else "_"
-        table.append((f"onoise{joint}{device}", np.sqrt(sum(spread(value) ** 2 for value in parts.values()))))
-        table += [(f"onoise{joint}{device}{joint}{part}", spread(value)) for part, value in parts.items()]
-    table.append(("onoise_spectrum", spread(referred) * gain))
-    table.append(("iref", spread(iref)))
-    write(path, [table])
+        vectors[f"onoise{joint}{device}"] = np.sqrt(sum(spread(value) ** 2 for value in parts.values()))
+        vectors.update({f"onoise{joint}{device}{joint}{part}": spread(value) for part, value in parts.items()})
+    return [("frequency", frequency)] + sorted(vectors.items())
+
+
+def noise(path, referred, sources, vdd=1.8, levels=None, **options):
+    """noise.txt with the same spectrum at each level, by default VDD / 2, 0.1 V and VDD - 0.1 V in the bench's order."""
+    levels = (vdd / 2, grid.EDGE_V, vdd - grid.EDGE_V) if levels is None else levels
+    write(path, [noise_block(level, referred, sources, vdd, **options) for level in levels])
 
 
 # ----------------------------------------------------------------------------
