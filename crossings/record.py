@@ -161,11 +161,17 @@ def configuration():
     return tomllib.loads((ROOT / CONFIG).read_text())
 
 
+def sim_command(bench, crossing, view):
+    """The signoff sim command of one run. The schematic view asks for the schematics, because the drawn
+    stage would otherwise be simulated from its extraction wherever its layout exists."""
+    return ["signoff", "sim", CONFIG, bench, "--corner", crossing] + (["--schematic"] if view == "schematic" else [])
+
+
 def run_bench(bench, crossings, view, name):
     runs = []
     folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}"
     for crossing in crossings:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", crossing]
+        command = sim_command(bench, crossing, view)
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
         # keep the output and logs, since the next crossing empties the folder
@@ -233,7 +239,7 @@ those of the sign-off. They are listed in the following table.
 """
 
 
-def bench_section(number, bench, runs):
+def bench_section(number, bench, runs, view="extracted"):
     lines = [f"{number} {bench}", "-" * len(f"{number} {bench}"), ""]
 
     # cells as sim reported them
@@ -258,7 +264,7 @@ def bench_section(number, bench, runs):
             cells += [run.figures.get(name, "not printed") for name in figures] or ["no figure"]
         rows.append(cells)
     intro = (f"The figures that the {bench} bench printed at each crossing are given in the following "
-             f"table. Each row was made by ``signoff sim {CONFIG} {bench} --corner C``, where C is the "
+             f"table. Each row was made by ``{' '.join(sim_command(bench, 'C', view))}``, where C is the "
              f"crossing's name.")
     if conditions:
         intro += " The Run at column gives the settings that a row of this bench sets in place of the crossing's."
@@ -286,7 +292,8 @@ def part(view, results, state, workers, minutes):
     intro = (f"The {count} runs of this part were made on commit {state}. They took {minutes:.1f} minutes "
              f"on {workers} workers. Note that signoff sim judges each row at the crossing that it is given, "
              f"including a row that the specification sets at the typical corner alone.")
-    sections = [bench_section(f"{number}.{index}", bench, runs) for index, (bench, runs) in enumerate(results.items(), 1)]
+    sections = [bench_section(f"{number}.{index}", bench, runs, view)
+                for index, (bench, runs) in enumerate(results.items(), 1)]
     return (f".. begin part {view}\n\n{title}\n{'=' * len(title)}\n\n{wrap(intro)}\n\n"
             + "\n".join(sections) + f"\n.. end part {view}\n")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from crossings.record import (OutputError, RecordError, Run, ViewError, bench_section, check_view, compose,
-                              find_part, parse, placeholder)
+                              find_part, parse, placeholder, sim_command)
 
 CASES = Path(__file__).parent / "cases"
 BUFFER = ["bias_ref", "class_ab", "input_stage", "summing"]
@@ -143,3 +143,15 @@ def test_first_record_gets_both_parts():
 def test_broken_record_is_not_overwritten():
     with pytest.raises(RecordError):
         compose(read("crossings_record_broken.rst"), "schematic", "head\n\n", placeholder("schematic"))
+
+
+# ---- commands of each view ----------------------------------------------------
+def test_schematic_view_asks_for_the_schematics():
+    assert sim_command("noise", "ss_0c_1v62", "schematic")[-1] == "--schematic"
+    assert "--schematic" not in sim_command("noise", "ss_0c_1v62", "extracted")
+
+
+def test_section_names_the_command_of_its_view():
+    run = parse("iq", "ff_85c_1v98", read("crossings_iq_missed.txt"), code=1)
+    assert "--corner C --schematic``" in bench_section("2.7", "iq", [run], "schematic")
+    assert "iq --corner C``" in bench_section("3.7", "iq", [run], "extracted")
