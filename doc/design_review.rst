@@ -108,10 +108,11 @@ the drawn stage and the model.
        150 nV/rtHz at 10 kHz at the input, far over the 60 nV/rtHz stretch
        row.
      - Low
-     - Summing flicker is a budget line of its own. The stretch row may
-       print unmet with its figure.
-     - noise bench at every corner, whose log lists the largest device
-       contributions at 10 kHz.
+     - Summing flicker is a budget line of its own. After finding T the
+       bottom mirror is nfet_01v8_lvt and the tail 12 uA, and the stretch
+       row is met at every corner and crossing.
+     - noise bench at three input levels at every corner, whose log lists
+       the largest device contributions at 10 kHz at the worst level.
    * - J
      - The output stage inverts, so inp-side drains on the mirror's input
        branch would close the follower loop with positive feedback.
@@ -157,7 +158,10 @@ the drawn stage and the model.
      - Bottom mirror L 3 um and top sources W 81 um, L 6 um. The sigma is
        1.64, 1.27 and 1.47 mV at 0.1 V, mid-supply and VDD - 0.1 V on the
        extracted input stage, and the worst sample is 5.56 mV
-       (doc/design_failures.rst, section 8).
+       (doc/design_failures.rst, section 8). After finding T the mirror is
+       nfet_01v8_lvt, W 40 um, L 4 um, and the top sources W 94.5 um. The
+       sigma is then 1.83, 1.55 and 1.45 mV and the worst sample 4.79 mV
+       (section 12).
      - offset_yield row at ss_cold with 200 samples; ``signoff sim
        signoff/drago_rail.toml offset --corner ss_cold --samples 200``
        prints the sigma of each level.
@@ -199,7 +203,9 @@ the drawn stage and the model.
        margin came from the top sources. The measured pole is 34.0, 38.1
        and 27.4 MHz at tt, ss_cold and ff_hot (27.2 MHz at ff, 85 C,
        1.62 V), and the least phase margin over the crossings is 66.6
-       degrees on the extracted input stage.
+       degrees on the extracted input stage. After finding T the pole is
+       23.3, 26.0 and 19.6 MHz (19.5 MHz at ff, 85 C, 1.62 V), and the
+       least phase margin over the crossings is 69.8 degrees.
      - loopgain at every range crossing; summing_block .ac of the mirror
        gate (section 2).
    * - S
@@ -231,10 +237,11 @@ the drawn stage and the model.
        1.41, 2.85, 5.73 um) and has no drawn equivalent.
      - Medium
      - Each Miller capacitor is two 28 x 28 um units, each its own
-       instance. Rz is w = 1.41 um, l = 23 um (5.5 kohm) and the
-       reference resistor w = 1.41 um, l = 103.4 um (24.0 kohm against
-       24.1 kohm at w = 1 um, tt). The Miller fault is rebased to four units
-       in each branch.
+       instance, and Cc grew to 3.2 pF for the 12 uA tail of finding T.
+       Rz is w = 1.41 um, l = 23 um and the reference resistor w = 1.41 um,
+       l = 103.4 um, each within 0.1% of its value at w = 1 um (5.58 and
+       24.1 kohm at tt, from an operating point of the resistor alone). The
+       Miller fault is rebased to four units in each branch.
      - every row of the buffer's sign-off after the change; the fault
        miller_cap_doubled; LVS of class_ab and bias_ref once they are
        drawn.
@@ -257,8 +264,8 @@ the drawn stage and the model.
 The block runs below were made with ``signoff sim signoff/drago_rail.toml
 BENCH --corner C``, one block bench at one corner, with the input stage
 simulated from its extraction and the other blocks from their schematics.
-Each block runs from a bench bias current of 2 uA and is loaded with its next
-stage. Figures are in mV, uA and MHz. The same benches at the 11 range
+Each block runs from bench bias currents (3 uA into ibt, 2 uA into ibs and
+iab) and is loaded with its next stage. Figures are in mV, uA and MHz. The same benches at the 11 range
 crossings are in doc/crossings.rst.
 
 The input_block run holds out at mid-supply with a bench servo and prints the
@@ -272,21 +279,21 @@ Saturation in weak inversion needs about 4 UT, which is 123 mV at 85 C.
      - p pair Vds at CM 0 V
      - n pair Vds at CM = VDD
    * - tt (1.8 V, 27 C)
-     - 325
-     - 382
+     - 346
+     - 397
    * - ss_cold (1.62 V, 0 C)
-     - 424
-     - 418
+     - 444
+     - 432
    * - ff_hot (1.98 V, 85 C)
-     - 174
-     - 316
+     - 196
+     - 331
    * - ff, 85 C, 1.62 V (``--at vdd=1.62``)
-     - 134
-     - 280
+     - 156
+     - 296
 
-Over the crossings the p pair's least Vds at CM 0 V is 109 mV (3.5 UT), at fs,
+Over the crossings the p pair's least Vds at CM 0 V is 131 mV (4.3 UT), at fs,
 85 C and 1.98 V. The UGF at CM 0 V is the least of that crossing's sweep, and
-its spread of 0.137 and gain of 72.9 dB at CM 0.1 V are well inside their
+its spread of 0.138 and gain of 71.8 dB at CM 0.1 V are well inside their
 limits.
 
 The class_ab_block run drives the fold nodes with bench currents and prints
@@ -300,16 +307,16 @@ the iab sink's Vds and the output quiescent current (finding F).
      - Quiescent current of Mp and Mn
    * - tt (1.8 V, 27 C)
      - 770
-     - 38.3
+     - 36.1
    * - ss_cold (1.62 V, 0 C)
      - 330
-     - 34.1
+     - 32.0
    * - ff_hot (1.98 V, 85 C)
      - 1306
-     - 42.5
+     - 40.2
 
 Over the crossings the sink keeps 228 mV or more, and the output quiescent
-current 31.0 uA or more, both at sf, 0 C and 1.62 V.
+current 29.0 uA or more, both at sf, 0 C and 1.62 V.
 
 The summing_block run prints the Vds (or Vsd) of each summing device at its
 quiescent point and the mirror's pole, taken where the mirror gate fn falls
@@ -326,20 +333,20 @@ quiescent point and the mirror's pole, taken where the mirror gate fn falls
      - Bottom mirror
      - Mirror pole
    * - tt (1.8 V, 27 C)
-     - 237
-     - 403
+     - 232
+     - 401
      - 392
-     - 187
-     - 34.0
+     - 184
+     - 23.3
    * - ss_cold (1.62 V, 0 C)
-     - 216
-     - 535
+     - 212
+     - 534
      - 414
-     - 192
-     - 38.1
-   * - ff_hot (1.98 V, 85 C)
-     - 271
-     - 213
-     - 352
      - 189
-     - 27.4
+     - 26.0
+   * - ff_hot (1.98 V, 85 C)
+     - 266
+     - 212
+     - 352
+     - 185
+     - 19.6

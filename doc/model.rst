@@ -96,12 +96,13 @@ to the specification's limits by the project's rows model_ugf and
 model_ugf_spread, so that a slip in a circuit that moves the model is caught
 on the model. The figures of the last sign-off are given in the README.
 
-The model's UGF sits 3% to 5% above the transistors' over the whole grid.
-It lumps the gates gp and gn into one Miller node and leaves out the
-summing block's non-dominant poles (the bottom mirror near 34 MHz at tt),
-which take a few percent of loop gain at the UGF. At tt the error is about
-5% where the p pair carries the tail and about 3% where the n pair does. The
-cause of that difference was not traced.
+The model's UGF sits 0.1% to 6.8% above the transistors' over the whole grid
+at tt, ss_cold, ff_hot and fs_cold (``signoff sim signoff/drago_rail.toml
+model --corner C``, extracted input stage). It lumps the gates gp and gn into
+one Miller node and leaves out the summing block's non-dominant poles (the
+bottom mirror near 23 MHz at tt), which take a few percent of loop gain at
+the UGF. At tt the error is about 6% where the p pair carries the tail and
+about 2% where the n pair does. The cause of that difference was not traced.
 
 4. Limits
 =========
@@ -112,6 +113,5 @@ comes from gm(CM), vos(CM) and its finite gain. The thd row is taken on the
 model, as the specification sets it. The same follower record is also run on
 transistors by the bench thd_transistors, which has no row, as a check of
 the model. ``signoff sim signoff/drago_rail.toml thd thd_transistors
---corner tt`` gave -95.7 dBc on the model and -95.2 dBc on transistors
-(extracted input stage), with the harmonics at 2 kHz and 3 kHz near -100
-dBc in both.
+--corner tt`` gave -102.4 dBc on the model and -93.0 dBc on transistors
+(extracted input stage).

@@ -38,6 +38,10 @@ The blocks and their ports, in SPICE order, are listed below. The buffer is inn 
 | class_ab | cells/class_ab.spice | vdd vss fp fn gp gn out iab |
 | drago_rail | cells/drago_rail.spice | inp inn out vdd vss |
 
+Every passive is one the kit can draw as netlisted. Each Miller capacitor is two 28 x 28 um
+cap_mim_m3_1 units (the kit's Magic generator draws at most 30 x 30 um), and every res_high_po is
+1.41 um wide, one of the kit's widths.
+
 ## 2. Results
 
 The input stage is drawn in Magic (layout/input_stage.tcl, 42.6 um by 54.4 um, 2336 um2) and every
@@ -50,35 +54,37 @@ operating point.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 65 dB | 79.9 | 79.4 | 76.0 | 79.0 | openloop | met |
-| ugf | at least 1.5 MHz | 3.12 | 2.24 | 4.32 | 2.84 | openloop | met |
-| ugf_spread | at most 0.40 | 0.083 | 0.072 | 0.091 | 0.119 | openloop | met |
-| phase_margin | at least 55 deg | 73.9 | 78.0 | 67.6 | 73.2 | loopgain | met |
-| settling | at most 4 us | 0.61 | 0.94 | 0.39 | 0.67 | step | met |
+| dc_gain | at least 65 dB | 78.7 | 78.6 | 74.3 | 78.1 | openloop | met |
+| ugf | at least 1.5 MHz | 2.92 | 2.08 | 4.02 | 2.63 | openloop | met |
+| ugf_spread | at most 0.40 | 0.087 | 0.079 | 0.110 | 0.129 | openloop | met |
+| phase_margin | at least 55 deg | 77.1 | 80.5 | 71.3 | 76.5 | loopgain | met |
+| settling | at most 4 us | 0.68 | 1.00 | 0.45 | 0.76 | step | met |
 | offset_yield | at least 0.99 | | 1.00 (200 of 200) | | | offset, 200 mismatch samples | met |
-| swing at 1.62 V | at most 80 mV | 24.5 | 25.3 | 25.8 | 20.3 | swing | met |
-| startup | at most 20 us | 10.1 | 11.8 | 8.80 | 11.5 | startup | met |
-| supply_current | at most 130 uA | 103.6 | | | | iq | met |
+| swing at 1.62 V | at most 80 mV | 24.3 | 25.2 | 25.5 | 20.1 | swing | met |
+| startup | at most 20 us | 10.2 | 11.9 | 8.87 | 11.6 | startup | met |
+| supply_current | at most 130 uA | 109.2 | | | | iq | met |
 | function_tt | at most 10 mV | 0.48 | | | | follow | met |
-| function | at most 10 mV | 0.48 | 0.46 | 0.51 | 0.42 | follow | met |
-| noise (stretch) | at most 60 nV/rtHz | 82.4 | 98.8 | 79.2 | 97.3 | noise | unmet |
-| model_agreement | at most 10% | 5.42 | 5.16 | 5.01 | 4.65 | model | met |
-| thd (stretch) | at most -60 dBc | -95.7 | | | | thd (model) | met |
-| model_ugf (project) | at least 1.5 MHz | 3.21 | 2.30 | 4.45 | 2.97 | model (model's own) | met |
-| model_ugf_spread (project) | at most 0.40 | 0.080 | 0.076 | 0.083 | 0.093 | model (model's own) | met |
+| function | at most 10 mV | 0.48 | 0.47 | 0.58 | 0.42 | follow | met |
+| noise (stretch) | at most 60 nV/rtHz | 41.4 | 42.5 | 41.7 | 42.2 | noise | met |
+| model_agreement | at most 10% | 6.15 | 4.46 | 6.80 | 3.71 | model | met |
+| thd (stretch) | at most -60 dBc | -102.4 | | | | thd (model) | met |
+| model_ugf (project) | at least 1.5 MHz | 2.99 | 2.09 | 4.17 | 2.73 | model (model's own) | met |
+| model_ugf_spread (project) | at most 0.40 | 0.091 | 0.090 | 0.096 | 0.097 | model (model's own) | met |
 
-The offset sigma at ss_cold over the 200 samples is 1.64, 1.27 and 1.47 mV at 0.1 V, mid-supply and
-VDD - 0.1 V, and the worst sample is 5.56 mV (`signoff sim signoff/drago_rail.toml offset --corner
-ss_cold --samples 200`, extracted input stage). The noise at 10 kHz is flicker of the plain
-nfet_01v8 summing mirror, which gives 83% of it at tt. Open items, with their best figures, are
-listed in signoff/pending.
+The offset sigma at ss_cold over the 200 samples is 1.83, 1.55 and 1.45 mV at 0.1 V, mid-supply and
+VDD - 0.1 V, and the worst sample is 4.79 mV (`signoff sim signoff/drago_rail.toml offset --corner
+ss_cold --samples 200`, extracted input stage). The noise row takes the worst of three input levels
+(0.1 V, mid-supply and VDD - 0.1 V), which is 0.1 V at every corner, where the p pair's current adds
+to the top sources' in the summing block's bottom mirror. That mirror is nfet_01v8_lvt and the tail
+is 12 uA, which brought the worst level from 113.6 to 125.4 nV/rtHz down to 41.4 to 42.5 nV/rtHz
+(doc/design_failures.rst, section 12). Items not built yet are listed in signoff/pending.
 
-The model's UGF lies 3% to 5% above the transistors' over the whole common-mode grid at every corner.
-The project's rows model_ugf and model_ugf_spread hold the model itself to the specification's UGF
+The model's UGF lies 0.1% to 6.8% above the transistors' over the whole common-mode grid at the four
+corners, most where the p pair carries the tail. The project's rows model_ugf and model_ugf_spread hold the model itself to the specification's UGF
 and spread limits, so that a circuit slip that moves the model fails on the model. The planted fault
-miller_cap_doubled (each class_ab Miller capacitor drawn at the whole compensation) is caught by
-model_ugf, and startup_stuck by supply_current. As a check of the model, the thd record on
-transistors (bench thd_transistors, no row) gives -95.2 dBc at tt. The model's equations, the block
+miller_cap_doubled (each class_ab Miller branch drawn with four units, the whole compensation) is
+caught by model_ugf, and startup_stuck by supply_current. As a check of the model, the thd record on
+transistors (bench thd_transistors, no row) gives -93.0 dBc at tt. The model's equations, the block
 runs that give its parameters and its limits are in doc/model.rst.
 
 The datasheet, doc/datasheet.rst, gives every row at the locked corners with the crossings'
@@ -89,24 +95,27 @@ the command of each run, and its curves.
 The input stage has a sign-off of its own, `signoff run signoff/input_stage.toml`, which ends in
 SIGNOFF PASS. Its DRC (KLayout and Magic) is clean, its LVS matches, its extraction adds 722 fF of
 wiring, and its row holds the summed gm of the two pairs, with the stage alone, to a spread of at
-most 0.40 over CM 0 V to VDD.
+most 0.40 over CM 0 V to VDD. Its bench feeds ibt with 3 uA, as bias_ref does, so the stage runs
+at its 12 uA tail.
 
 The following table gives that row at each corner, on the extracted input stage.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| gm_spread | at most 0.40 | 0.087 | 0.089 | 0.103 | input_alone |
+| gm_spread | at most 0.40 | 0.097 | 0.105 | 0.090 | input_alone |
 
 Every bench also ran once at 11 crossings of the supply, temperature and process ranges, on the
 schematic and on the extracted input stage. Every run found its operating point and every binding
-row held. The least phase margin there is 66.6 degrees and the largest UGF spread 0.137. The figures
-are in doc/crossings.rst.
+row held. On the extracted input stage the least phase margin there is 69.8 degrees, the largest
+UGF spread 0.138 and the worst noise at 10 kHz 47.2 nV/rtHz (ss, 85 C, 1.62 V). The figures are in
+doc/crossings.rst.
 
 ## 3. Use
 
 The sign-off command `signoff` is a tool this project needs, together with ngspice, OpenVAF, Magic, Netgen,
 KLayout and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that fails is on the pending list.
+everything that fails is on the pending list. Every make target that needs the kit or a tool stops
+in one line when PDK_ROOT is not set, holds no sky130A, or a tool is missing from PATH.
 
 | Command | What it does |
 |---|---|
