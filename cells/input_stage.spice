@@ -8,14 +8,14 @@
 
 * tail bias from ibt
 xmb1  ibt ibt vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2   nf=4  as=0.58  ad=0.58  ps=5.16  pd=5.16  $ diode for ibt, lvt keeps the sink above 0.3 V at ss_cold; 4 fingers of 1 um
-xmb2  tp  ibt vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=16  l=2   nf=16 as=2.32  ad=2.32  ps=20.64 pd=20.64 $ tail Mb2, 4 x ibt = 8 uA; 16 fingers of 1 um
+xmb2  tp  ibt vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=16  l=2   nf=16 as=2.32  ad=2.32  ps=20.64 pd=20.64 $ tail Mb2, 4 x ibt = 12 uA from the 3 uA ibt; 16 fingers of 1 um
 xmb3  vsw ibt vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2   nf=4  as=0.58  ad=0.58  ps=5.16  pd=5.16  $ copy of ibt into the vsw stack; 4 fingers of 1 um
 
 * switch level
 xmvs  vsw vsw vss vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2  nf=1  as=0.122 ad=0.122 ps=1.42  pd=1.42  $ strong inversion, puts vsw near Vgs,n + 0.25 V; one finger
 
 * p pair, n-well at vdd
-xm1p  dp1 inp tp  vdd  sky130_fd_pr__pfet_01v8_lvt w=330 l=0.5 nf=24 as=47.85 ad=47.85 ps=337   pd=337   $ 165 um2 for offset, gm/Id near 22 at 4 uA; 24 fingers of 13.75 um
+xm1p  dp1 inp tp  vdd  sky130_fd_pr__pfet_01v8_lvt w=330 l=0.5 nf=24 as=47.85 ad=47.85 ps=337   pd=337   $ 165 um2 for offset, weak to moderate inversion at 6 uA; 24 fingers of 13.75 um
 xm2p  dp2 inn tp  vdd  sky130_fd_pr__pfet_01v8_lvt w=330 l=0.5 nf=24 as=47.85 ad=47.85 ps=337   pd=337   $ matched to xm1p
 
 * steering switch Msw and 1:1 mirror Mb4, Mb5

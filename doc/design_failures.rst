@@ -182,8 +182,9 @@ The UGF was smooth from 2.98 to 3.22 MHz except for a narrow dip to
 Cause. The same as in section 1. The lvt mirror holds its gate fn lower
 than the nfet_01v8 mirror did, which raises the Vgs of the floating source
 NMOS xmfn, and the larger tail leaves the mirror's input branch only
-12 - 6 = 6 uA once the n pair takes the tail. xmfn then carried 8 uA, the whole branch, and the
-PMOS half xmfp fell from 3.3 uA at CM 0.80 V to 0.2 nA at 0.865 V.
+12 - 6 = 6 uA once the n pair takes the tail. xmfn then carried the whole
+branch (8.1 uA at CM 0.86 V), and the PMOS half xmfp fell from 3.3 uA at
+CM 0.80 V to 0.2 nA at 0.865 V.
 
 Fix. The top sources are 14 uA (W 94.5 um, L 6 um, at the same current
 density), so a fold node keeps 8 uA with the whole tail in it, and xmfn is
