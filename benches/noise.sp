@@ -45,7 +45,8 @@ tran 50n 30u uic
 
 * op then the spectrum at each level, each op starting from the one before
 * 10 per decade from 10 Hz puts 1 kHz and 10 kHz exactly on points. A swept
-* .noise leaves its integrated plot current, so the spectrum plot is named.
+* .noise leaves its integrated plot current, and the spectrum is the plot
+* made just before it.
 unset appendwrite
 setplot const
 let index = 0
@@ -58,11 +59,9 @@ while index < length(grid)
   .include hints_take.inc
   let hint = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
   set iref_op = $&hint
-  let hint = 2*index + 1
-  set spectrum = noise{$&hint}
   reset
   noise v(out) vin dec 10 10 10meg 1
-  setplot $spectrum
+  setplot previous
   let cm = 0*real(frequency) + $level
   let iref = 0*real(frequency) + $iref_op
   let vdd_v = 0*real(frequency) + supply

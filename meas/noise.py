@@ -71,6 +71,11 @@ def measure(folder):
     if np.ptp(supplies) > grid.TOLERANCE_V:
         raise MeasureError(f"{path}: the runs disagree on VDD")
     named = name_levels([run[0] for run in runs], supplies[0], path)
+    for first in range(len(runs)):
+        for second in range(first + 1, len(runs)):
+            if np.array_equal(runs[first][3], runs[second][3]):
+                raise MeasureError(f"{path}: the runs at {runs[first][0]:.4g} V and {runs[second][0]:.4g} V hold the same "
+                                   f"spectrum, so one of them is not its own")
 
     # each figure at each level, and the worst level
     figures = {}

@@ -190,3 +190,9 @@ def test_missing_file_fails(tmp_path, run_post):
 def test_broken_tables_fail(tmp_path, run_post, case):
     (tmp_path / noise.DATA).write_text((CASES / case).read_text())
     assert_fails(run_post, tmp_path)
+
+
+def test_two_levels_with_one_spectrum_fail(tmp_path, run_post):
+    blocks = [generate.noise_block(level, 40e-9, SOURCES, VDD) for level in (VDD / 2, 0.1, VDD - 0.1)]
+    generate.write(tmp_path / noise.DATA, blocks)
+    assert_fails(run_post, tmp_path, "hold the same spectrum")

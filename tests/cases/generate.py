@@ -238,9 +238,17 @@ def noise_block(level, referred, sources, vdd=1.8, gain=1.0, frequency=None, ire
 
 
 def noise(path, referred, sources, vdd=1.8, levels=None, **options):
-    """noise.txt with the same spectrum at each level, by default VDD / 2, 0.1 V and VDD - 0.1 V in the bench's order."""
+    """noise.txt at each level, by default VDD / 2, 0.1 V and VDD - 0.1 V in the bench's order.
+
+    Each later level's spectrum is 1% above the one before, since the post refuses two levels with one spectrum.
+    """
     levels = (vdd / 2, grid.EDGE_V, vdd - grid.EDGE_V) if levels is None else levels
-    write(path, [noise_block(level, referred, sources, vdd, **options) for level in levels])
+
+    def scaled(index):
+        factor = 1 + index / 100
+        return (lambda frequency: factor * referred(frequency)) if callable(referred) else factor * referred
+
+    write(path, [noise_block(level, scaled(index), sources, vdd, **options) for index, level in enumerate(levels)])
 
 
 # ----------------------------------------------------------------------------
