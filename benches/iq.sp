@@ -12,7 +12,11 @@ vmid  mid 0 pwl(0 0 10u {vdd/2})
 * ---- follower -------------------------------------------------------------------
 vsig  sig 0 pwl(0 0 10u {vdd/2})
 rsig  sig inp 1k
-xdut  inp out out vdd vss drago_rail
+* Enable, high through 1 kohm from t = 0
+ven   enr  0    dc {vdd} pwl(0 0 10n {vdd})
+ren   enr  en   1k
+
+xdut  inp out out vdd vss en drago_rail
 rload out mid 10k
 cload out mid 10p
 

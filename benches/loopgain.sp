@@ -24,7 +24,11 @@ lbrk  out  inn  1t
 cbrk  inn  test 1t
 vtest test 0    dc 0 ac 1
 
-xdut  inp inn out vdd vss drago_rail
+* Enable, high through 1 kohm from t = 0
+ven   enr  0    dc {vdd} pwl(0 0 10n {vdd})
+ren   enr  en   1k
+
+xdut  inp inn out vdd vss en drago_rail
 
 * Operating point hints
 .include hints.inc

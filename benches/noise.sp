@@ -22,7 +22,11 @@ vin   src  0    dc {level} ac 1 pwl(0 0 10u {level})
 rinp  src  inp  1k
 vfb   out  inn  0
 
-xdut  inp inn out vdd vss drago_rail
+* Enable, high through 1 kohm from t = 0
+ven   enr  0    dc {vdd} pwl(0 0 10n {vdd})
+ren   enr  en   1k
+
+xdut  inp inn out vdd vss en drago_rail
 
 * Operating point hints
 .include hints.inc

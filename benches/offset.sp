@@ -18,7 +18,11 @@ vin   src  0    pwl(0 0.1 30u 0.1 30.01u {vdd/2} 40u {vdd/2} 40.01u {vdd-0.1})
 rinp  src  inp  1k
 vfb   out  inn  0
 
-xdut  inp inn out vdd vss drago_rail
+* Enable, high through 1 kohm from t = 0
+ven   enr  0    dc {vdd} pwl(0 0 10n {vdd})
+ren   enr  en   1k
+
+xdut  inp inn out vdd vss en drago_rail
 
 .control
 set wr_singlescale

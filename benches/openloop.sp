@@ -28,7 +28,11 @@ rsrv  err  hold 1g
 csrv  hold 0    1k
 eadj  drive cm  hold 0 -1
 
-xdut  inp inn out vdd vss drago_rail
+* Enable, high through 1 kohm from t = 0
+ven   enr  0    dc {vdd} pwl(0 0 10n {vdd})
+ren   enr  en   1k
+
+xdut  inp inn out vdd vss en drago_rail
 
 * Operating point hints
 .include hints.inc

@@ -21,7 +21,11 @@ vsin  src  base dc 0 sin(0 0.7 1k 100u)
 rinp  src  inp  1k
 vfb   out  inn  0
 
-xdut  inp inn out vdd vss drago_rail
+* Enable, high through 1 kohm from t = 0
+ven   enr  0    dc {vdd} pwl(0 0 10n {vdd})
+ren   enr  en   1k
+
+xdut  inp inn out vdd vss en drago_rail
 
 .control
 set wr_singlescale

@@ -2,7 +2,7 @@
 * class_ab.spice  Floating source, class-AB control and output stage
 * ----------------------------------------------------------------------------
 
-.subckt class_ab vdd vss fp fn gp gn out iab
+.subckt class_ab vdd vss fp fn gp gn out iab en
 
 * stack currents from iab
 xmad  iab  iab  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4   l=2   as=1.16  ad=1.16  ps=8.58   pd=8.58   $ diode for iab
@@ -39,6 +39,15 @@ xccp2 gp   rzp          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                    
 xrzn  out  rzn  vss     sky130_fd_pr__res_high_po w=1.41 l=23                                       $ nulling resistor to gn, 5.6 kohm
 xccn1 gn   rzn          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ 1.6 pF unit, top plate at the gate
 xccn2 gn   rzn          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ 3.2 pF in all keeps the UGF near 3 MHz at the 12 uA tail
+
+* power-down: Mp, Mn and the translinear loop off, out left open
+xmei  enb  en   vdd vdd sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29   ad=0.29   ps=2.58   pd=2.58   $ en inverter
+xmein enb  en   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ en inverter
+xmhgp gp   en   vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ Mp off
+xmhgn gn   enb  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ Mn off
+xmhvp vabp en   vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ xmabp and xmfp off, else gp feeds gn
+xmhvn vabn enb  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ xmabn and xmfn off, else gp feeds gn
+xmhfn fn   enb  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42   pd=1.42   $ summing mirror gate, open once its cascode is off
 
 * wire loads (estimates)
 cgp   gp   vss 20f

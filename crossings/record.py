@@ -24,7 +24,8 @@ BUFFER_CONFIG = "signoff/drago_rail.toml"
 RECORD = ROOT / "doc" / "crossings.rst"
 SAVED = ROOT / "build" / "crossings"
 
-BUFFER_BENCHES = ["openloop", "loopgain", "step", "swing", "follow", "startup", "iq", "noise"]
+BUFFER_BENCHES = ["openloop", "loopgain", "step", "swing", "follow", "startup", "iq", "noise", "op",
+                  "pd_current", "out_leakage", "wake", "modes"]
 DRAWN = "input_stage"
 VIEWS = {"schematic": "Schematic", "extracted": "Extracted input stage"}
 

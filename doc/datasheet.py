@@ -15,8 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import plots  # noqa: E402
 from meas.datasheet import (CONFIG, CORNERS, DRAWN, FIGURES, FOLDER, MODEL_BENCHES, OFFSET_SAMPLES, RUNS,  # noqa: E402
-                            STATE, need, read_csv, read_figures, read_runs, read_state, run_folder)
-from meas import rst  # noqa: E402
+                            SCHEMATIC_CONFIG, STATE, need, read_csv, read_figures, read_runs, read_state, run_folder)
+from meas import grid, modes, op, out_leakage, pd_current, rst, wake  # noqa: E402
+from meas.startup import BAND, DESIGN_A  # noqa: E402
 from meas.rst import listing, wrap  # noqa: E402
 from meas.wrdata import MeasureError  # noqa: E402
 
@@ -31,7 +32,14 @@ STAGE_SIGNOFF = ROOT / "build" / "signoff" / "input_stage"
 LAYOUT_PICTURE = "input_stage_layout.png"
 OUTPUT = ROOT / "doc" / "datasheet.rst"
 RUN_COMMAND = "signoff run signoff/drago_rail.toml"
-PINS = ["inp", "inn", "out", "vdd", "vss"]
+PINS = {
+    "inp": ("input",  "Non-inverting input, the signal to buffer, 0 V to VDD"),
+    "inn": ("input",  "Inverting input, tied to out for the unity-gain buffer"),
+    "out": ("output", "Buffer output, rail to rail into 10 pF and 10 kohm"),
+    "vdd": ("supply", "Positive supply, 1.62 V to 1.98 V"),
+    "vss": ("supply", "Ground"),
+    "en":  ("input",  "Enable, active high at 1.8 V CMOS levels, low for power-down with out at high impedance"),
+}
 
 AT_WORDS = {"vdd": "VDD = {value:g} V", "temp": "{value:g} C"}
 PREFIXES = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: "", 3: "k", 6: "M", 9: "G"}
@@ -42,10 +50,10 @@ SCHEMATIC = "schematic"
 MODEL = "model"
 
 BLOCKS = {
-    "bias_ref":    "Beta-multiplier reference with start-up",
+    "bias_ref":    "Beta-multiplier reference with start-up, held off by en low",
     "input_stage": "Complementary lvt pairs, tail-current steering",
     "summing":     "Folded-cascode summing of both pairs",
-    "class_ab":    "Floating source, class-AB output, Miller network",
+    "class_ab":    "Floating source, class-AB output, Miller network, output off by en low",
 }
 
 
@@ -76,8 +84,20 @@ def heading(title, mark):
     return f"{title}\n{mark * len(title)}"
 
 
-def sim_command(bench, corner="C"):
-    return f"``signoff sim {CONFIG} {bench} --corner {corner}``"
+def sim_command(bench, corner="C", config=CONFIG):
+    return f"``signoff sim {config} {bench} --corner {corner}``"
+
+
+def count(value):
+    """A figure that counts levels, as a whole number."""
+    if value != int(value) or value < 0:
+        raise MeasureError(f"{value} is no count")
+    return str(int(value))
+
+
+def band_words():
+    """The reference current's band, in words."""
+    return f"{BAND[0] * DESIGN_A * 1e6:g} to {BAND[1] * DESIGN_A * 1e6:g} uA"
 
 
 # ----------------------------------------------------------------------------
@@ -317,6 +337,7 @@ def description(limits, config, state, runs):
         ["Load on out", "10 pF in parallel with 10 kohm to VDD/2"],
         ["Source at inp", "1 kohm, 10 ns edges"],
         ["Connection", "inn tied to out (unity gain)"],
+        ["Enable (en)", "High, driven to VDD through 1 kohm"],
     ]
     return "\n\n".join([
         heading("1. Description", "="),
@@ -331,6 +352,8 @@ def description(limits, config, state, runs):
              "n pair. A folded-cascode circuit sums the drain currents of both pairs, and a class-AB output stage "
              "with a floating current source drives out from rail to rail. Miller compensation uses cap_mim_m3_1 "
              "capacitors with res_high_po nulling resistors."),
+        wrap("Driving en low powers the buffer down. The reference is then held at zero current and out is left at "
+             "high impedance, as section 6 describes."),
         wrap("Every figure in this datasheet is taken under the conditions of the following table, unless its "
              "own table names others."),
         table(["Condition", "Value"], conditions),
@@ -348,24 +371,23 @@ def description(limits, config, state, runs):
     ])
 
 
-def pins_and_supply(ports, values, limits, figures, runs):
-    if ports != PINS:
+def pins_and_supply(ports, values, limits, config, figures, runs):
+    if ports != list(PINS):
         raise MeasureError(f"drago_rail has the ports {' '.join(ports)}, not {' '.join(PINS)}")
-    pins = [
-        ["inp", "input", "Non-inverting input, the signal to buffer, 0 V to VDD"],
-        ["inn", "input", "Inverting input, tied to out for the unity-gain buffer"],
-        ["out", "output", "Buffer output, rail to rail into 10 pF and 10 kohm"],
-        ["vdd", "supply", "Positive supply, 1.62 V to 1.98 V"],
-        ["vss", "supply", "Ground"],
-    ]
+    pins = [[name, direction, function] for name, (direction, function) in PINS.items()]
     row = spec_row(limits, "supply_current")
     signed = single(values, row)
     currents = [need(figures, "iq", corner, "idd_ua") for corner in CORNERS]
+    down_row = spec_row(config, "pd_current_tt", CONFIG)
+    down = single(values, down_row)
+    down_currents = [need(figures, "pd_current", corner, "idd_na") for corner in CORNERS]
     supply = [
         ["Supply voltage", "1.62", "1.8", "1.98", "V", "specification"],
         ["Temperature", "0", "27", "85", "C", "specification"],
         ["Supply current, input at mid-supply", number(min(currents)), number(signed[1]),
          number(max(currents)), "uA", f"{source_of(runs, 'iq')}"],
+        ["Supply current, en low", number(min(down_currents)), number(down[1]), number(max(down_currents)), "nA",
+         f"{source_of(runs, 'pd_current')}"],
     ]
     return "\n\n".join([
         heading("2. Pins and supply", "="),
@@ -374,7 +396,9 @@ def pins_and_supply(ports, values, limits, figures, runs):
         wrap(f"The supply range and current are given in the following table. The typical current is the "
              f"supply_current row of ``{RUN_COMMAND}`` at tt, whose limit is {limit_words(row)} at typical alone. "
              f"The least and greatest are over the locked corners, from {sim_command('iq')} with the input at "
-             f"mid-supply. The current at every range crossing is given in section 5."),
+             f"mid-supply. The current at every range crossing is given in section 5. The current with en low "
+             f"is taken in the same way from the {down_row['name']} row and from {sim_command('pd_current')}, "
+             f"and section 6 gives it at each corner."),
         table(["Parameter", "Min", "Typ", "Max", "Unit", "Source"], supply),
     ])
 
@@ -400,11 +424,19 @@ def block_diagram(diagram, config):
     ])
 
 
-def spec_row(limits, name):
-    for row in limits["spec"]:
+def spec_row(rules, name, where=LIMITS):
+    """The row called name among the spec rows of a limits file or configuration."""
+    for row in rules.get("spec", []):
         if row["name"] == name:
             return row
-    raise MeasureError(f"{LIMITS} has no row {name}")
+    raise MeasureError(f"{where} has no row {name}")
+
+
+def row_words(row):
+    """A row's name, limit and corners, in words."""
+    corners = f"at {listing(row['corners'])} alone" if row.get("corners") else "at every corner"
+    stretch = "a stretch goal, " if row.get("stretch") else ""
+    return f"the {row['name']} row ({stretch}{limit_words(row)} {corners})"
 
 
 def limit_words(row):
@@ -461,8 +493,12 @@ def spread(found):
         return "-", number(value) + ("" if corner == "tt" else f" at {corner}"), "-"
     if "tt" not in found:
         raise MeasureError(f"no typical figure among {', '.join(found)}")
-    low, high = min(found, key=found.get), max(found, key=found.get)
-    return f"{number(found[low])} ({low})", number(found["tt"]), f"{number(found[high])} ({high})"
+
+    def end(value):
+        corners = [corner for corner, other in found.items() if other == value]
+        return f"{number(value)} ({'all' if len(corners) == len(found) else ', '.join(corners)})"
+
+    return end(min(found.values())), number(found["tt"]), end(max(found.values()))
 
 
 def row_source(row):
@@ -493,8 +529,11 @@ def signoff_rows(limits, config, values, verdict, pending, crossings):
         if row.get("samples"):
             notes.append(f"The {row['name']} row is the mean of a 0/1 figure over {row['samples']} mismatch samples "
                          f"at {', '.join(row.get('corners', CORNERS))}.")
+        if row["name"] in own and len(row.get("corners", CORNERS)) == 1:
+            notes.append(f"The project holds {row['name']} at {row['corners'][0]} alone"
+                         + (f", because {row['reason']}" if row.get("reason") else "") + ".")
         if crossing == "no crossing run":
-            lacking.append(row["name"])
+            lacking.append(row)
         elif len(row.get("corners", CORNERS)) == 1:
             alone.append(row["name"])
     text = [
@@ -502,26 +541,45 @@ def signoff_rows(limits, config, values, verdict, pending, crossings):
         wrap(f"Every row of the sign-off is listed in the following table with its figure at the locked corners, "
              f"from one run of ``{RUN_COMMAND}``, which ended in SIGNOFF {verdict}. The specification's rows come "
              f"first, and the project's own rows follow, marked (project). Min and Max are the "
-             f"least and greatest figure over tt, ss_cold and ff_hot, and Typ is the figure at tt. A row that the "
-             f"specification sets at one corner shows that corner alone. Crossings gives the least and greatest "
+             f"least and greatest figure over tt, ss_cold and ff_hot, each with its corner, and Typ is the figure "
+             f"at tt. A row held at one corner shows that corner alone. Crossings gives the least and greatest "
              f"figure over the eleven range crossings, on the {EXTRACTED}, from ``make crossings VIEW=extracted`` "
              f"(each run ``signoff sim {CROSSING_CONFIG} BENCH --corner C``) on commit {commit}. Status is judged "
-             f"over every corner of the sign-off, the project corner fs_cold included. Figures are in the unit of "
-             f"their limit."),
+             f"over every corner of the sign-off, the project corner fs_cold included, and a stretch row gates "
+             f"nothing. Figures are in the unit of their limit."),
         table(["Row", "Limit", "Min", "Typ", "Max", "Crossings", "Source", "Status"], rows),
     ]
     if pending:
         text.append(wrap("The rows below are on the pending list of the sign-off, with their reasons: "
                          + "; ".join(f"{name} ({reason})" for name, reason in pending.items()) + "."))
     if alone:
-        notes.append(f"The specification sets {listing(alone)} at one corner alone, so their crossing figures "
-                     f"are given for information and are not held to the limit.")
-    if lacking:
-        notes.append(f"The crossings record holds no figure for {listing(lacking)}, because the offset bench is a "
-                     f"mismatch run and the model benches are not run at the crossings.")
+        notes.append(f"The rows {listing(alone)} are held at one corner alone, so their crossing figures are given "
+                     f"for information and are not held to the limit.")
+    notes += crossing_gaps(lacking)
     if notes:
         text.append(wrap(" ".join(notes)))
     return "\n\n".join(text)
+
+
+def crossing_gaps(rows):
+    """Sentences that say why the crossings record holds no figure for rows."""
+    causes = {}
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        if row.get("samples"):
+            cause = f"the {bench} bench is a mismatch run"
+        elif bench in MODEL_BENCHES:
+            cause = "the model benches are not run at the crossings"
+        else:
+            cause = None
+        causes.setdefault(cause, []).append(row)
+    others = causes.pop(None, [])
+    if others:
+        benches = list(dict.fromkeys(row["figure"].split(".")[0] for row in others))
+        causes[f"the record has no run of the {listing(benches)} bench" + "es" * (len(benches) > 1)] = others
+    return [("The crossings record holds no figure for " if index == 0 else "It holds none for ")
+            + f"{listing([row['name'] for row in found])}, because {cause}."
+            for index, (cause, found) in enumerate(causes.items())]
 
 
 def corner_table(figures, rows):
@@ -622,7 +680,7 @@ def more_figures(limits, figures, runs, crossings, crossing_config, bbox, stage)
         wrap(f"The untrimmed follower offset (out - src) over {OFFSET_SAMPLES} mismatch samples at ss_cold is "
              f"given in the following table at the three input levels, from "
              f"``signoff sim {CONFIG} offset --corner ss_cold --samples {OFFSET_SAMPLES}`` on the "
-             f"{source_of(runs, 'offset', ['ss_cold'])}. Its histogram is in section 7."),
+             f"{source_of(runs, 'offset', ['ss_cold'])}. Its histogram is in section 8."),
         table(["Parameter", "Least (mV)", "Greatest (mV)", "Sigma (mV)"], offsets),
 
         heading("5.8 Area", "-"),
@@ -630,6 +688,104 @@ def more_figures(limits, figures, runs, crossings, crossing_config, bbox, stage)
              f"signoff/input_stage.toml`` reports it (that sign-off ended in {stage_verdict}). Its bounding box, "
              f"as ``make layout`` printed it from layout/input_stage.tcl, is {number(width)} um by "
              f"{number(height)} um. The other three blocks are not drawn, so the buffer has no area figure."),
+
+        operating_point(figures, runs),
+    ])
+
+
+def operating_point(figures, runs):
+    views = [("op", source_of(runs, "op"), sim_command("op")),
+             ("op_schematic", source_of(runs, "op_schematic"), sim_command("op", config=SCHEMATIC_CONFIG))]
+    rows, false = [], []
+    for key, view, _ in views:
+        for label, name in (("Levels solved", "levels"), ("Levels with the reference out of band", "iref_outside"),
+                            ("False levels", "false_levels")):
+            rows.append([label, view, *(count(need(figures, key, corner, name)) for corner in CORNERS)])
+        false += [f"{count(need(figures, key, corner, name))} {words} at {corner} on the {view}"
+                  for corner in CORNERS
+                  for name, words in (("false_levels", "false levels"), ("iref_outside", "levels with the "
+                                                                                         "reference out of band"))
+                  if need(figures, key, corner, name)]
+    verdict = ("The plain .op thus finds the true state with no hints at every level and corner, on both views."
+               if not false else f"The plain .op does not find the true state everywhere, with {listing(false)}.")
+    return "\n\n".join([
+        heading("5.9 Plain operating point", "-"),
+        wrap(f"An integrator's first simulation of the buffer is a plain .op, with no nodeset and no transient "
+             f"fallback. The op bench solves exactly that, for a follower and for the open loop held at "
+             f"mid-supply by a bench-only DC servo, at every level of the open-loop grid and at "
+             f"{op.EXTRA_LEVEL_V:g} V. A level that finds no operating point fails the run. A level is false when "
+             f"the reference current is outside {band_words()}, the follower is more than "
+             f"{op.FOLLOW_LIMIT_V * 1e3:g} mV off its input between {grid.EDGE_V:g} V and VDD - {grid.EDGE_V:g} V, "
+             f"or the open loop is more than {op.SERVO_LIMIT_V * 1e3:g} mV off mid-supply."),
+        wrap(f"The counts are given in the following table, from {views[0][2]} on the {views[0][1]} and from "
+             f"{views[1][2]} on the {views[1][1]} of every block. {verdict} The op and op_false rows hold both "
+             f"counts to 0 at every corner, in section 4 on the drawn stage and in {SCHEMATIC_CONFIG} on the "
+             f"schematic views."),
+        table(["Parameter", "View", *CORNERS], rows),
+    ])
+
+
+def power_down(config, figures, runs):
+    rows = {name: spec_row(config, name, CONFIG)
+            for name in ("pd_current_tt", "pd_current", "out_leakage", "out_leakage_corners", "wake")}
+    low, high = out_leakage.WINDOWS_S["low"], out_leakage.WINDOWS_S["high"]
+    mode_rows = [[name, corner, *(number(need(figures, "modes", corner, f"{name}_{part}"))
+                                  for part in ("settle_us", "error_mv", "iref_ua"))]
+                 for name in modes.CASES for corner in CORNERS]
+    return "\n\n".join([
+        heading("6. Power-down", "="),
+        wrap("When en is low, the reference is held at zero current and every bias diode and gate node is pulled "
+             "to the rail that turns its devices off. The output devices Mp and Mn are then off, so out is at high "
+             "impedance. The specification has no power-down, so the limits of this section are the project's own "
+             "rows of section 4. Each figure comes from a plain bench run at tt, ss_cold and ff_hot, with en driven "
+             "through 1 kohm, and each table names its command, with C the corner."),
+
+        heading("6.1 Supply current", "-"),
+        wrap(f"The supply current with en low and the input at mid-supply is given in the following table, from "
+             f"{sim_command('pd_current')} on the {source_of(runs, 'pd_current')}. en falls at "
+             f"{pd_current.EN_FALL_S * 1e6:g} us with the supply up, and the current is averaged over the window "
+             f"from {pd_current.WINDOW_START_S * 1e6:g} us, where the reference current is printed beside it. "
+             f"It is held by {row_words(rows['pd_current_tt'])} and "
+             f"{row_words(rows['pd_current'])}."),
+        corner_table(figures, [("Supply current, en low", "pd_current", "idd_na", "nA")]),
+
+        heading("6.2 Output leakage", "-"),
+        wrap(f"The current out of the output pin with en low is given in the following table, from "
+             f"{sim_command('out_leakage')} on the {source_of(runs, 'out_leakage')}. The load's far end holds out "
+             f"at {out_leakage.EDGE_V:g} V and then at VDD - {out_leakage.EDGE_V:g} V, and each figure is the mean "
+             f"over {low[0] * 1e6:g} to {low[1] * 1e6:g} us and over {high[0] * 1e6:g} to {high[1] * 1e6:g} us. "
+             f"The greater in magnitude is held by {row_words(rows['out_leakage'])} and "
+             f"{row_words(rows['out_leakage_corners'])}."),
+        corner_table(figures, [(f"Output current, out at {out_leakage.EDGE_V:g} V", "out_leakage", "leak_low_na", "nA"),
+                               (f"Output current, out at VDD - {out_leakage.EDGE_V:g} V", "out_leakage",
+                                "leak_high_na", "nA"),
+                               ("Output leakage, greater magnitude", "out_leakage", "leak_na", "nA")]),
+
+        heading("6.3 Wake-up", "-"),
+        wrap(f"The time from en rising until out stays within {wake.TOLERANCE_V * 1e3:g} mV of its final value is "
+             f"given in the following table, from {sim_command('wake')} on the {source_of(runs, 'wake')}. Two "
+             f"followers, one with its input at mid-supply and one at {grid.EDGE_V:g} V, share the supply and en. "
+             f"The supply is up from 10 us with en low, and en rises at 30 us. The final value is the mean over "
+             f"the run's last {wake.FINAL_S * 1e6:g} us, and the bench refuses a follower that then sits more than "
+             f"{wake.FOLLOW_V * 1e3:g} mV off its input or has its reference current outside {band_words()}. The "
+             f"greater time is held by {row_words(rows['wake'])}."),
+        corner_table(figures, [("Wake time, input at mid-supply", "wake", "wake_mid_us", "us"),
+                               (f"Wake time, input at {grid.EDGE_V:g} V", "wake", "wake_low_us", "us"),
+                               ("Wake time, greater", "wake", "wake_us", "us")]),
+
+        heading("6.4 Mode changes", "-"),
+        wrap(f"Four followers share one supply ramp from 0 V to VDD in 10 us and differ in en alone. In "
+             f"toggle_low and toggle_high, en is high from the start, falls at 30 us and rises again at 45 us, "
+             f"with the input at {grid.EDGE_V:g} V and at VDD - {grid.EDGE_V:g} V. In late, en is held low "
+             f"through the ramp and raised at 45 us, and in ramp, en is raised half-way up the ramp. Every case "
+             f"ended following its input with its reference current within {band_words()}, because the bench "
+             f"prints no figure for a case that ends more than {modes.FOLLOW_V * 1e3:g} mV off its input or with "
+             f"its reference out of that band."),
+        wrap(f"The cases are given in the following table, from {sim_command('modes')} on the "
+             f"{source_of(runs, 'modes')}. Settling is the time from the last rising edge of en until out stays "
+             f"within {modes.TOLERANCE_V * 1e3:g} mV of its final value. The final error (out - in) and the "
+             f"reference current are means over the run's last {modes.FINAL_S * 1e6:g} us."),
+        table(["Case", "Corner", "Settling (us)", "Final error (mV)", "Reference current (uA)"], mode_rows),
     ])
 
 
@@ -692,7 +848,7 @@ def model_section(figures, runs):
     thd = [need(figures, "thd", "tt", name) for name in ("thd_dbc", "fundamental_v")]
     thd_transistors = need(figures, "thd_transistors", "tt", "thd_dbc")
     return "\n\n".join([
-        heading("6. Model", "="),
+        heading("7. Model", "="),
         wrap("The Verilog-A model of the buffer (model/drago_rail.va, compiled with OpenVAF) takes its parameters "
              "from block simulations of the transistors at the same corner, and the model bench then runs the "
              "model and the whole buffer on the transistors in the open-loop set-up. Its figures against the "
@@ -739,7 +895,7 @@ def curves(runs, plot_folder, figures_path):
         (plots.THD, f"Output spectrum of the model as a follower for 1.4 Vpp at 1 kHz at tt, {MODEL} "
                     f"({sim_command('thd', 'tt')})."),
     ]
-    text = [heading("7. Curves", "="),
+    text = [heading("8. Curves", "="),
             wrap("The curves below are drawn by doc/plots.py from the runs of the tables above.")]
     for name, caption in captions:
         text.append(f".. figure:: plots/{name}\n\n" + "\n".join(f"   {line}" for line in wrap(caption, 75).splitlines()))
@@ -769,11 +925,12 @@ def compose(folder=FOLDER, signoff=SIGNOFF, plot_folder=plots.PLOTS):
     sections = [
         banner(),
         description(limits, config, read_state(folder / STATE), runs),
-        pins_and_supply(ports, values, limits, figures, runs),
+        pins_and_supply(ports, values, limits, config, figures, runs),
         block_diagram(read_diagram(README), config),
         signoff_rows(limits, config, values, verdict, pending, crossings),
         more_figures(limits, figures, runs, crossings, crossing_config, read_bbox(MAGIC_LOG),
                      read_stage_area(STAGE_SIGNOFF)),
+        power_down(config, figures, runs),
         model_section(figures, runs),
         curves(runs, plot_folder, folder / FIGURES),
     ]

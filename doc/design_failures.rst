@@ -250,3 +250,74 @@ doc/crossings.rst. What the change cost, at tt unless a corner is named:
 - offset sigma at ss_cold 1.64, 1.27 and 1.47 mV to 1.83, 1.55 and
   1.45 mV at 0.1 V, mid-supply and VDD - 0.1 V;
 - rising slew rate 1.63 to 1.58 V/us.
+
+13. Start-up held in a second state at fs and 0 C
+=================================================
+
+With every block on its schematic and no hints, a plain ``op`` of the
+follower at fs, 0 C and 1.62 V failed at 29 of the 79 levels of the
+open-loop grid and 0.405 V, and of the servo'd open loop at 4 (both in one
+deck, 37). gmin stepping and source stepping both failed, and with the
+transient-op fallback on ngspice would have reported success. The same
+decks found every operating point at the other eleven corners and range
+crossings. These counts come from plain ngspice runs of the benches' circuit
+with signoff's model files and start-up settings (``ngbehavior=hsa``), one
+``op`` a level after a ``reset``.
+
+Cause. The start-up device xmsu, when on, shorts vgp to vgn, so the beta
+multiplier turns into a pfet_01v8 diode stacked on an nfet_01v8 diode. At
+fs and 0 C that PMOS diode takes about 1 V of Vsg, so the stack carries only
+tens of nA until the supply passes about 1.45 V. That is too little for
+xmsn to outrun the pull-up on st (0.1 uA), so the start-up holds itself on
+and the reference rests in a second, low-current state. A DC sweep of
+bias_ref alone at fs, 0 C showed it. Rising from 0 V, the reference sat at
+54 nA at 1.30 V with st at 1.25 V and vgp equal to vgn, and it jumped
+between that state and 1.8 uA from one 20 mV step to the next between 1.2
+and 1.45 V. ngspice's gmin and source stepping pass through that region, and
+the buffer's nodes, biased from the reference, lose their DC path there.
+
+Tried. Each change below was run with the follower's 79 levels at fs, 0 C
+and 1.62 V, and the count of levels whose ``op`` failed is given. The
+experiments with ideal sources served the diagnosis only.
+
+The failing levels of each trial are listed below.
+
+=====================================================  ======
+Change                                                 Failed
+=====================================================  ======
+none                                                   29
+bias_ref replaced by ideal sinks of 3, 2 and 2 uA      0
+ibs alone from an ideal sink                           0
+ibt alone from an ideal sink                           34
+iab alone from an ideal sink                           38
+start-up device removed                                24
+pull-up as an 8 Mohm resistor                          32
+pull-up ten times stronger (L 2 um)                    25
+start-up device W 4 um, L 0.5 um                       32
+10 Mohm from vdd to vgn                                31
+2 Mohm from vdd to vgn                                 21
+10 Mohm from vgp to vss                                34
+5 Mohm from ibs to vss                                 23
+ideal 1 uA added into ibs                              0
+xmp1 and xmp2 pfet_01v8_lvt                            0
+=====================================================  ======
+
+Fix. The PMOS mirror of the reference (xmp1, xmp2) is pfet_01v8_lvt at the
+same size. Its diode takes 0.58 V at tt, 0.69 V at ss_cold and 0.49 V at
+fs_cold, so the loop runs from about 0.7 V and the start-up's diode stack
+carries microamps, which lets xmsn release it. Swept up and down at fs,
+0 C with a diode load on each sink, the reference now takes the same path
+both ways, rising smoothly from about 0.4 V to 1.76 uA at 0.8 V and
+1.97 uA at 1.62 V. The follower and the open loop then found every level at all twelve
+corners and crossings, and the op bench (no hints, no transient fallback)
+holds the row op at 0 levels on the drawn stage (signoff/drago_rail.toml)
+and on the schematic views (signoff/drago_rail_schematic.toml).
+
+What it cost. The lvt mirror copies 2.7% high at tt (xmp1 has 1.22 V of Vsd
+against xmp2's 0.58 V), so the reference current rose about 5%. The tail
+bias ibt is 3.33, 2.59 and 4.63 uA at tt, ss_cold and ff_hot against 3.16,
+2.48 and 4.35 uA before (``bias_block`` bench). With it the supply current
+at tt rose from 109.2 to 116.3 uA, the least UGF from 2.92 to 3.16 MHz at
+tt and from 2.08 to 2.22 MHz at ss_cold, and the least phase margin at
+ff_hot moved from 71.3 to 71.5 degrees (``signoff run
+signoff/drago_rail.toml``).

@@ -14,8 +14,9 @@ began, and the faults that could be shown with a concrete failing case were
 fixed in the plan. The table below gives each finding with its failing case,
 its severity, the fix or the reason for none, and the test or run that covers
 it. Findings L to N came from a review of the first circuit, O to S from
-a review of the work that drew the input stage, and T to V from a review of
-the drawn stage and the model.
+a review of the work that drew the input stage, T to V from a review of
+the drawn stage and the model, and X, Y and AB to AD from a review of the
+work beyond the specification.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +48,8 @@ the drawn stage and the model.
        reference lies outside the same band.
      - startup and supply_current rows at every listed corner; tests of
        meas/startup.py and meas/iq.py (dead reference, start-up left on);
-       the planted fault startup_stuck, caught by the supply_current row.
+       the planted fault startup_stuck, caught by the pd_current row since
+       en was added (finding AD).
    * - C
      - With its well at the source the p pair keeps only 30 to 80 mV of Vsd
        at CM 0 V at ff_hot, loses about 30% of its gm and pushes the spread
@@ -257,6 +259,71 @@ the drawn stage and the model.
        width when class_ab is drawn.
      - iq and loopgain with mismatch samples, once class_ab is drawn (not
        run yet).
+   * - X
+     - With every block on its schematic and no hints, a plain ``op`` of the
+       follower at fs, 0 C, 1.62 V failed at 29 of 79 levels and of the
+       servo'd open loop at 4, so an integrator's own simulation could start
+       from a false state through ngspice's transient fallback.
+     - High
+     - Cause in the circuit: the start-up device shorts vgp to vgn, and at
+       fs, 0 C the pfet_01v8 diode of the reference left that stack at tens
+       of nA below about 1.45 V, a second state that the start-up held. The
+       reference's PMOS mirror is pfet_01v8_lvt, so the loop runs from
+       0.7 V (doc/design_failures.rst, section 13, with the trials).
+     - op and op_false rows (bench op: the open-loop grid and 0.405 V, no
+       hints, no transient fallback) at every corner on the drawn stage in
+       signoff/drago_rail.toml and on the schematic views in
+       signoff/drago_rail_schematic.toml; op at the 11 range crossings on
+       the extracted input stage (doc/crossings.rst); tests of meas/op.py.
+   * - Y
+     - (Part covered here.) No power-down, so a duty-cycled patch cannot
+       turn the ADC driver off and two buffers cannot share one ADC input.
+     - Medium
+     - Pin en, active high. With en low the reference is held at zero
+       current, every bias and gate node is pulled to the rail that turns
+       its devices off and Mp and Mn are off, so out is high impedance. The
+       switches and inverters sit in bias_ref and class_ab. The gain-of-two
+       version and the other drawn blocks are later work.
+     - pd_current_tt (10 nA at tt), pd_current (1 uA at every corner),
+       out_leakage (10 nA at tt, printed at every corner by the stretch row
+       out_leakage_corners) and wake (20 us at every corner); bench modes
+       (en toggled at 0.1 V and VDD - 0.1 V, held low through the supply
+       ramp, raised during it) at tt, ss_cold and ff_hot in the datasheet
+       and at the 11 range crossings, fs, 0 C, 1.62 V among them, in the
+       crossings record; tests of the five measurements.
+   * - AB
+     - A plain-op bench on a 0.1 V grid never holds 0.405 V, VDD - 0.1 V or
+       VDD at 1.62 V, the failures were sparse, and a failed ``op`` voids
+       the run rather than counting. An always-on start-up pull-up
+       (0.14 uA at tt) would break a 10 nA power-down current.
+     - Medium
+     - The op bench solves the follower and the servo'd open loop at every
+       level of the open-loop grid (20 mV steps with 0 V, 0.1 V,
+       VDD - 0.1 V and VDD) and at 0.405 V, and a level with no operating
+       point voids the run. The start-up pull-up's gates sit on the
+       inverted en, and st is held low with en low.
+     - op rows at every corner; pd_current rows; the planted fault
+       startup_ungated (pull-up gates back on vss), caught by
+       pd_current_tt.
+   * - AC
+     - An op row met through hints leaves its pending row with nothing
+       failing, which the sign-off refuses, and fixed ``.nodeset`` values
+       from one corner had left 2 or 3 steps failing.
+     - Medium
+     - Not needed: the cause was found in the circuit (finding X), so the
+       op bench passes with no hints, no procedure and no pending row.
+     - op rows in both configurations.
+   * - AD
+     - The Miller-cap patch carried lines that finding U rewrote, and the
+       start-up patch the lines that the en gating rewrites, so a patch
+       that no longer applies fails the faults check.
+     - Medium
+     - miller_cap_doubled adds two 28 um units to each branch (6.4 pF) and
+       is caught by model_ugf. startup_stuck is rebased onto the gated
+       start-up and aimed at pd_current, because with the lvt mirror its
+       reference leaves its band, so the iq bench gives no figure and
+       supply_current cannot count it as a miss.
+     - faults check of ``signoff run signoff/drago_rail.toml``.
 
 2. Block runs
 =============

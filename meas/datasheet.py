@@ -18,13 +18,16 @@ from meas.wrdata import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/drago_rail.toml"
+SCHEMATIC_CONFIG = "signoff/drago_rail_schematic.toml"
 FOLDER = ROOT / "build" / "datasheet"
 FIGURES = "figures.csv"
 RUNS = "runs.csv"
 STATE = "commit.txt"
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-BENCHES = ("openloop", "loopgain", "step", "swing", "iq", "noise", "rejection", "model")
+BENCHES = ("openloop", "loopgain", "step", "swing", "iq", "noise", "rejection", "model",
+           "op", "pd_current", "out_leakage", "wake", "modes")
+SCHEMATIC_BENCHES = ("op",)
 MODEL_BENCHES = ("model", "thd")
 DRAWN = "input_stage"
 CORES = 8
@@ -46,17 +49,23 @@ class Job:
     cores: int = 1
     samples: int = 0
     folder: Path = FOLDER
+    config: str = CONFIG
+
+    @property
+    def key(self):
+        """The bench as figures.csv and runs.csv name it, with _schematic for the schematic configuration."""
+        return self.bench + "_schematic" * (self.config == SCHEMATIC_CONFIG)
 
     @property
     def name(self):
-        return f"{self.bench}_{self.corner}"
+        return f"{self.key}_{self.corner}"
 
     @property
     def out(self):
         return self.folder / self.name
 
     def command(self):
-        words = ["signoff", "sim", CONFIG, self.bench, "--corner", self.corner, "--out", shown(self.out)]
+        words = ["signoff", "sim", self.config, self.bench, "--corner", self.corner, "--out", shown(self.out)]
         if self.samples:
             words += ["--samples", str(self.samples)]
         return words + ["-j", str(self.cores)]
@@ -98,6 +107,8 @@ def jobs(folder=FOLDER, cores=CORES):
     """Every run that the datasheet needs, the widest first."""
     return ([Job("offset", "ss_cold", min(OFFSET_CORES, cores), OFFSET_SAMPLES, folder)]
             + [Job(bench, corner, folder=folder) for bench in BENCHES for corner in CORNERS]
+            + [Job(bench, corner, folder=folder, config=SCHEMATIC_CONFIG) for bench in SCHEMATIC_BENCHES
+               for corner in CORNERS]
             + [Job("thd", "tt", folder=folder), Job("thd_transistors", "tt", folder=folder)])
 
 
@@ -106,7 +117,7 @@ def jobs(folder=FOLDER, cores=CORES):
 # ----------------------------------------------------------------------------
 def parse(job, stdout, code):
     """The figures of one run; anything but a clean run with every figure raises MeasureError."""
-    where = f"{job.bench} at {job.corner}"
+    where = f"{job.key} at {job.corner}"
     lines = [line.strip() for line in stdout.splitlines() if line.strip()]
     if not lines:
         raise MeasureError(f"{where}: signoff sim exited with {code} and printed nothing")
@@ -198,14 +209,14 @@ def write_figures(path, runs):
         table.writerow(["bench", "corner", "name", "value", "command"])
         for run in runs:
             command = " ".join(run.job.command())
-            table.writerows([run.job.bench, run.job.corner, name, f"{value:.6g}", command] for name, value in run.figures.items())
+            table.writerows([run.job.key, run.job.corner, name, f"{value:.6g}", command] for name, value in run.figures.items())
 
 
 def write_runs(path, runs):
     with open(path, "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["bench", "corner", "samples", "schematic", "layout", "folder", "command"])
-        table.writerows([run.job.bench, run.job.corner, run.job.samples, " ".join(run.schematic), " ".join(run.layout),
+        table.writerows([run.job.key, run.job.corner, run.job.samples, " ".join(run.schematic), " ".join(run.layout),
                          shown(run.job.out), " ".join(run.job.command())] for run in runs)
 
 
@@ -306,15 +317,16 @@ def run(job, cores):
     found = parse(job, done.stdout, done.returncode)
     found.layout = layout_cells(job.out)
     if overlap := sorted(set(found.layout) & set(found.schematic)):
-        raise MeasureError(f"{job.bench} at {job.corner}: {', '.join(overlap)} is said to be schematic but has no "
+        raise MeasureError(f"{job.key} at {job.corner}: {', '.join(overlap)} is said to be schematic but has no "
                            f"schematic netlist in the run")
-    print(f"{job.bench} {job.corner}: {len(found.figures)} figures", flush=True)
+    print(f"{job.key} {job.corner}: {len(found.figures)} figures", flush=True)
     return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the datasheet's benches and collect their figures.")
-    parser.add_argument("--only", help="benches to run, with commas between them (a trial; the datasheet needs all)")
+    parser.add_argument("--only", help="benches to run, with commas between them, op_schematic for op on the "
+                                       "schematic configuration (a trial; the datasheet needs all)")
     parser.add_argument("--cores", type=int, default=CORES, help="ngspice processes at once")
     parser.add_argument("--out", type=Path, default=FOLDER)
     args = parser.parse_args(argv)
@@ -324,9 +336,9 @@ def main(argv=None):
     chosen = jobs(args.out.resolve(), args.cores)
     if args.only:
         names = args.only.split(",")
-        if unknown := sorted(set(names) - {job.bench for job in chosen}):
+        if unknown := sorted(set(names) - {job.key for job in chosen}):
             parser.error(f"no datasheet run of {', '.join(unknown)}")
-        chosen = [job for job in chosen if job.bench in names]
+        chosen = [job for job in chosen if job.key in names]
     folder = args.out.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for name in (FIGURES, RUNS, STATE):

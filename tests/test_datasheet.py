@@ -4,6 +4,7 @@
 import importlib.util
 import json
 import os
+import re
 import threading
 import time
 from pathlib import Path
@@ -97,8 +98,11 @@ def test_plain_figures_in_a_mismatch_run_fail():
 
 def test_every_run_is_planned_once_within_the_cores():
     planned = runs.jobs(cores=2)
-    assert len({(one.bench, one.corner) for one in planned}) == len(planned) == 1 + 8 * 3 + 2
+    assert len({(one.key, one.corner) for one in planned}) == len(planned) == 1 + 13 * 3 + 3 + 2
     assert all(one.cores <= 2 for one in planned)
+    for bench in ("op", "op_schematic", "pd_current", "out_leakage", "wake", "modes"):
+        assert sorted(one.corner for one in planned if one.key == bench) == sorted(runs.CORNERS)
+        assert all(not one.samples for one in planned if one.key == bench)
     offset = planned[0]
     assert offset.command()[-4:] == ["--samples", "200", "-j", "2"]
     assert "--out" in offset.command() and offset.command()[offset.command().index("--out") + 1] == "build/datasheet/offset_ss_cold"
@@ -389,3 +393,283 @@ def test_broken_stage_report_fails(tmp_path, text, words):
 def test_missing_stage_report_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         sheet.read_stage_area(tmp_path)
+
+
+# ---- power-down and operating-point runs ---------------------------------------------
+def test_schematic_op_runs_on_its_own_configuration(tmp_path):
+    one = runs.Job("op", "tt", config=runs.SCHEMATIC_CONFIG)
+    assert one.key == "op_schematic" and one.name == "op_schematic_tt"
+    assert one.command()[:4] == ["signoff", "sim", "signoff/drago_rail_schematic.toml", "op"]
+    assert one.command()[one.command().index("--out") + 1] == "build/datasheet/op_schematic_tt"
+    assert one.run_folder() == ROOT / "build/datasheet/op_schematic_tt/spec/op/tt"
+    assert job("op", "tt").key == "op" and job("op", "tt").command()[2] == "signoff/drago_rail.toml"
+
+    found = runs.parse(one, read("datasheet_op_schematic_good.txt"), 0)
+    assert found.figures["levels"] == 88 and found.figures["false_levels"] == 0
+    assert found.schematic == ["bias_ref", "input_stage", "summing", "class_ab"]
+    plain = runs.Run(job("op", "tt"), 0, {"levels": 87.0}, ["bias_ref"])
+    runs.write_figures(tmp_path / "figures.csv", [found, plain])
+    runs.write_runs(tmp_path / "runs.csv", [found, plain])
+    figures, commands = runs.read_figures(tmp_path / "figures.csv")
+    assert figures[("op_schematic", "tt")]["levels"] == 88 and figures[("op", "tt")] == {"levels": 87.0}
+    assert commands[("op_schematic", "tt")].startswith("signoff sim signoff/drago_rail_schematic.toml op --corner tt")
+    listed = runs.read_runs(tmp_path / "runs.csv")
+    assert sheet.view_of(listed, "op_schematic", "tt") == "schematic"
+    assert listed[("op_schematic", "tt")].out == ROOT / "build/datasheet/op_schematic_tt"
+
+
+def test_missed_power_down_rows_are_no_failed_run():
+    found = runs.parse(job("out_leakage", "ff_hot"), read("datasheet_out_leakage_missed.txt"), 1)
+    assert found.figures == {"leak_low_na": 48.708, "leak_high_na": 18.33, "leak_na": 48.708}
+
+
+def test_mode_run_gives_every_case():
+    found = runs.parse(job("modes", "ss_cold"), read("datasheet_modes_good.txt"), 0)
+    assert len(found.figures) == 12
+    assert found.figures["late_error_mv"] == 0.0030265 and found.figures["ramp_settle_us"] == 8.2986
+
+
+def test_failed_mode_run_fails():
+    with pytest.raises(MeasureError, match="run failed: the post of bench modes"):
+        runs.parse(job("modes", "tt"), read("datasheet_modes_failed.txt"), 1)
+
+
+# ---- datasheet sections ------------------------------------------------------------------
+CONFIG = sheet.read_toml(ROOT / runs.CONFIG)
+EXTRACTED = ["bias_ref", "summing", "class_ab"], ["input_stage"]
+SCHEMATIC = ["bias_ref", "input_stage", "summing", "class_ab"], []
+
+# power-down and op figures, unequal at every corner
+MEASURED = {
+    "pd_current": {"tt": {"idd_na": 5.3947}, "ss_cold": {"idd_na": 4.2134}, "ff_hot": {"idd_na": 372.74}},
+    "out_leakage": {"tt": {"leak_low_na": 0.077502, "leak_high_na": 0.058009, "leak_na": 0.077502},
+                    "ss_cold": {"leak_low_na": -0.056366, "leak_high_na": -0.0044769, "leak_na": 0.056366},
+                    "ff_hot": {"leak_low_na": 48.708, "leak_high_na": 18.33, "leak_na": 48.708}},
+    "wake": {"tt": {"wake_mid_us": 3.095, "wake_low_us": 3.6036, "wake_us": 3.6036},
+             "ss_cold": {"wake_mid_us": 4.6713, "wake_low_us": 5.273, "wake_us": 5.273},
+             "ff_hot": {"wake_mid_us": 2.0671, "wake_low_us": 2.4697, "wake_us": 2.4697}},
+    "op": {corner: {"levels": levels, "iref_outside": 0.0, "false_levels": 0.0}
+           for corner, levels in (("tt", 88.0), ("ss_cold", 79.0), ("ff_hot", 97.0))},
+    "op_schematic": {corner: {"levels": levels, "iref_outside": 0.0, "false_levels": 0.0}
+                     for corner, levels in (("tt", 88.0), ("ss_cold", 79.0), ("ff_hot", 97.0))},
+    "iq": {"tt": {"idd_ua": 109.0}, "ss_cold": {"idd_ua": 76.5}, "ff_hot": {"idd_ua": 159.0}},
+}
+
+
+def measured():
+    figures = {(bench, corner): dict(found) for bench, by_corner in MEASURED.items() for corner, found in by_corner.items()}
+    for index, corner in enumerate(runs.CORNERS):
+        figures[("modes", corner)] = {f"{case}_{part}": 10 * number + index + offset
+                                      for number, case in enumerate(("toggle_low", "toggle_high", "late", "ramp"), 1)
+                                      for part, offset in (("settle_us", 0.1), ("error_mv", 0.2), ("iref_ua", 0.3))}
+    return figures
+
+
+def listed_runs(figures):
+    return {(bench, corner): runs.Listed(0, *(SCHEMATIC if bench == "op_schematic" else EXTRACTED), ROOT, "")
+            for bench, corner in figures}
+
+
+def tables(text):
+    """Rows of cells of every simple table in text, the header first."""
+    lines, found, index = text.splitlines(), [], 0
+    while index < len(lines):
+        rule = lines[index]
+        if not re.fullmatch(r"=+(  +=+)*", rule) or lines[index + 2:index + 3] != [rule]:
+            index += 1
+            continue
+        spans = [match.span() for match in re.finditer(r"=+", rule)]
+        end = lines.index(rule, index + 3)
+        found.append([[line[start:stop if number + 1 < len(spans) else None].strip()
+                       for number, (start, stop) in enumerate(spans)]
+                      for line in lines[index + 1:end] if line != rule])
+        index = end + 1
+    return found
+
+
+def cell(table, row, column):
+    """The cell of table under header column in the row whose first cells are row."""
+    header = table[0]
+    matches = [line for line in table[1:] if line[:len(row)] == list(row)]
+    assert len(matches) == 1, f"{len(matches)} rows {row}"
+    return matches[0][header.index(column)]
+
+
+def test_pins_follow_the_spice_ports():
+    _, ports = sheet.read_ports(ROOT / "cells" / "drago_rail.spice")
+    assert ports == list(sheet.PINS) and ports[-1] == "en"
+    assert sheet.PINS["en"][0] == "input" and "active high" in sheet.PINS["en"][1]
+
+
+def test_pin_table_and_power_down_current():
+    figures = measured()
+    values = {"supply_current": [("tt", 116.28)], "pd_current_tt": [("tt", 5.3947)]}
+    limits = {"spec": [{"name": "supply_current", "figure": "iq.idd_ua", "max": 130, "unit": "uA", "corners": ["tt"]}]}
+    text = sheet.pins_and_supply(list(sheet.PINS), values, limits, CONFIG, figures, listed_runs(figures))
+    pins, supply = tables(text)
+    assert cell(pins, ["en"], "Direction") == "input" and "high impedance" in cell(pins, ["en"], "Function")
+    assert [cell(supply, ["Supply current, en low"], column) for column in ("Min", "Typ", "Max", "Unit")] == \
+        ["4.21", "5.39", "373", "nA"]
+    with pytest.raises(MeasureError, match="not inp inn out vdd vss en"):
+        sheet.pins_and_supply(["inp", "inn", "out", "vdd", "vss"], values, limits, CONFIG, figures, listed_runs(figures))
+    del values["pd_current_tt"]
+    with pytest.raises(MeasureError, match="no figure for row pd_current_tt"):
+        sheet.pins_and_supply(list(sheet.PINS), values, limits, CONFIG, figures, listed_runs(figures))
+
+
+def test_power_down_figures_land_in_their_cells():
+    figures = measured()
+    text = sheet.power_down(CONFIG, figures, listed_runs(figures))
+    current, leakage, waking, changes = tables(text)
+    assert [cell(current, ["Supply current, en low"], corner) for corner in runs.CORNERS] == ["5.39", "4.21", "373"]
+    assert cell(leakage, ["Output current, out at 0.1 V"], "ss_cold") == "-0.0564"
+    assert cell(leakage, ["Output current, out at VDD - 0.1 V"], "ff_hot") == "18.3"
+    assert cell(leakage, ["Output leakage, greater magnitude"], "tt") == "0.0775"
+    assert cell(waking, ["Wake time, input at mid-supply"], "ss_cold") == "4.67"
+    assert cell(waking, ["Wake time, input at 0.1 V"], "ff_hot") == "2.47"
+    assert len(changes) == 1 + 4 * 3
+    assert cell(changes, ["late", "ss_cold"], "Settling (us)") == "31.1"
+    assert cell(changes, ["toggle_high", "ff_hot"], "Final error (mV)") == "22.2"
+    assert cell(changes, ["ramp", "tt"], "Reference current (uA)") == "40.3"
+
+    words = " ".join(text.split())
+    for command in ("pd_current", "out_leakage", "wake", "modes"):
+        assert f"``signoff sim signoff/drago_rail.toml {command} --corner C`` on the extracted input stage" in words
+    assert "the pd_current_tt row (at most 10 nA at tt alone)" in words
+    assert "the out_leakage_corners row (a stretch goal, at most 10 nA at every corner)" in words
+    assert "the wake row (at most 20 us at every corner)" in words
+    assert "Every case ended following its input with its reference current within 1 to 4 uA" in words
+
+
+@pytest.mark.parametrize("bench, corner, name", [
+    ("pd_current", "ff_hot", "idd_na"), ("out_leakage", "ss_cold", "leak_high_na"), ("wake", "tt", "wake_low_us"),
+    ("modes", "ff_hot", "ramp_iref_ua"), ("modes", "tt", "toggle_low_settle_us"),
+])
+def test_missing_power_down_figure_fails(bench, corner, name):
+    figures = measured()
+    del figures[(bench, corner)][name]
+    with pytest.raises(MeasureError, match=f"{bench} at {corner} printed no {name}"):
+        sheet.power_down(CONFIG, figures, listed_runs(figures))
+
+
+@pytest.mark.parametrize("bench", ["pd_current", "out_leakage", "wake", "modes"])
+def test_missing_power_down_run_fails(bench):
+    figures = measured()
+    made = listed_runs(figures)
+    del figures[(bench, "ss_cold")]
+    with pytest.raises(MeasureError, match=f"no run of {bench} at ss_cold"):
+        sheet.power_down(CONFIG, figures, made)
+    del made[(bench, "ss_cold")]
+    with pytest.raises(MeasureError, match=f"no datasheet run of {bench} at ss_cold"):
+        sheet.power_down(CONFIG, measured(), made)
+
+
+def test_operating_point_counts_on_both_views():
+    figures = measured()
+    text = sheet.operating_point(figures, listed_runs(figures))
+    counts, = tables(text)
+    assert [cell(counts, ["Levels solved", "extracted input stage"], corner) for corner in runs.CORNERS] == \
+        ["88", "79", "97"]
+    assert cell(counts, ["False levels", "schematic"], "ff_hot") == "0"
+    words = " ".join(text.split())
+    assert "``signoff sim signoff/drago_rail.toml op --corner C`` on the extracted input stage" in words
+    assert "``signoff sim signoff/drago_rail_schematic.toml op --corner C`` on the schematic" in words
+    assert "no nodeset and no transient fallback" in words
+    assert "finds the true state with no hints at every level and corner, on both views" in words
+
+
+def test_false_operating_point_is_named():
+    figures = measured()
+    figures[("op_schematic", "ss_cold")].update(false_levels=2.0, iref_outside=1.0)
+    words = " ".join(sheet.operating_point(figures, listed_runs(figures)).split())
+    assert "does not find the true state everywhere" in words and "true state with no hints" not in words
+    assert "2 false levels at ss_cold on the schematic" in words
+    assert "1 levels with the reference out of band at ss_cold on the schematic" in words
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda figures: figures[("op", "tt")].update(levels=87.5), "87.5 is no count"),
+    (lambda figures: figures[("op_schematic", "ff_hot")].pop("iref_outside"), "op_schematic at ff_hot printed no iref_outside"),
+    (lambda figures: figures.pop(("op_schematic", "tt")), "no run of op_schematic at tt"),
+])
+def test_broken_operating_point_fails(change, words):
+    figures = measured()
+    made = listed_runs(figures)
+    change(figures)
+    with pytest.raises(MeasureError, match=words):
+        sheet.operating_point(figures, made)
+
+
+# ---- sign-off rows of the project -----------------------------------------------------------
+def project_values():
+    return {"op": [(corner, 0.0) for corner in ("tt", "ss_cold", "ff_hot", "fs_cold")],
+            "op_false": [(corner, 0.0) for corner in ("tt", "ss_cold", "ff_hot", "fs_cold")],
+            "pd_current_tt": [("tt", 5.3947)],
+            "pd_current": [("tt", 5.3947), ("ss_cold", 4.2134), ("ff_hot", 372.74), ("fs_cold", 14.771)],
+            "out_leakage": [("tt", 0.077502)],
+            "out_leakage_corners": [("tt", 0.077502), ("ss_cold", 0.056366), ("ff_hot", 48.708), ("fs_cold", 1.4374)],
+            "wake": [("tt", 3.6036), ("ss_cold", 5.273), ("ff_hot", 2.4697), ("fs_cold", 4.3531)],
+            "model_ugf": [("tt", 3.2), ("ss_cold", 2.2), ("ff_hot", 4.5), ("fs_cold", 3.0)],
+            "model_ugf_spread": [("tt", 0.091), ("ss_cold", 0.090), ("ff_hot", 0.105), ("fs_cold", 0.099)]}
+
+
+def test_project_rows_are_listed_with_their_corners():
+    _, crossings = sheet.read_crossings(CASES / "datasheet_crossings.rst")
+    text = sheet.signoff_rows({"spec": []}, CONFIG, project_values(), "PASS", {}, ("5e18f39", crossings))
+    rows, = tables(text)
+    assert [line[0] for line in rows[1:]] == [f"{row['name']} (project)" for row in CONFIG["spec"]]
+    assert [cell(rows, ["pd_current_tt (project)"], column) for column in ("Limit", "Min", "Typ", "Max", "Status")] == \
+        ["at most 10 nA", "-", "5.39", "-", "met"]
+    assert [cell(rows, ["pd_current (project)"], column) for column in ("Min", "Max", "Status")] == \
+        ["4.21 (ss_cold)", "373 (ff_hot)", "met"]
+    assert [cell(rows, ["out_leakage (project)"], column) for column in ("Typ", "Status")] == ["0.0775", "met"]
+    assert cell(rows, ["out_leakage_corners (project)"], "Status") == "stretch, unmet"
+    assert [cell(rows, ["op (project)"], column) for column in ("Limit", "Min", "Max")] == ["at most 0", "0 (all)", "0 (all)"]
+    assert cell(rows, ["wake (project)"], "Source") == "extracted input stage"
+    assert cell(rows, ["model_ugf (project)"], "Source") == "model"
+
+    words = " ".join(text.split())
+    assert "The project holds pd_current_tt at tt alone, because the power-down current" in words
+    assert "The project holds out_leakage at tt alone, because the output" in words
+    assert ("op, op_false, pd_current_tt, pd_current, out_leakage, out_leakage_corners and wake, because the record "
+            "has no run of the op, pd_current, out_leakage and wake benches") in words
+    assert "model_ugf and model_ugf_spread, because the model benches are not run at the crossings" in words
+
+
+def test_a_missed_project_row_is_missed_at_the_project_corner():
+    values = project_values()
+    values["wake"][-1] = ("fs_cold", 25.0)
+    _, crossings = sheet.read_crossings(CASES / "datasheet_crossings.rst")
+    rows, = tables(sheet.signoff_rows({"spec": []}, CONFIG, values, "FAIL", {}, ("5e18f39", crossings)))
+    assert cell(rows, ["wake (project)"], "Status") == "missed"
+    assert cell(rows, ["wake (project)"], "Max") == "5.27 (ss_cold)"
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda values: values.pop("out_leakage_corners"), "no figure for row out_leakage_corners"),
+    (lambda values: values["pd_current_tt"].append(("ss_cold", 4.2)), "pd_current_tt has figures at tt, ss_cold, not at tt"),
+    (lambda values: values["wake"].pop(1), "wake has figures at tt, ff_hot, not at tt, ss_cold, ff_hot"),
+])
+def test_broken_project_rows_fail(change, words):
+    values = project_values()
+    change(values)
+    _, crossings = sheet.read_crossings(CASES / "datasheet_crossings.rst")
+    with pytest.raises(MeasureError, match=words):
+        sheet.signoff_rows({"spec": []}, CONFIG, values, "PASS", {}, ("5e18f39", crossings))
+
+
+@pytest.mark.parametrize("values, least, greatest", [
+    ((0.0, 0.0, 0.0), "0 (all)", "0 (all)"),
+    ((1.0, 2.0, 1.0), "1.00 (ss_cold, ff_hot)", "2.00 (tt)"),
+    ((2.0, 1.0, 1.0), "1.00 (tt, ff_hot)", "2.00 (ss_cold)"),
+])
+def test_tied_corners_are_all_named(values, least, greatest):
+    found = dict(zip(("ss_cold", "tt", "ff_hot"), values))
+    assert sheet.spread(found)[0] == least and sheet.spread(found)[2] == greatest
+
+
+def test_row_words_and_project_row_lookup():
+    assert sheet.row_words(sheet.spec_row(CONFIG, "out_leakage", "c")) == "the out_leakage row (at most 10 nA at tt alone)"
+    assert sheet.row_words(sheet.spec_row(CONFIG, "wake", "c")) == "the wake row (at most 20 us at every corner)"
+    with pytest.raises(MeasureError, match="signoff/drago_rail.toml has no row pd_current_ss"):
+        sheet.spec_row(CONFIG, "pd_current_ss", "signoff/drago_rail.toml")

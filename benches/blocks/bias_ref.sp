@@ -7,7 +7,11 @@
 vsup  vdd 0 pwl(0 0 10u {vdd})
 vgnd  vss 0 0
 
-xdut  vdd vss ibt ibs iab bias_ref
+* Enable, high through 1 kohm from t = 0
+ven   enr  0    dc {vdd} pwl(0 0 10n {vdd})
+ren   enr  en   1k
+
+xdut  vdd vss ibt ibs iab en bias_ref
 
 * ---- consumer diodes ----------------------------------------------------------
 * A pfet_01v8 needs about 1 V of Vsg at 2 uA even at W/L 20, so these diodes

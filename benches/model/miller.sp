@@ -17,7 +17,11 @@ vgp   gp   0    dc {level_gp} ac 0
 vgn   gn   0    dc {level_gn} ac 0
 vout  out  0    dc {level_out} ac 1
 
-xab   vdd vss fp fn gp gn out iab class_ab
+* Enable, high through 1 kohm from t = 0
+ven   enr  0    dc {vdd} pwl(0 0 10n {vdd})
+ren   enr  en   1k
+
+xab   vdd vss fp fn gp gn out iab en class_ab
 
 .control
 set wr_singlescale

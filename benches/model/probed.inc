@@ -5,11 +5,11 @@
 * stage's drains and the summing block. Instance and net names are those of
 * drago_rail, so the operating-point hints of benches/hints.inc apply.
 
-.subckt drago_probed inp inn out vdd vss
-xbias vdd vss ibt ibs iab                                bias_ref
+.subckt drago_probed inp inn out vdd vss en
+xbias vdd vss ibt ibs iab en                             bias_ref
 xin   vdd vss inp inn ibt pd1 pd2 nd1 nd2                input_stage
 xsum  vdd vss dn1 dn2 dp1 dp2 ibs fp fn gp gn            summing
-xab   vdd vss fp fn gp gn out iab                        class_ab
+xab   vdd vss fp fn gp gn out iab en                     class_ab
 
 * n pair drains sink from the fold, p pair drains source into the mirror
 vpn1  dn1 nd1 0

@@ -17,7 +17,11 @@ vdif  src  cm   pwl(0 0.05 40u 0.05 40.01u -0.05)
 rinp  src  inp  1k
 rinn  cm   inn  1k
 
-xdut  inp inn out vdd vss drago_rail
+* Enable, high through 1 kohm from t = 0
+ven   enr  0    dc {vdd} pwl(0 0 10n {vdd})
+ren   enr  en   1k
+
+xdut  inp inn out vdd vss en drago_rail
 
 .control
 set wr_singlescale

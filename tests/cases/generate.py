@@ -130,6 +130,21 @@ def rejection(path, vdd, leaks_of, gain_db=90.0, ugf_hz=3e6, levels=None, out_of
 
 
 # ----------------------------------------------------------------------------
+# Operating points
+# ----------------------------------------------------------------------------
+OP_EXTRA_V = 0.405
+
+
+def op(path, vdd, levels=None, **columns):
+    """op.txt; columns maps out_follower, out_open, iref_follower, iref_open or vdd_v to a function of the level."""
+    levels = np.append(grid.openloop_grid(vdd), OP_EXTRA_V) if levels is None else np.asarray(levels, dtype=float)
+    makers = {"out_follower": lambda level: level, "out_open": lambda level: vdd / 2,
+              "iref_follower": lambda level: 2e-6, "iref_open": lambda level: 2e-6, "vdd_v": lambda level: vdd}
+    makers.update(columns)
+    write(path, [[("level", levels)] + [(name, np.array([make(level) for level in levels])) for name, make in makers.items()]])
+
+
+# ----------------------------------------------------------------------------
 # Transients
 # ----------------------------------------------------------------------------
 EDGE_S = 10e-9
@@ -155,7 +170,9 @@ def held_input(levels, changes):
 def sample_times(stop, step, edges=()):
     """A uniform time axis with the PWL corners added, as ngspice's breakpoints would give."""
     corners = [edge for change in edges for edge in (change, change + EDGE_S)]
-    return np.unique(np.concatenate([np.arange(0, stop + step / 2, step), corners]))
+
+    # Round to 1 fs so that a corner on a grid point is written once, not twice.
+    return np.unique(np.round(np.concatenate([np.arange(0, stop + step / 2, step), corners]), 15))
 
 
 def exponential(time, start, initial, final, constant):
@@ -171,6 +188,69 @@ def underdamped(time, start, initial, final, damping, natural_hz):
     late = np.clip(time - start, 0, None)
     shape = np.exp(-damping * omega * late) * (np.cos(damped * late) + damping / np.sqrt(1 - damping**2) * np.sin(damped * late))
     return final + (initial - final) * shape
+
+
+WAKE_EDGE_S = 30e-6
+
+
+def wake(path, vdd, mid, low, enable=None, offsets=None, iref=None, ripple=None, start=20e-6, stop=70e-6, step_s=10e-9):
+    """wake.txt: en rises at 30 us and each follower (mid, low) settles as (initial, constant) onto its input.
+
+    offsets and iref are per follower, ripple is (volts, hertz) added to both outputs.
+    """
+    levels = {"mid": vdd / 2, "low": grid.EDGE_V}
+    settles = {"mid": mid, "low": low}
+    offsets = {} if offsets is None else offsets
+    iref = {} if iref is None else iref
+    time = sample_times(stop, step_s, (WAKE_EDGE_S,))
+    time = time[time >= start]
+    enable = [(0, 0), (WAKE_EDGE_S, 0), (WAKE_EDGE_S + EDGE_S, vdd)] if enable is None else enable
+    edge = WAKE_EDGE_S + EDGE_S / 2
+    block = {"time": time, "enable": pwl(time, enable)}
+    for name, level in levels.items():
+        source = pwl(time, [(0, 0), (10e-6, level), (1, level)])
+        initial, constant = settles[name]
+        output = exponential(time, edge, initial, level + offsets.get(name, 0.0), constant)
+        if ripple is not None:
+            output = output + ripple[0] * np.cos(2 * np.pi * ripple[1] * time)
+        block.update({f"in_{name}": source, f"out_{name}": output,
+                      f"iref_{name}": np.where(time < edge, 0.0, iref.get(name, 2e-6))})
+    write(path, [block])
+
+
+def mode_cases(vdd):
+    """(en corners, input level, last rising edge) of each follower of modes.sp."""
+    toggled = [(0, 0), (EDGE_S, vdd), (30e-6, vdd), (30e-6 + EDGE_S, 0), (45e-6, 0), (45e-6 + EDGE_S, vdd)]
+    rise = 45e-6 + EDGE_S / 2
+
+    # The ramp case's en steps to VDD / 2, half its final level, so it crosses at the top of the step.
+    return {"toggle_low": (toggled, grid.EDGE_V, rise),
+            "toggle_high": (toggled, vdd - grid.EDGE_V, rise),
+            "late": ([(0, 0), (45e-6, 0), (45e-6 + EDGE_S, vdd)], vdd / 2, rise),
+            "ramp": ([(0, 0), (5e-6, 0), (5e-6 + EDGE_S, vdd / 2), (10e-6, vdd)], vdd / 2, 5e-6 + EDGE_S)}
+
+
+def modes(path, vdd, settles, enables=None, offsets=None, iref=None, stop=80e-6, step_s=20e-9):
+    """modes.txt: after its last rising en edge each case settles as (initial, constant) onto its input.
+
+    Before that edge out follows the input while en is high and sits at mid-supply, where the load holds it,
+    while en is low. enables replaces a case's en corners, offsets and iref are per case.
+    """
+    enables = {} if enables is None else enables
+    offsets = {} if offsets is None else offsets
+    iref = {} if iref is None else iref
+    time = sample_times(stop, step_s, (0.0, 5e-6, 30e-6, 45e-6))
+    supply = ramp_supply(time, vdd)
+    columns = [("time", time), ("supply", supply)]
+    for name, (corners, level, edge) in mode_cases(vdd).items():
+        enable = pwl(time, enables.get(name, corners))
+        source = pwl(time, [(0, 0), (10e-6, level), (1, level)])
+        before = np.where(pwl(time, corners) > supply / 2, source, supply / 2)
+        initial, constant = settles[name]
+        output = np.where(time < edge, before, exponential(time, edge, initial, level + offsets.get(name, 0.0), constant))
+        columns += [(f"en_{name}", enable), (f"in_{name}", source), (f"out_{name}", output),
+                    (f"iref_{name}", np.full_like(time, iref.get(name, 2e-6)))]
+    write(path, [columns])
 
 
 def step(path, vdd, rise_of, fall_of, changes=(30e-6, 45e-6), stop=60e-6, step_s=2e-9):

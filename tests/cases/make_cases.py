@@ -105,6 +105,55 @@ block("bias_block_no_idd.txt", FINALS[:-1])
 block("bias_block_short.txt", FINALS, stop=20 * US)
 
 
+# ---- pd_current -------------------------------------------------------------
+
+def pd_current(name, times, idd, iref=lambda t: 0.0, enable=lambda t: 0.0):
+    write(name, ["time", "idd", "iref", "enable"], [(t, idd(t), iref(t), enable(t)) for t in times])
+
+
+PD_WINDOW = grid(50 * US, 80 * US, 0.5 * US)
+pd_current("pd_current_flat.txt", PD_WINDOW, lambda t: 5 * NA)
+pd_current("pd_current_negative.txt", PD_WINDOW, lambda t: -4 * NA)
+
+# Rises from 0 to 10 nA across the window, sampled every 50 ns up to 55 us and
+# every 1 us after. The time average is 5 nA, the plain sample mean about 1.9 nA.
+PD_UNEQUAL = grid(50 * US, 55 * US, 0.05 * US) + grid(56 * US, 80 * US, 1 * US)
+pd_current("pd_current_ramp.txt", PD_UNEQUAL, lambda t: piecewise([(50 * US, 0), (80 * US, 10 * NA)], t))
+
+pd_current("pd_current_en_high.txt", PD_WINDOW, lambda t: 5 * NA, enable=lambda t: 60e-3)
+pd_current("pd_current_reference_on.txt", PD_WINDOW, lambda t: 5 * NA, iref=lambda t: 2 * UA)
+pd_current("pd_current_early.txt", grid(40 * US, 80 * US, 0.5 * US), lambda t: 5 * NA)
+pd_current("pd_current_short.txt", grid(50 * US, 65 * US, 0.5 * US), lambda t: 5 * NA)
+
+
+# ---- out_leakage ------------------------------------------------------------
+
+FAR = [(60 * US, 0.1), (60.01 * US, 1.7)]
+
+
+def out_leakage(name, low, high, far=FAR, gap=lambda t: 0.0, enable=lambda t: 0.0, start=38 * US, stop=100 * US):
+    """The far end's step at 60 us kicks 1.6 mA through the load's capacitor, and
+    the current settles from 50 nA before 40 us and from 40 nA at 62 us."""
+    current = [(38 * US, 50 * NA), (40 * US, low), (60 * US, low), (60.01 * US, 1.6e-3), (62 * US, 40 * NA),
+               (80 * US, high)]
+    rows = []
+    for t in grid(start, stop, 0.5 * US):
+        held = piecewise(far, t)
+        leak = low if t <= 60 * US else high
+        rows.append((t, piecewise(current, t), held + 10e3 * leak + gap(t), held, enable(t)))
+    write(name, ["time", "iout", "out", "far", "enable"], rows)
+
+
+out_leakage("out_leakage_known.txt", 3 * NA, -7 * NA)
+out_leakage("out_leakage_swapped.txt", -7 * NA, 3 * NA)
+out_leakage("out_leakage_not_held.txt", 3 * NA, -7 * NA, gap=lambda t: -30e-3 if t > 60 * US else 0.0)
+out_leakage("out_leakage_far_off.txt", 3 * NA, -7 * NA, far=[(60 * US, 0.2), (60.01 * US, 1.7)])
+out_leakage("out_leakage_far_stuck.txt", 3 * NA, -7 * NA, far=[(0, 0.1)])
+out_leakage("out_leakage_en_high.txt", 3 * NA, -7 * NA, enable=lambda t: 1.8 if t >= 90 * US else 0.0)
+out_leakage("out_leakage_short.txt", 3 * NA, -7 * NA, stop=90 * US)
+out_leakage("out_leakage_late.txt", 3 * NA, -7 * NA, start=45 * US)
+
+
 # ---- garbled ----------------------------------------------------------------
 
 text = (HERE / "startup_ramp.txt").read_text().splitlines()
@@ -113,3 +162,9 @@ text[200] = " 2.0000000000e-05  overflow"
 
 text = (HERE / "iq_known.txt").read_text().splitlines()
 (HERE / "iq_garbled.txt").write_text("\n".join(text[:40]) + "\n 3.2e-05  9.5e-05\n")
+
+text = (HERE / "pd_current_flat.txt").read_text().splitlines()
+(HERE / "pd_current_garbled.txt").write_text("\n".join(text[:30]) + "\n 6.45e-05  5.0e-09  0.0\n")
+
+text = (HERE / "out_leakage_known.txt").read_text().splitlines()
+(HERE / "out_leakage_garbled.txt").write_text("\n".join(text[:90]) + "\n 8.25e-05  -7.0e-09  1.7\n")

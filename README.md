@@ -16,7 +16,7 @@ currents, each into a diode of the block that uses it.
 ```
         +------------------------------------------------------------------+
   vdd --| bias_ref        beta multiplier with res_high_po, start-up        |
-  vss --|                 sinks ibt, ibs, iab                              |
+  vss --|                 sinks ibt, ibs, iab; en low holds it off         |-- en
         +------+------------------------+-------------------+--------------+
                | ibt                    | ibs               | iab
         +------v-----------+    +-------v----------+   +----v--------------------+
@@ -24,7 +24,7 @@ currents, each into a diode of the block that uses it.
   inn --| p pair, tail Mb2 |dn2 | PMOS sources     |fn | floating source  fp-fn  |
         | Msw, vsw stack   |--->| PMOS cascodes    |-->| class-AB control gp-gn  |--- out
         | 1:1 NMOS mirror  |dp1 | NMOS cascoded    |gp | Mp and Mn output        |
-        | n pair           |dp2 | mirror           |gn | Rz and Cc to gp and gn  |
+        | n pair           |dp2 | mirror           |gn | Rz and Cc to gp and gn  |-- en
         +------------------+    +------------------+   +-------------------------+
 ```
 
@@ -32,15 +32,24 @@ The blocks and their ports, in SPICE order, are listed below. The buffer is inn 
 
 | Cell | File | Ports |
 |---|---|---|
-| bias_ref | cells/bias_ref.spice | vdd vss ibt ibs iab |
+| bias_ref | cells/bias_ref.spice | vdd vss ibt ibs iab en |
 | input_stage | cells/input_stage.spice | vdd vss inp inn ibt dp1 dp2 dn1 dn2 |
 | summing | cells/summing.spice | vdd vss dn1 dn2 dp1 dp2 ibs fp fn gp gn |
-| class_ab | cells/class_ab.spice | vdd vss fp fn gp gn out iab |
-| drago_rail | cells/drago_rail.spice | inp inn out vdd vss |
+| class_ab | cells/class_ab.spice | vdd vss fp fn gp gn out iab en |
+| drago_rail | cells/drago_rail.spice | inp inn out vdd vss en |
 
 Every passive is one the kit can draw as netlisted. Each Miller capacitor is two 28 x 28 um
 cap_mim_m3_1 units (the kit's Magic generator draws at most 30 x 30 um), and every res_high_po is
 1.41 um wide, one of the kit's widths.
+
+The pin en is active high, a 1.8 V CMOS level from the patch's controller. With en low the
+reference is held in its zero-current state and its start-up pull-up is off, the bias diodes of
+every consumer (ibt, ibs, iab) are pulled to vdd, the gates of Mp and Mn and of the translinear
+loop are pulled to the rails that turn them off, and the summing mirror's gate fn is pulled to vss.
+out is then high impedance, so two buffers can share one ADC input. The switches and an inverter
+for en sit in bias_ref and class_ab. input_stage and summing need none, because each of their bias
+nodes is diode-connected and settles at a rail once its feed is off. Every bench ties en high
+through 1 kohm from a source with a 10 ns edge.
 
 ## 2. Results
 
@@ -54,37 +63,58 @@ operating point.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 65 dB | 78.7 | 78.6 | 74.3 | 78.1 | openloop | met |
-| ugf | at least 1.5 MHz | 2.92 | 2.08 | 4.02 | 2.63 | openloop | met |
-| ugf_spread | at most 0.40 | 0.087 | 0.079 | 0.110 | 0.129 | openloop | met |
-| phase_margin | at least 55 deg | 77.1 | 80.5 | 71.3 | 76.5 | loopgain | met |
-| settling | at most 4 us | 0.68 | 1.00 | 0.45 | 0.76 | step | met |
+| dc_gain | at least 65 dB | 79.2 | 79.1 | 74.6 | 78.6 | openloop | met |
+| ugf | at least 1.5 MHz | 3.16 | 2.22 | 4.37 | 2.88 | openloop | met |
+| ugf_spread | at most 0.40 | 0.092 | 0.084 | 0.112 | 0.129 | openloop | met |
+| phase_margin | at least 55 deg | 77.8 | 81.1 | 71.5 | 77.0 | loopgain | met |
+| settling | at most 4 us | 0.63 | 0.94 | 0.41 | 0.69 | step | met |
 | offset_yield | at least 0.99 | | 1.00 (200 of 200) | | | offset, 200 mismatch samples | met |
-| swing at 1.62 V | at most 80 mV | 24.3 | 25.2 | 25.5 | 20.1 | swing | met |
-| startup | at most 20 us | 10.2 | 11.9 | 8.87 | 11.6 | startup | met |
-| supply_current | at most 130 uA | 109.2 | | | | iq | met |
-| function_tt | at most 10 mV | 0.48 | | | | follow | met |
-| function | at most 10 mV | 0.48 | 0.47 | 0.58 | 0.42 | follow | met |
-| noise (stretch) | at most 60 nV/rtHz | 41.4 | 42.5 | 41.7 | 42.2 | noise | met |
-| model_agreement | at most 10% | 6.15 | 4.46 | 6.80 | 3.71 | model | met |
-| thd (stretch) | at most -60 dBc | -102.4 | | | | thd (model) | met |
-| model_ugf (project) | at least 1.5 MHz | 2.99 | 2.09 | 4.17 | 2.73 | model (model's own) | met |
-| model_ugf_spread (project) | at most 0.40 | 0.091 | 0.090 | 0.096 | 0.097 | model (model's own) | met |
+| swing at 1.62 V | at most 80 mV | 24.4 | 25.2 | 25.6 | 20.1 | swing | met |
+| startup | at most 20 us | 9.42 | 11.0 | 8.53 | 10.9 | startup | met |
+| supply_current | at most 130 uA | 116.3 | | | | iq | met |
+| function_tt | at most 10 mV | 0.46 | | | | follow | met |
+| function | at most 10 mV | 0.46 | 0.44 | 0.55 | 0.46 | follow | met |
+| noise (stretch) | at most 60 nV/rtHz | 40.5 | 41.7 | 40.8 | 41.2 | noise | met |
+| model_agreement | at most 10% | 5.57 | 4.00 | 6.37 | 3.27 | model | met |
+| thd (stretch) | at most -60 dBc | -102.8 | | | | thd (model) | met |
+| model_ugf (project) | at least 1.5 MHz | 3.22 | 2.23 | 4.51 | 2.97 | model (model's own) | met |
+| model_ugf_spread (project) | at most 0.40 | 0.091 | 0.091 | 0.105 | 0.099 | model (model's own) | met |
+| op (project) | at most 0 levels | 0 | 0 | 0 | 0 | op | met |
+| op_false (project) | at most 0 levels | 0 | 0 | 0 | 0 | op | met |
+| pd_current_tt (project) | at most 10 nA | 5.39 | | | | pd_current | met |
+| pd_current (project) | at most 1000 nA | 5.39 | 4.21 | 373 | 14.8 | pd_current | met |
+| out_leakage (project) | at most 10 nA | 0.078 | | | | out_leakage | met |
+| out_leakage_corners (project, stretch) | at most 10 nA | 0.078 | 0.056 | 48.7 | 1.44 | out_leakage | missed at ff_hot, printed |
+| wake (project) | at most 20 us | 3.60 | 5.27 | 2.47 | 4.35 | wake | met |
 
 The offset sigma at ss_cold over the 200 samples is 1.83, 1.55 and 1.45 mV at 0.1 V, mid-supply and
 VDD - 0.1 V, and the worst sample is 4.79 mV (`signoff sim signoff/drago_rail.toml offset --corner
 ss_cold --samples 200`, extracted input stage). The noise row takes the worst of three input levels
 (0.1 V, mid-supply and VDD - 0.1 V), which is 0.1 V at every corner, where the p pair's current adds
 to the top sources' in the summing block's bottom mirror. That mirror is nfet_01v8_lvt and the tail
-is 12 uA, which brought the worst level from 113.6 to 125.4 nV/rtHz down to 41.4 to 42.5 nV/rtHz
+is 12 uA, which brought the worst level from 113.6 to 125.4 nV/rtHz down to 40.5 to 41.7 nV/rtHz
 (doc/design_failures.rst, section 12). Items not built yet are listed in signoff/pending.
 
-The model's UGF lies 0.1% to 6.8% above the transistors' over the whole common-mode grid at the four
+The project's rows op and op_false run a plain `.op` of the follower and of the servo'd open loop,
+with no hints and no transient fallback, at every level of the open-loop grid and at 0.405 V. Every
+level converges to the true state at every corner, on the drawn stage here and on the schematic
+views of every block in `signoff run signoff/drago_rail_schematic.toml`, so an integrator's own
+first simulation needs no nodeset. Before the reference's PMOS mirror was moved to lvt, 29 of the
+79 levels failed on the schematic views at fs_cold (doc/design_failures.rst, section 13). The
+power-down rows are the project's, since the specification has no power-down. The output leakage is
+held to 10 nA at tt and printed at every corner by a stretch row, which reads 48.7 nA at ff_hot. The
+bench modes, with no row, toggles en with the input at 0.1 V and at VDD - 0.1 V, holds it low
+through the supply ramp and raises it during the ramp, and every case ends following its input with
+the reference in its band (doc/datasheet.rst).
+
+The model's UGF lies at most 6.4% from the transistors' over the whole common-mode grid at the four
 corners, most where the p pair carries the tail. The project's rows model_ugf and model_ugf_spread hold the model itself to the specification's UGF
 and spread limits, so that a circuit slip that moves the model fails on the model. The planted fault
 miller_cap_doubled (each class_ab Miller branch drawn with four units, the whole compensation) is
-caught by model_ugf, and startup_stuck by supply_current. As a check of the model, the thd record on
-transistors (bench thd_transistors, no row) gives -93.0 dBc at tt. The model's equations, the block
+caught by model_ugf. startup_stuck (the start-up device's gate on vdd) is caught by pd_current, and
+startup_ungated (the start-up pull-up left on with en low) by pd_current_tt. As a check of the model,
+the thd record on transistors (bench thd_transistors, no row) gives -93.4 dBc at tt
+(`signoff sim signoff/drago_rail.toml thd_transistors --corner tt`). The model's equations, the block
 runs that give its parameters and its limits are in doc/model.rst.
 
 The datasheet, doc/datasheet.rst, gives every row at the locked corners with the crossings'
@@ -121,7 +151,7 @@ in one line when PDK_ROOT is not set, holds no sky130A, or a tool is missing fro
 |---|---|
 | `make` | Draws the input stage, then runs the sign-off of the whole buffer (`signoff run signoff/drago_rail.toml`) and prints the results. |
 | `make layout` | Draws the input stage from layout/input_stage.tcl into build/layout/input_stage.gds with Magic. |
-| `make test` | Draws the input stage, runs the measurement tests, then `signoff run` on each configuration in signoff/. |
+| `make test` | Draws the input stage, runs the measurement tests, then `signoff run` on each configuration in signoff/ (drago_rail, drago_rail_schematic and input_stage). |
 | `make sim BENCH=openloop CORNER=ff_hot` | Runs one bench at one corner while designing. |
 | `make datasheet` | Runs the whole sign-off, the input stage's sign-off and every datasheet bench at tt, ss_cold and ff_hot by `signoff sim`, then draws doc/plots/ and writes doc/datasheet.rst. It installs matplotlib (pinned) for the plots and is not part of CI. |
 | `make crossings VIEW=extracted` | Runs every bench at every range crossing by `signoff sim` and rewrites that part of doc/crossings.rst (VIEW is schematic or extracted). It is not part of CI. |
