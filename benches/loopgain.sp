@@ -6,10 +6,9 @@ drago-rail follower loop gain and phase margin against input level
 .csparam supply = {vdd}
 
 * Supply and load
-* The ramps serve the transient that seeds the first operating point alone.
-vsup  vdd  0    dc {vdd}   pwl(0 0 10u {vdd})
+vsup  vdd  0    dc {vdd}
 vgnd  vss  0    0
-vmid  mid  0    dc {vdd/2} pwl(0 0 10u {vdd/2})
+vmid  mid  0    dc {vdd/2}
 cload out  mid  10p
 rload out  mid  10k
 
@@ -30,9 +29,6 @@ ren   enr  en   1k
 
 xdut  inp inn out vdd vss en drago_rail
 
-* Operating point hints
-.include hints.inc
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -51,22 +47,17 @@ end
 let grid[count] = top
 * end of grid
 
-* first hints from a ramped supply
-tran 50n 30u uic
-.include hints_take.inc
-
-* op then ac at each level, each op starting from the one before
+* op then ac at each level, each a plain op
 unset appendwrite
 let index = 0
 while index < length(grid)
-  let hint = grid[index]
-  set level = $&hint
+  let value = grid[index]
+  set level = $&value
   alterparam level = $level
   reset
   op
-  .include hints_take.inc
-  let hint = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
-  set iref_op = $&hint
+  let value = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
+  set iref_op = $&value
   ac dec 20 1 1g
   let loop = -v(out)/v(inn)
   let cm = 0*real(frequency) + $level

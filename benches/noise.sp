@@ -9,10 +9,9 @@ drago-rail follower input noise spectrum at three input levels
 .option sparse
 
 * Supply and load
-* The ramps serve the transient that seeds the first operating point alone.
-vsup  vdd  0    dc {vdd}   pwl(0 0 10u {vdd})
+vsup  vdd  0    dc {vdd}
 vgnd  vss  0    0
-vmid  mid  0    dc {vdd/2} pwl(0 0 10u {vdd/2})
+vmid  mid  0    dc {vdd/2}
 cload out  mid  10p
 rload out  mid  10k
 
@@ -28,9 +27,6 @@ ren   enr  en   1k
 
 xdut  inp inn out vdd vss en drago_rail
 
-* Operating point hints
-.include hints.inc
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -43,11 +39,7 @@ let grid[0] = supply/2
 let grid[1] = 0.1
 let grid[2] = supply - 0.1
 
-* first hints from a ramped supply at mid-supply
-tran 50n 30u uic
-.include hints_take.inc
-
-* op then the spectrum at each level, each op starting from the one before
+* op then the spectrum at each level, each a plain op
 * 10 per decade from 10 Hz puts 1 kHz and 10 kHz exactly on points. A swept
 * .noise leaves its integrated plot current, and the spectrum is the plot
 * made just before it.
@@ -55,14 +47,13 @@ unset appendwrite
 setplot const
 let index = 0
 while index < length(grid)
-  let hint = grid[index]
-  set level = $&hint
+  let value = grid[index]
+  set level = $&value
   alterparam level = $level
   reset
   op
-  .include hints_take.inc
-  let hint = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
-  set iref_op = $&hint
+  let value = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
+  set iref_op = $&value
   reset
   noise v(out) vin dec 10 10 10meg 1
   setplot previous

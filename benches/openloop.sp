@@ -6,10 +6,9 @@ drago-rail open-loop gain and unity-gain frequency against common mode
 .csparam supply = {vdd}
 
 * Supply and load
-* The ramps serve the transient that seeds the first operating point alone.
-vsup  vdd  0    dc {vdd}   pwl(0 0 10u {vdd})
+vsup  vdd  0    dc {vdd}
 vgnd  vss  0    0
-vmid  mid  0    dc {vdd/2} pwl(0 0 10u {vdd/2})
+vmid  mid  0    dc {vdd/2}
 cload out  mid  10p
 rload out  mid  10k
 
@@ -34,13 +33,6 @@ ren   enr  en   1k
 
 xdut  inp inn out vdd vss en drago_rail
 
-* Operating point hints
-.include hints.inc
-.param hint_hold  = 0
-.param hint_err   = 0
-.param hint_drive = 0
-.nodeset v(hold)={hint_hold} v(err)={hint_err} v(drive)={hint_drive}
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -60,30 +52,19 @@ let grid[count] = top
 let grid[count + 1] = supply
 * end of grid
 
-* first hints from a ramped supply
-tran 50n 30u uic
-.include hints_take.inc
-
-* op then ac at each step, each op starting from the one before
+* op then ac at each step, each a plain op
 unset appendwrite
 let index = 0
 while index < length(grid)
-  let hint = grid[index]
-  set level = $&hint
+  let value = grid[index]
+  set level = $&value
   alterparam cm_level = $level
   reset
   op
-  .include hints_take.inc
-  let hint = v(hold)
-  alterparam hint_hold = $&hint
-  let hint = v(err)
-  alterparam hint_err = $&hint
-  let hint = v(drive)
-  alterparam hint_drive = $&hint
-  let hint = v(out)
-  set out_op = $&hint
-  let hint = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
-  set iref_op = $&hint
+  let value = v(out)
+  set out_op = $&value
+  let value = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
+  set iref_op = $&value
   ac dec 20 1 1g
   let gain = v(out)/(v(inp) - v(inn))
   let cm = 0*real(frequency) + $level

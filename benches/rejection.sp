@@ -6,11 +6,10 @@ drago-rail supply and common-mode rejection at three common-mode levels
 .csparam supply = {vdd}
 
 * Supply and load
-* The ramps serve the transient that seeds the first operating point alone.
 * Every ac magnitude starts at 0 and is set by alter before each .ac run.
-vsup  vdd  0    dc {vdd}   pwl(0 0 10u {vdd}) ac 0
+vsup  vdd  0    dc {vdd} ac 0
 vgnd  vss  0    dc 0       ac 0
-vmid  mid  0    dc {vdd/2} pwl(0 0 10u {vdd/2})
+vmid  mid  0    dc {vdd/2}
 cload out  mid  10p
 rload out  mid  10k
 
@@ -35,13 +34,6 @@ ren   enr  en   1k
 
 xdut  inp inn out vdd vss en drago_rail
 
-* Operating point hints
-.include hints.inc
-.param hint_hold  = 0
-.param hint_err   = 0
-.param hint_drive = 0
-.nodeset v(hold)={hint_hold} v(err)={hint_err} v(drive)={hint_drive}
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -55,29 +47,18 @@ let levels[1] = supply/2
 let levels[2] = supply - 0.1
 let index = 0
 
-* first hints from a ramped supply
-tran 50n 30u uic
-.include hints_take.inc
-
 * one op at each level, then one .ac for each driven source
 unset appendwrite
 while index < length(levels)
-  let hint = levels[index]
-  set level = $&hint
+  let value = levels[index]
+  set level = $&value
   alterparam cm_level = $level
   reset
   op
-  .include hints_take.inc
-  let hint = v(hold)
-  alterparam hint_hold = $&hint
-  let hint = v(err)
-  alterparam hint_err = $&hint
-  let hint = v(drive)
-  alterparam hint_drive = $&hint
-  let hint = v(out)
-  set out_op = $&hint
-  let hint = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
-  set iref_op = $&hint
+  let value = v(out)
+  set out_op = $&value
+  let value = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
+  set iref_op = $&value
 
   * differential input
   alter @vac[acmag] = 1

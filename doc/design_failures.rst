@@ -105,7 +105,9 @@ which the next ``reset`` applies. The transient-op fallback stays off. Each
 reference lies outside 1 to 4 uA, so a false operating point gives no figure.
 After the fix the openloop, loopgain and noise benches found every operating
 point at all 11 crossings (doc/crossings.rst), and their figures at tt are
-unchanged to the fourth digit.
+unchanged to the fourth digit. The hints were removed again once the cause
+was found in the reference (section 13), and every ``op`` of the AC benches
+is now plain.
 
 8. Offset sigma above budget at 0.1 V
 =====================================
@@ -321,3 +323,12 @@ at tt rose from 109.2 to 116.3 uA, the least UGF from 2.92 to 3.16 MHz at
 tt and from 2.08 to 2.22 MHz at ss_cold, and the least phase margin at
 ff_hot moved from 71.3 to 71.5 degrees (``signoff run
 signoff/drago_rail.toml``).
+
+The hints of section 7 then turned from cure to fault. In the crossings run
+on the fixed circuit, the openloop bench, each of whose ``op`` started from
+the level before through ``.nodeset``, failed at 4 levels at ff, 0 C,
+1.98 V and at 2 at sf, 85 C, 1.98 V, while the plain ``op`` of the op bench
+found every level there. The AC benches (openloop, loopgain, noise,
+rejection and the model's block run) now solve each level with a plain
+``op`` and no hints, and benches/hints.inc and benches/hints_take.inc are
+gone.

@@ -142,11 +142,11 @@ work beyond the specification.
        successfully" at some common-mode steps, while the transient benches
        ran there, so the AC rows had no figure at that crossing.
      - High
-     - The AC benches seed their first operating point from a ramped
-       transient and start every later one from the one before, through
-       .nodeset hints. The transient-op fallback stays off, and each step's
-       reference current is checked in band (doc/design_failures.rst,
-       section 7).
+     - The AC benches first seeded each operating point from the one
+       before through .nodeset hints (doc/design_failures.rst, section 7).
+       Since the reference's cause was removed (finding X), each step is a
+       plain op. The transient-op fallback stays off, and each step's
+       reference current is checked in band.
      - openloop, loopgain and noise at all 11 range crossings on the
        schematic and on the extracted input stage (doc/crossings.rst), and
        at the project's own corner fs_cold in every sign-off; tests of

@@ -16,7 +16,7 @@ from meas.wrdata import MeasureError, column, main, read_table
 EDGE_V      = 0.1
 WINDOWS_S   = {"low": (40e-6, 60e-6), "high": (80e-6, 100e-6)}
 EN_LOW_V    = 0.05
-HELD_V      = 1e-3
+HELD_V      = 0.01       # 1 uA of leakage through the 10 kohm load
 
 
 def measure(folder):

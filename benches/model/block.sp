@@ -6,9 +6,9 @@ drago-rail model block run: gm, offset and Miller-node gain against common mode
 .csparam supply = {vdd}
 
 * Supply and load, as in the openloop bench
-vsup  vdd  0    dc {vdd}   pwl(0 0 10u {vdd})
+vsup  vdd  0    dc {vdd}
 vgnd  vss  0    0
-vmid  mid  0    dc {vdd/2} pwl(0 0 10u {vdd/2})
+vmid  mid  0    dc {vdd/2}
 cload out  mid  10p
 rload out  mid  10k
 
@@ -33,13 +33,6 @@ ren   enr  en   1k
 
 xdut  inp inn out vdd vss en drago_probed
 
-* Operating point hints
-.include ../hints.inc
-.param hint_hold  = 0
-.param hint_err   = 0
-.param hint_drive = 0
-.nodeset v(hold)={hint_hold} v(err)={hint_err} v(drive)={hint_drive}
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -58,47 +51,36 @@ end
 let grid[count] = top
 let grid[count + 1] = supply
 
-* first hints from a ramped supply
-tran 50n 30u uic
-.include ../hints_take.inc
-
 * op, then the Miller-node gain at 1 Hz, where Cc is still open, and gm at
 * 100 kHz, where Cc holds the fold nodes and the pair drains stay put
 unset appendwrite
 let index = 0
 while index < length(grid)
-  let hint = grid[index]
-  set level = $&hint
+  let value = grid[index]
+  set level = $&value
   alterparam cm_level = $level
   reset
   op
-  .include ../hints_take.inc
-  let hint = v(hold)
-  alterparam hint_hold = $&hint
-  let hint = v(err)
-  alterparam hint_err = $&hint
-  let hint = v(drive)
-  alterparam hint_drive = $&hint
-  let hint = v(inp) - v(inn)
-  set offset_op = $&hint
-  let hint = v(out)
-  set out_op = $&hint
-  let hint = i(v.xdut.vpn1) + i(v.xdut.vpn2)
-  set in_op = $&hint
-  let hint = i(v.xdut.vpp1) + i(v.xdut.vpp2)
-  set ip_op = $&hint
-  let hint = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
-  set iref_op = $&hint
-  let hint = v(xdut.fp)
-  set fp_op = $&hint
-  let hint = v(xdut.fn)
-  set fn_op = $&hint
-  let hint = v(xdut.gp)
-  set gp_op = $&hint
-  let hint = v(xdut.gn)
-  set gn_op = $&hint
-  let hint = v(xdut.iab)
-  set iab_op = $&hint
+  let value = v(inp) - v(inn)
+  set offset_op = $&value
+  let value = v(out)
+  set out_op = $&value
+  let value = i(v.xdut.vpn1) + i(v.xdut.vpn2)
+  set in_op = $&value
+  let value = i(v.xdut.vpp1) + i(v.xdut.vpp2)
+  set ip_op = $&value
+  let value = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
+  set iref_op = $&value
+  let value = v(xdut.fp)
+  set fp_op = $&value
+  let value = v(xdut.fn)
+  set fn_op = $&value
+  let value = v(xdut.gp)
+  set gp_op = $&value
+  let value = v(xdut.gn)
+  set gn_op = $&value
+  let value = v(xdut.iab)
+  set iab_op = $&value
   ac dec 1 1 100k
   let vid = v(inp) - v(inn)
   let gm = (i(v.xdut.vpn1) - i(v.xdut.vpn2) - i(v.xdut.vpp1) + i(v.xdut.vpp2)) / vid

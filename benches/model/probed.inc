@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * The wiring of cells/drago_rail.spice, with 0 V sources between the input
 * stage's drains and the summing block. Instance and net names are those of
-* drago_rail, so the operating-point hints of benches/hints.inc apply.
+* drago_rail.
 
 .subckt drago_probed inp inn out vdd vss en
 xbias vdd vss ibt ibs iab en                             bias_ref
