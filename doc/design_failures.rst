@@ -332,3 +332,41 @@ found every level there. The AC benches (openloop, loopgain, noise,
 rejection and the model's block run) now solve each level with a plain
 ``op`` and no hints, and benches/hints.inc and benches/hints_take.inc are
 gone.
+
+14. Power-down current over 1 uA at fs, 85 C, 1.98 V
+====================================================
+
+This one is open. In the crossings run on the extracted input stage, the
+pd_current bench printed 1094 nA at fs, 85 C and 1.98 V, over the project's
+1 uA. Every signed-off corner is met (373 nA at ff_hot is the most), and the
+other ten crossings read 326 nA or less.
+
+Cause. With en low, gp is held at vdd and gn at vss, so the class-AB
+control device xmabp (pfet_01v8_lvt, W 20 um, L 0.5 um) has the whole supply
+across it with its gate at its source. A plain ``op`` with en low at that
+crossing gives 1.07 uA from vdd, of which xmabp carries 0.80 uA, Mp
+0.14 uA into the load and the input stage's tail branch 0.04 uA. A lone
+pfet_01v8_lvt off at 1.98 V there leaks 0.90 uA at W 20 um, L 0.5 um and
+0.16 uA at W 40 um, L 1 um, and a pfet_01v8 of W 20 um, L 0.5 um leaks
+73 fA.
+
+Trials. A longer xmabp at the same W/L, with its replica xmabpr and xmfp
+scaled with it, cuts the leak but lowers vabp, which is the Vds of the iab
+sink (finding F). The power-down current at that crossing (plain ``op``)
+and the sink's Vds at ss_cold and at sf, 0 C, 1.62 V are given below, from
+operating points of the follower on the schematic views.
+
+The trials are listed below.
+
+==================  =============  ================  ==================
+xmabp               Power-down     Sink at ss_cold   Sink at sf, 0 C
+==================  =============  ================  ==================
+W 20 um, L 0.5 um   1074 nA        346 mV            228 mV
+W 24 um, L 0.6 um   731 nA         326 mV            207 mV
+W 28 um, L 0.7 um   581 nA         314 mV            195 mV
+W 40 um, L 1 um     421 nA         297 mV            179 mV
+==================  =============  ================  ==================
+
+The change moves the class-AB loop that the idle-current repair (finding AF)
+and the drawing of class_ab (finding V) rebuild next, so it is left to that
+work, and the crossing stays on signoff/pending until it reads 1 uA or less.

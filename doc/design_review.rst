@@ -207,7 +207,8 @@ work beyond the specification.
        1.62 V), and the least phase margin over the crossings is 66.6
        degrees on the extracted input stage. After finding T the pole is
        23.3, 26.0 and 19.6 MHz (19.5 MHz at ff, 85 C, 1.62 V), and the
-       least phase margin over the crossings is 69.8 degrees.
+       least phase margin over the crossings is 69.8 degrees, 70.2 degrees
+       after the reference's fix of finding X.
      - loopgain at every range crossing; summing_block .ac of the mirror
        gate (section 2).
    * - S
@@ -274,7 +275,8 @@ work beyond the specification.
        hints, no transient fallback) at every corner on the drawn stage in
        signoff/drago_rail.toml and on the schematic views in
        signoff/drago_rail_schematic.toml; op at the 11 range crossings on
-       the extracted input stage (doc/crossings.rst); tests of meas/op.py.
+       the schematic and on the extracted input stage (doc/crossings.rst);
+       tests of meas/op.py.
    * - Y
      - (Part covered here.) No power-down, so a duty-cycled patch cannot
        turn the ADC driver off and two buffers cannot share one ADC input.
@@ -284,6 +286,10 @@ work beyond the specification.
        its devices off and Mp and Mn are off, so out is high impedance. The
        switches and inverters sit in bias_ref and class_ab. The gain-of-two
        version and the other drawn blocks are later work.
+       At fs, 85 C, 1.98 V, a range crossing, the power-down current is
+       1094 nA, over 1 uA, through the lvt class-AB control device xmabp
+       (doc/design_failures.rst, section 14). It is listed on
+       signoff/pending and left to the rebuild of class_ab.
      - pd_current_tt (10 nA at tt), pd_current (1 uA at every corner),
        out_leakage (10 nA at tt, printed at every corner by the stretch row
        out_leakage_corners) and wake (20 us at every corner); bench modes

@@ -135,10 +135,14 @@ The following table gives that row at each corner, on the extracted input stage.
 | gm_spread | at most 0.40 | 0.097 | 0.105 | 0.090 | input_alone |
 
 Every bench also ran once at 11 crossings of the supply, temperature and process ranges, on the
-schematic and on the extracted input stage. Every run found its operating point and every binding
-row held. On the extracted input stage the least phase margin there is 69.8 degrees, the largest
-UGF spread 0.138 and the worst noise at 10 kHz 47.2 nV/rtHz (ss, 85 C, 1.62 V). The figures are in
-doc/crossings.rst.
+schematic and on the extracted input stage (`make crossings`, both on commit 8f8fcf6). Every run
+found its operating point and every binding row held, and the plain operating point of the op bench
+was true at every level of every crossing on both views. On the extracted input stage the least
+phase margin there is 70.2 degrees, the largest UGF spread 0.144 and the worst noise at 10 kHz
+46.2 nV/rtHz (ss, 85 C, 1.62 V). One project row misses at a crossing: the power-down current is
+1094 nA at fs, 85 C, 1.98 V against 1 uA, because the lvt class-AB control device xmabp leaks with
+the whole supply across it (doc/design_failures.rst, section 14). It stands on signoff/pending. The
+figures are in doc/crossings.rst.
 
 ## 3. Use
 
