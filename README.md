@@ -87,9 +87,9 @@ operating point.
 | out_leakage_corners (project, stretch) | at most 10 nA | 0.078 | 0.056 | 48.7 | 1.44 | out_leakage | missed at ff_hot, printed |
 | wake (project) | at most 20 us | 3.60 | 5.27 | 2.47 | 4.35 | wake | met |
 
-The offset sigma at ss_cold over the 200 samples is 1.83, 1.55 and 1.45 mV at 0.1 V, mid-supply and
-VDD - 0.1 V, and the worst sample is 4.79 mV (`signoff sim signoff/drago_rail.toml offset --corner
-ss_cold --samples 200`, extracted input stage). The noise row takes the worst of three input levels
+The offset sigma at ss_cold over the 200 samples is 1.80, 1.57 and 1.47 mV at 0.1 V, mid-supply and
+VDD - 0.1 V, and the worst sample is 6.01 mV (`signoff sim signoff/drago_rail.toml offset --corner
+ss_cold --samples 200` in `make datasheet` on commit 71907bd, extracted input stage). The noise row takes the worst of three input levels
 (0.1 V, mid-supply and VDD - 0.1 V), which is 0.1 V at every corner, where the p pair's current adds
 to the top sources' in the summing block's bottom mirror. That mirror is nfet_01v8_lvt and the tail
 is 12 uA, which brought the worst level from 113.6 to 125.4 nV/rtHz down to 40.5 to 41.7 nV/rtHz
