@@ -6,8 +6,8 @@
 
 * stack currents from iab
 xmad  iab  iab  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4   l=2   as=1.16  ad=1.16  ps=8.58   pd=8.58   $ diode for iab
-xmac1 vabn iab  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4   l=2   as=1.16  ad=1.16  ps=8.58   pd=8.58   $ 2 uA into the NMOS stack
-xmac2 nb   iab  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4   l=2   as=1.16  ad=1.16  ps=8.58   pd=8.58   $ 2 uA into the sink diode
+xmac1 vabn iab  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4   l=2   as=1.16  ad=1.16  ps=8.58   pd=8.58   $ 2.28 uA into the NMOS stack at tt
+xmac2 nb   iab  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4   l=2   as=1.16  ad=1.16  ps=8.58   pd=8.58   $ 2.34 uA into the sink diode at tt
 xmand nb   nb   vss vss sky130_fd_pr__nfet_01v8     w=2   l=4   as=0.58  ad=0.58  ps=4.58   pd=4.58   $ sink bias diode
 xmas  vabp nb   vss vss sky130_fd_pr__nfet_01v8     w=2   l=4   as=0.58  ad=0.58  ps=4.58   pd=4.58   $ iab sink under the PMOS stack, keeps 0.2 V at ss_cold
 
@@ -28,8 +28,8 @@ xmabp gn   vabp gp  gp  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5   as=5.8    ad
 xmabn gp   vabn gn  vss sky130_fd_pr__nfet_01v8_lvt w=5   l=1   as=1.45  ad=1.45  ps=10.58  pd=10.58  $ 2.5 x replica
 
 * output devices
-xmp   out  gp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40  l=1   as=11.6  ad=11.6  ps=80.58  pd=80.58  $ about 40 uA idle, lvt for the stack at 1.62 V
-xmn   out  gn   vss vss sky130_fd_pr__nfet_01v8_lvt w=20  l=1   as=5.8   ad=5.8   ps=40.58  pd=40.58  $ about 40 uA idle, drives the load to 40 mV of vss
+xmp   out  gp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40  l=1   as=11.6  ad=11.6  ps=80.58  pd=80.58  $ 44.5 uA idle at tt, mid-supply, lvt for the stack at 1.62 V
+xmn   out  gn   vss vss sky130_fd_pr__nfet_01v8_lvt w=20  l=1   as=5.8   ad=5.8   ps=40.58  pd=40.58  $ 44.5 uA idle at tt, mid-supply, takes the load to 16 mV of vss
 
 * Miller compensation, one branch to each gate
 * Each Cc is two 28 x 28 um units, inside the kit generator's 30 um limit.

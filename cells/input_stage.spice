@@ -8,7 +8,7 @@
 
 * tail bias from ibt
 xmb1  ibt ibt vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2   nf=4  as=0.58  ad=0.58  ps=5.16  pd=5.16  $ diode for ibt, lvt keeps the sink above 0.3 V at ss_cold; 4 fingers of 1 um
-xmb2  tp  ibt vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=16  l=2   nf=16 as=2.32  ad=2.32  ps=20.64 pd=20.64 $ tail Mb2, 4 x ibt = 12 uA from the 3 uA ibt; 16 fingers of 1 um
+xmb2  tp  ibt vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=16  l=2   nf=16 as=2.32  ad=2.32  ps=20.64 pd=20.64 $ tail Mb2, 4 x ibt, 13.6 uA from 3.43 uA at tt; 16 fingers of 1 um
 xmb3  vsw ibt vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2   nf=4  as=0.58  ad=0.58  ps=5.16  pd=5.16  $ copy of ibt into the vsw stack; 4 fingers of 1 um
 
 * switch level

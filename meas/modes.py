@@ -42,32 +42,39 @@ def last_rise(time, enable, path, name):
     return edge
 
 
-def case(time, table, path, name):
-    enable = column(table, f"en_{name}", path)
-    source = column(table, f"in_{name}", path)
-    output = column(table, f"out_{name}", path)
-    reference = column(table, f"iref_{name}", path)
-    edge = last_rise(time, enable, path, name)
+def final_state(time, source, output, reference, path, name, label=None):
+    """(final out, out - in, mean reference current) over the run's last FINAL_S.
+
+    A follower that ends off its input by over FOLLOW_V, or with its
+    reference out of band, is refused.
+    """
     end = float(time[-1])
     final = signals.mean_over(time, output, end - FINAL_S, end)
     expected = signals.mean_over(time, source, end - FINAL_S, end)
-    error = final - expected
-    if abs(error) > FOLLOW_V:
-        raise MeasureError(f"{path}: {name} ends at {final:.4g} V with its input at {expected:.4g} V")
+    if abs(final - expected) > FOLLOW_V:
+        raise MeasureError(f"{path}: {label or name} ends at {final:.4g} V with its input at {expected:.4g} V")
     _, current = signals.window(time, reference, end - FINAL_S, end)
     check_band(float(np.min(current)), f"{path} ({name})")
     check_band(float(np.max(current)), f"{path} ({name})")
-    settle = signals.settling_time(time, output, final, TOLERANCE_V, edge, end)
+    return final, final - expected, float(np.mean(current))
+
+
+def case(time, table, path, name):
+    enable = column(table, f"en_{name}", path)
+    output = column(table, f"out_{name}", path)
+    edge = last_rise(time, enable, path, name)
+    final, error, current = final_state(time, column(table, f"in_{name}", path), output,
+                                        column(table, f"iref_{name}", path), path, name)
+    settle = signals.settling_time(time, output, final, TOLERANCE_V, edge, float(time[-1]))
     return {f"{name}_settle_us": settle * 1e6, f"{name}_error_mv": error * 1e3,
-            f"{name}_iref_ua": float(np.mean(current)) * 1e6}
+            f"{name}_iref_ua": current * 1e6}
 
 
 def measure(folder):
     path = folder / "modes.txt"
     table = read_table(path)
     time = column(table, "time", path)
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time is not increasing")
+    signals.check_rising(time, path)
     figures = {}
     for name in CASES:
         figures.update(case(time, table, path, name))

@@ -27,8 +27,7 @@ def measure(folder):
     output = column(table, "out", path)
     far = column(table, "far", path)
     enable = column(table, "enable", path)
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time is not increasing")
+    signals.check_rising(time, path)
 
     high_level = float(np.max(far))
     figures = {}

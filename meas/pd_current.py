@@ -20,8 +20,7 @@ EN_LOW_V        = 0.05
 
 
 def check_window(time, path):
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time is not increasing")
+    signals.check_rising(time, path)
     if time[0] < WINDOW_START_S * (1 - 1e-6):
         raise MeasureError(f"{path}: the window opens at {time[0] * 1e6:.4g} us, "
                            f"before {WINDOW_START_S * 1e6:g} us")

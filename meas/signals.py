@@ -80,6 +80,13 @@ def held_levels(time, value, least_duration, tolerance=1e-6):
     return found
 
 
+def check_rising(time, path):
+    """Refuse a time axis with fewer than two samples or one that does not rise."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time is not increasing")
+
+
 def window(time, value, start, end):
     """The samples of value with start <= time <= end; refused if there are fewer than two."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)

@@ -11,13 +11,10 @@ of their final output with the reference back in its band.
 import numpy as np
 
 from meas import signals
-from meas.startup import check_band
+from meas.modes import FINAL_S, FOLLOW_V, TOLERANCE_V, final_state
 from meas.wrdata import MeasureError, column, main, read_table
 
-TOLERANCE_V   = 1e-3
-FINAL_S       = 2e-6       # the final output is the mean over the run's last 2 us
-FOLLOW_V      = 0.01
-CASES         = ("mid", "low")
+CASES = ("mid", "low")
 
 
 def wake_time(time, enable, source, output, reference, path, name):
@@ -28,23 +25,15 @@ def wake_time(time, enable, source, output, reference, path, name):
         raise MeasureError(f"{path}: en never rises")
     if signals.crossing(time, enable, high / 2, start=edge + 1e-9, rising=False) is not None:
         raise MeasureError(f"{path}: en falls again after its rising edge")
-    end = float(time[-1])
-    final = signals.mean_over(time, output, end - FINAL_S, end)
-    expected = signals.mean_over(time, source, end - FINAL_S, end)
-    if abs(final - expected) > FOLLOW_V:
-        raise MeasureError(f"{path}: the {name} follower ends at {final:.4g} V with its input at {expected:.4g} V")
-    _, current = signals.window(time, reference, end - FINAL_S, end)
-    check_band(float(np.min(current)), f"{path} ({name})")
-    check_band(float(np.max(current)), f"{path} ({name})")
-    return signals.settling_time(time, output, final, TOLERANCE_V, edge, end)
+    final, _, _ = final_state(time, source, output, reference, path, name, f"the {name} follower")
+    return signals.settling_time(time, output, final, TOLERANCE_V, edge, float(time[-1]))
 
 
 def measure(folder):
     path = folder / "wake.txt"
     table = read_table(path)
     time = column(table, "time", path)
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time is not increasing")
+    signals.check_rising(time, path)
     enable = column(table, "enable", path)
     figures = {}
     for name in CASES:
