@@ -7,7 +7,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH      ?= follow
 CORNER     ?= tt
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT     := build/layout/input_stage.gds
+LAYOUT     := build/layout/input_stage.gds build/layout/divider.gds
 MATPLOTLIB := 3.11.2
 TOOLS      := magic ngspice netgen klayout openvaf signoff $(firstword $(PYTHON))
 
@@ -16,17 +16,19 @@ TOOLS      := magic ngspice netgen klayout openvaf signoff $(firstword $(PYTHON)
 
 all: signoff
 
-# whole buffer, every row at every corner
+# both versions of the buffer, every row at every corner
 signoff: check-tools layout
 	signoff run signoff/drago_rail.toml -v
+	signoff run signoff/drago_rail_g2.toml -v
 
-# drawn input stage, from its Magic script
+# drawn input stage and divider, each from its Magic script
 layout: check-layout
 	rm -f $(LAYOUT)
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_stage.tcl < /dev/null > build/layout/magic.log 2>&1
-	test -s $(LAYOUT) || { cat build/layout/magic.log; exit 1; }
-	@grep "input_stage bbox" build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/divider.tcl < /dev/null >> build/layout/magic.log 2>&1
+	for gds in $(LAYOUT); do test -s $$gds || { cat build/layout/magic.log; exit 1; }; done
+	@grep " bbox um:" build/layout/magic.log
 
 # measurement tests, then every configuration
 test: check-tools layout meas-test
@@ -48,13 +50,16 @@ sim: check-tools layout
 crossings: check-tools
 	$(PYTHON) crossings/record.py --view $(or $(VIEW),schematic) $(if $(JOBS),-j $(JOBS))
 
-# whole sign-off, the datasheet's bench runs, plots and doc/datasheet.rst.
+# sign-off of both versions and their drawn blocks, the datasheet's bench runs,
+# plots and doc/datasheet.rst.
 # Not part of CI, so matplotlib is installed here alone. SIGNOFF OPEN exits 0
 # and goes on, while FAIL and ERROR stop the target.
 datasheet: check-tools layout
 	$(PYTHON) -m pip install --quiet matplotlib==$(MATPLOTLIB)
 	signoff run signoff/drago_rail.toml
 	signoff run signoff/input_stage.toml
+	signoff run signoff/drago_rail_g2.toml
+	signoff run signoff/divider.toml
 	$(PYTHON) -m meas.datasheet
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/datasheet.py

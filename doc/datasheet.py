@@ -14,9 +14,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import plots  # noqa: E402
-from meas.datasheet import (CONFIG, CORNERS, DRAWN, FIGURES, FOLDER, MODEL_BENCHES, OFFSET_SAMPLES, RUNS,  # noqa: E402
-                            SCHEMATIC_CONFIG, STATE, need, read_csv, read_figures, read_runs, read_state, run_folder)
-from meas import grid, modes, op, out_leakage, pd_current, rst, wake  # noqa: E402
+from meas.datasheet import (CONFIG, CORNERS, DRAWN, FIGURES, FOLDER, G2_CONFIG, G2_DRAWN, G2_MODEL,  # noqa: E402
+                            MODEL_BENCHES, OFFSET_SAMPLES, RUNS, SCHEMATIC_CONFIG, STATE, config_benches, need,
+                            read_csv, read_figures, read_runs, read_state, run_folder)
+from meas import g2_iq, grid, modes, op, out_leakage, pd_current, pm_load, rst, wake  # noqa: E402
 from meas.startup import BAND, DESIGN_A  # noqa: E402
 from meas.rst import listing, wrap  # noqa: E402
 from meas.wrdata import MeasureError  # noqa: E402
@@ -29,9 +30,15 @@ CROSSING_VIEW = "extracted"
 README = ROOT / "README.md"
 MAGIC_LOG = ROOT / "build" / "layout" / "magic.log"
 STAGE_SIGNOFF = ROOT / "build" / "signoff" / "input_stage"
-LAYOUT_PICTURE = "input_stage_layout.png"
+G2_SIGNOFF = ROOT / "build" / "signoff" / "drago_rail_g2"
+DIVIDER_SIGNOFF = ROOT / "build" / "signoff" / "divider"
+DIVIDER_CONFIG = "signoff/divider.toml"
+DIVIDER_CELL = "cells/divider.spice"
+G2_CELL = "cells/drago_rail_g2.spice"
+LAYOUT_PICTURES = {"input_stage": "input_stage_layout.png", "divider": "divider_layout.png"}
 OUTPUT = ROOT / "doc" / "datasheet.rst"
 RUN_COMMAND = "signoff run signoff/drago_rail.toml"
+G2_RUN_COMMAND = f"signoff run {G2_CONFIG}"
 PINS = {
     "inp": ("input",  "Non-inverting input, the signal to buffer, 0 V to VDD"),
     "inn": ("input",  "Inverting input, tied to out for the unity-gain buffer"),
@@ -40,14 +47,31 @@ PINS = {
     "vss": ("supply", "Ground"),
     "en":  ("input",  "Enable, active high at 1.8 V CMOS levels, low for power-down with out at high impedance"),
 }
+G2_PINS = {
+    "inp": ("input",  "Signal input, out = 2 inp - ref"),
+    "out": ("output", "Output, rail to rail into 10 pF and 10 kohm and the divider"),
+    "ref": ("input",  "Reference of the gain, driven from a low-impedance mid-supply"),
+    "vdd": ("supply", "Positive supply, 1.62 V to 1.98 V"),
+    "vss": ("supply", "Ground"),
+    "en":  ("input",  "Enable, active high at 1.8 V CMOS levels, low for power-down"),
+}
+
+# Divider string at tt and 27 C, from an op of cells/divider.spice on the
+# kit's tt models. No bench prints it, and the gain depends on the ratio alone.
+STRING_OHM = 19.9e3
+REF_SOURCE_OHM = 10
 
 AT_WORDS = {"vdd": "VDD = {value:g} V", "temp": "{value:g} C"}
 PREFIXES = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: "", 3: "k", 6: "M", 9: "G"}
-AGAINST = {"model.ugf_error_pct"}
+AGAINST = {"model.ugf_error_pct", "model.pm_error_deg"}
+CM_KNOTS = ["gm", "share", "itailn", "vos"]
+OUTPUT_KNOTS = ["abp", "abn", "gmp", "gmn", "go"]
 
 EXTRACTED = "extracted input stage"
+G2_EXTRACTED = "extracted input stage and divider"
 SCHEMATIC = "schematic"
 MODEL = "model"
+G2_AGAINST = {f"{G2_MODEL}.bw_error_pct"}
 
 BLOCKS = {
     "bias_ref":    "Beta-multiplier reference with start-up, held off by en low",
@@ -84,8 +108,20 @@ def heading(title, mark):
     return f"{title}\n{mark * len(title)}"
 
 
-def sim_command(bench, corner="C", config=CONFIG):
-    return f"``signoff sim {config} {bench} --corner {corner}``"
+def sim_command(bench, corner="C", config=None, samples=None):
+    """The command of a datasheet run, on the gain-of-two configuration for a g2_ bench."""
+    config = config or config_of(bench)
+    flag = f" --samples {samples}" if samples is not None else ""
+    return f"``signoff sim {config} {bench} --corner {corner}{flag}``"
+
+
+def config_of(bench):
+    return G2_CONFIG if bench.startswith("g2_") else CONFIG
+
+
+def drawn_of(bench):
+    """The drawn cells that a bench simulates."""
+    return G2_DRAWN if bench.startswith("g2_") else (DRAWN,)
 
 
 def count(value):
@@ -138,19 +174,20 @@ def read_report(folder, pick, what, hint=""):
         raise MeasureError(f"{path}: no {what} ({error})") from None
 
 
-def read_verdict(folder):
+def read_verdict(folder, hint=""):
     """(verdict, {row: pending reason}) of the sign-off's report.json."""
     verdict, items = read_report(folder, lambda report: (report["verdict"], report["checks"]["spec"]["items"]),
-                                 "verdict or spec items")
+                                 "verdict or spec items", hint)
     return verdict, {item["name"]: item["pending"] for item in items if item.get("pending")}
 
 
-def check_signoff_view(folder):
-    """Refuse a sign-off run that did not simulate the extraction of the drawn block."""
+def check_signoff_view(folder, drawn=(DRAWN,)):
+    """Refuse a sign-off run that did not simulate the extraction of every drawn block."""
     netlists = Path(folder) / "netlists"
     names = {path.name for path in netlists.glob("*.spice")}
-    if f"{DRAWN}.schematic.spice" in names or f"{DRAWN}.spice" not in names:
-        raise MeasureError(f"{netlists}: the sign-off did not simulate the extracted {DRAWN}")
+    for cell in drawn:
+        if f"{cell}.schematic.spice" in names or f"{cell}.spice" not in names:
+            raise MeasureError(f"{netlists}: the sign-off did not simulate the extracted {cell}")
 
 
 def check_fresh(paths, layout=ROOT / "build" / "layout" / "input_stage.gds"):
@@ -163,15 +200,21 @@ def check_fresh(paths, layout=ROOT / "build" / "layout" / "input_stage.gds"):
 
 
 def view_of(runs, bench, corner):
-    """The view of the drawn block in one datasheet run."""
+    """The view of the drawn blocks in one datasheet run, such as 'extracted input stage'."""
     if (bench, corner) not in runs:
         raise MeasureError(f"no datasheet run of {bench} at {corner} in {RUNS}")
     run = runs[(bench, corner)]
-    if DRAWN in run.schematic:
+    extracted, schematic = [], []
+    for cell in drawn_of(bench):
+        if cell in run.schematic:
+            schematic.append(cell.replace("_", " "))
+        elif cell in run.layout:
+            extracted.append(cell.replace("_", " "))
+        else:
+            raise MeasureError(f"the run of {bench} at {corner} names no netlist of {cell}")
+    if not extracted:
         return SCHEMATIC
-    if DRAWN not in run.layout:
-        raise MeasureError(f"the run of {bench} at {corner} names no netlist of {DRAWN}")
-    return EXTRACTED
+    return f"extracted {listing(extracted)}" + (f" and schematic {listing(schematic)}" if schematic else "")
 
 
 def source_of(runs, bench, corners=CORNERS):
@@ -268,14 +311,14 @@ def read_ports(path):
     return found[1], found[2].split()
 
 
-def read_bbox(path):
-    """(width, height) in um of the input stage, from the bbox line that make layout prints."""
+def read_bbox(path, cell=DRAWN):
+    """(width, height) in um of a drawn cell, from the bbox line that make layout prints."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file; run make layout")
-    found = re.findall(r"^input_stage bbox um: (\S+) (\S+) (\S+) (\S+)\s*$", path.read_text(), re.M)
+    found = re.findall(rf"^{cell} bbox um: (\S+) (\S+) (\S+) (\S+)\s*$", path.read_text(), re.M)
     if len(found) != 1:
-        raise MeasureError(f"{path}: {len(found)} input_stage bbox lines, not one")
+        raise MeasureError(f"{path}: {len(found)} {cell} bbox lines, not one")
     try:
         left, bottom, right, top = map(float, found[0])
     except ValueError:
@@ -285,13 +328,76 @@ def read_bbox(path):
     return right - left, top - bottom
 
 
-def read_stage_area(folder):
-    """(area in um2, verdict) of the input stage's own sign-off, from its report.json."""
-    area, verdict = read_report(folder, lambda report: (float(report["figures"]["input_stage.area_um2"]), report["verdict"]),
-                                "input_stage.area_um2 or verdict", "; run signoff run signoff/input_stage.toml")
+def read_stage_area(folder, cell=DRAWN):
+    """(area in um2, verdict) of a drawn cell's own sign-off, from its report.json."""
+    name = f"{cell}.area_um2"
+    area, verdict = read_report(folder, lambda report: (float(report["figures"][name]), report["verdict"]),
+                                f"{name} or verdict", f"; run signoff run signoff/{cell}.toml")
     if not math.isfinite(area) or area <= 0:
-        raise MeasureError(f"{folder}/report.json: the input stage's area is {area}")
+        raise MeasureError(f"{folder}/report.json: the area of {cell} is {area}")
     return area, verdict
+
+
+def read_divider(path):
+    """Units of the divider cell: {'upper': count, 'lower': count, 'dummies': count, 'w': um, 'l': um}.
+
+    The upper string runs from the first port to the second, the lower from
+    the second to the third, and a dummy has both ends on the fourth.
+    """
+    path = Path(path)
+    name, ports = read_ports(path)
+    if len(ports) != 4:
+        raise MeasureError(f"{path}: {name} has the ports {' '.join(ports)}, not top, tap, bottom and body")
+    top, tap, bottom, body = ports
+    text = re.sub(r"\n\+", " ", path.read_text())
+    devices = re.findall(r"^x\S*\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_high_po\s+w=(\S+)\s+l=(\S+)", text,
+                         re.M | re.I)
+    if not devices:
+        raise MeasureError(f"{path}: no res_high_po units")
+    sizes = {(width, length) for _, _, width, length in devices}
+    if len(sizes) != 1:
+        raise MeasureError(f"{path}: the units are not all one size")
+    units = [(first, second) for first, second, _, _ in devices if (first, second) != (body, body)]
+
+    def string(start, end):
+        node, length = start, 0
+        while node != end:
+            steps = [unit for unit in units if node in unit]
+            if len(steps) != 1:
+                raise MeasureError(f"{path}: no single string of units from {start} to {end}")
+            units.remove(steps[0])
+            node = steps[0][1] if steps[0][0] == node else steps[0][0]
+            length += 1
+        return length
+
+    upper = string(top, tap)
+    lower = string(tap, bottom)
+    if units:
+        raise MeasureError(f"{path}: {len(units)} units are in neither string")
+    try:
+        width, length = map(float, sizes.pop())
+    except ValueError:
+        raise MeasureError(f"{path}: the unit size is not two numbers in um") from None
+    return {"upper": upper, "lower": lower, "dummies": len(devices) - upper - lower, "w": width, "l": length}
+
+
+def read_samples(path, row):
+    """{corner: [value]} of a mismatch row in a sign-off's values.csv, each from the extracted layout."""
+    table = read_csv(path, ["row", "where", "value", "unit", "netlist"], text=("row", "where", "unit", "netlist"))
+    found = {}
+    for name, where, value, netlist in zip(table["row"], table["where"], table["value"], table["netlist"]):
+        if name != row["name"]:
+            continue
+        if netlist != "layout":
+            raise MeasureError(f"{path}: {name} at {where} was simulated on the {netlist}, not the layout")
+        found.setdefault(corner_of(where), []).append(value)
+    wanted = row.get("corners", list(CORNERS))
+    if sorted(found) != sorted(wanted):
+        raise MeasureError(f"{path}: {row['name']} has figures at {', '.join(found) or 'no corner'}, "
+                           f"not at {', '.join(wanted)}")
+    if lacking := [corner for corner in wanted if len(found[corner]) != row["samples"]]:
+        raise MeasureError(f"{path}: {row['name']} has not {row['samples']} samples at {', '.join(lacking)}")
+    return {corner: found[corner] for corner in wanted}
 
 
 def read_model_params(path):
@@ -354,6 +460,8 @@ def description(limits, config, state, runs):
              "capacitors with res_high_po nulling resistors."),
         wrap("Driving en low powers the buffer down. The reference is then held at zero current and out is left at "
              "high impedance, as section 6 describes."),
+        wrap("A gain-of-two version, drago_rail_g2, adds a resistive divider in the feedback path. It is described "
+             "in section 7, and section 8 gives the phase margin of both versions against load capacitance."),
         wrap("Every figure in this datasheet is taken under the conditions of the following table, unless its "
              "own table names others."),
         table(["Condition", "Value"], conditions),
@@ -363,11 +471,12 @@ def description(limits, config, state, runs):
         table(["Corner", "Kind", "Process", "VDD (V)", "Temp (C)", "Resistors and capacitors"], corners),
         wrap(f"The input stage is drawn in Magic, and the transistor figures simulate its capacitance-only "
              f"extraction with bias_ref, summing and class_ab on their schematics (junction areas and estimated "
-             f"wire loads). Such figures are marked \"{EXTRACTED}\". "
+             f"wire loads). Such figures are marked \"{EXTRACTED}\", and those of the gain-of-two version, which "
+             f"also simulate the extraction of the drawn divider, \"{G2_EXTRACTED}\". "
              + (f"Figures of runs that simulated the schematic of {DRAWN} are marked \"{SCHEMATIC}\". " if any(
                  DRAWN in run.schematic for run in runs.values()) else "")
              + f"Figures of the Verilog-A model are marked \"{MODEL}\". The bench runs of this datasheet were "
-             f"made by ``make datasheet`` on commit {state}, right after its sign-off run."),
+             f"made by ``make datasheet`` on commit {state}, right after its sign-off runs."),
     ])
 
 
@@ -469,18 +578,18 @@ def single(values, row):
     return next(iter(found.items()))
 
 
-def locked(values, row):
-    """{corner: value} of a row at the locked corners, in the sign-off's values.csv."""
+def locked(values, row, corners=CORNERS):
+    """{corner: value} of a row at the locked corners, or those given, in the sign-off's values.csv."""
     if row["name"] not in values:
         raise MeasureError(f"the sign-off has no figure for row {row['name']}")
     found = {}
     for where, value in values[row["name"]]:
         corner = corner_of(where)
-        if corner in CORNERS:
+        if corner in corners:
             if corner in found:
                 raise MeasureError(f"row {row['name']} has two figures at {corner}")
             found[corner] = value
-    wanted = row.get("corners", list(CORNERS))
+    wanted = row.get("corners", list(corners))
     if sorted(found) != sorted(wanted):
         raise MeasureError(f"row {row['name']} has figures at {', '.join(found) or 'no corner'}, not at {', '.join(wanted)}")
     return found
@@ -507,6 +616,20 @@ def row_source(row):
     return MODEL if row["figure"].split(".")[0] in MODEL_BENCHES else EXTRACTED
 
 
+def g2_row_source(row):
+    if row["figure"] in G2_AGAINST:
+        return f"{MODEL} against {G2_EXTRACTED}"
+    return MODEL if row["figure"].split(".")[0] == G2_MODEL else G2_EXTRACTED
+
+
+def status_of(row, values, pending):
+    """Met, missed or stretch of a row over every figure of the sign-off, with pending where listed."""
+    held = all(within(row, value) for _, value in values[row["name"]])
+    if row.get("stretch"):
+        return "stretch, met" if held else "stretch, unmet"
+    return ("met" if held else "missed") + ", pending" * (row["name"] in pending)
+
+
 def signoff_rows(limits, config, values, verdict, pending, crossings):
     commit, tables = crossings
     rows, notes, lacking, alone = [], [], [], []
@@ -515,11 +638,7 @@ def signoff_rows(limits, config, values, verdict, pending, crossings):
         least, typical, greatest = spread(locked(values, row))
         bench, name = row["figure"].split(".")
         crossing = crossing_range(tables, bench, name) or "no crossing run"
-        held = all(within(row, value) for _, value in values[row["name"]])
-        if row.get("stretch"):
-            status = "stretch, met" if held else "stretch, unmet"
-        else:
-            status = ("met" if held else "missed") + ", pending" * (row["name"] in pending)
+        status = status_of(row, values, pending)
         rows.append([row["name"] + " (project)" * (row["name"] in own), limit_words(row), least, typical, greatest,
                      crossing,
                      row_source(row), status])
@@ -680,7 +799,7 @@ def more_figures(limits, figures, runs, crossings, crossing_config, bbox, stage)
         wrap(f"The untrimmed follower offset (out - src) over {OFFSET_SAMPLES} mismatch samples at ss_cold is "
              f"given in the following table at the three input levels, from "
              f"``signoff sim {CONFIG} offset --corner ss_cold --samples {OFFSET_SAMPLES}`` on the "
-             f"{source_of(runs, 'offset', ['ss_cold'])}. Its histogram is in section 8."),
+             f"{source_of(runs, 'offset', ['ss_cold'])}. Its histogram is in section 10."),
         table(["Parameter", "Least (mV)", "Greatest (mV)", "Sigma (mV)"], offsets),
 
         heading("5.8 Area", "-"),
@@ -789,6 +908,169 @@ def power_down(config, figures, runs):
     ])
 
 
+def g2_corners(config):
+    """The corners of the gain-of-two sign-off, in the order of its configuration."""
+    corners = tuple(corner["name"] for corner in config.get("corner", []))
+    if not set(CORNERS) <= set(corners):
+        raise MeasureError(f"{G2_CONFIG} lacks a locked corner: it has {', '.join(corners) or 'none'}")
+    return corners
+
+
+def g2_design(ports):
+    if ports != list(G2_PINS):
+        raise MeasureError(f"drago_rail_g2 has the ports {' '.join(ports)}, not {' '.join(G2_PINS)}")
+    pins = [[name, direction, function] for name, (direction, function) in G2_PINS.items()]
+    vdd = 1.8
+    low, high = (grid.EDGE_V + vdd / 2) / 2, (vdd - grid.EDGE_V + vdd / 2) / 2
+    divider_ua = (vdd / 2 - grid.EDGE_V) / (2 * STRING_OHM) * 1e6
+    drop_pct = 100 * (1 - (1 + STRING_OHM / (STRING_OHM + REF_SOURCE_OHM)) / 2)
+    return "\n\n".join([
+        heading("7. Gain-of-two version", "="),
+        wrap(f"drago_rail_g2 ({G2_CELL}) is the buffer of the sections above with a resistive divider, "
+             f"{DIVIDER_CELL}, from out to inn and from inn to ref. Its closed-loop gain is two about ref, so "
+             f"out = 2 inp - ref. With ref at mid-supply, out runs from {grid.EDGE_V:g} V to VDD - "
+             f"{grid.EDGE_V:g} V as inp runs from {low:.2g} V to {high:.2g} V at {vdd:g} V."),
+        wrap(f"ref carries the divider current, (out - ref) / 2R for a string of R = {STRING_OHM / 1e3:g} kohm, "
+             f"which reaches {divider_ua:.0f} uA at {vdd:g} V with out at VDD - {grid.EDGE_V:g} V. ref must therefore "
+             f"be driven from a low-impedance mid-supply, such as a buffered mid-rail, because a source "
+             f"resistance Rs lowers the gain to 1 + R / (R + Rs). Every bench of this section drives ref from "
+             f"mid-supply through {REF_SOURCE_OHM:g} ohm, which lowers the gain by {drop_pct:.3f}%, and every gain "
+             f"figure includes that source. The other conditions are those of section 1, with 10 pF and 10 kohm "
+             f"to mid-supply on out, 1 kohm at inp and en high through 1 kohm."),
+        wrap("The pins of drago_rail_g2 are listed in SPICE order in the following table."),
+        table(["Pin", "Direction", "Function"], pins),
+    ])
+
+
+def g2_divider(units, bbox, stage, row, samples):
+    if units["upper"] != units["lower"]:
+        raise MeasureError(f"{DIVIDER_CELL}: the strings have {units['upper']} and {units['lower']} units")
+    width, height = bbox
+    area, verdict = stage
+    rows = [[corner, str(len(found)), number(min(found)), number(max(found)),
+             "met" if all(within(row, value) for value in found) else "missed"]
+            for corner, found in samples.items()]
+    return "\n\n".join([
+        heading("7.1 Divider", "-"),
+        wrap(f"Each string of the divider is {units['upper']} res_high_po units in series, every unit "
+             f"{units['w']:g} um wide and {units['l']:g} um long, and {units['dummies']} dummy units with both ends "
+             f"on vss close the row. A string is {STRING_OHM / 1e3:g} kohm at tt, and the gain depends on the "
+             f"ratio of the two alone. layout/divider.tcl places the units in the common-centroid order D A B B A "
+             f"A B B A D (D a dummy) inside a p+ ring on vss."),
+        wrap(f"The drawn divider has an area of {number(area)} um2, as ``signoff run {DIVIDER_CONFIG}`` reports "
+             f"it (that sign-off ended in {verdict}). Its bounding box, as ``make layout`` printed it, is "
+             f"{number(width)} um by {number(height)} um."),
+        wrap(f"The gain error from unit mismatch in the extracted divider alone is held by {row_words(row)} of "
+             f"the same sign-off, with top and bottom {grid.EDGE_V:g} V inside the rails and the tap unloaded. "
+             f"Each of the {row['samples']} mismatch samples at a corner is judged on its own, and the least and "
+             f"greatest at each corner are given in % in the following table."),
+        table(["Corner", "Samples", "Least", "Greatest", "Status"], rows),
+    ])
+
+
+def g2_rows(config, values, verdict, pending):
+    corners = g2_corners(config)
+    rows, conditions, notes = [], [], []
+    for row in config.get("spec", []):
+        found = locked(values, row, corners)
+        rows.append([row["name"], limit_words(row), *(number(found[corner]) if corner in found else "-"
+                                                        for corner in corners),
+                     g2_row_source(row), status_of(row, values, pending)])
+        if not row.get("about"):
+            raise MeasureError(f"{G2_CONFIG}: row {row['name']} has no about text")
+        conditions.append([row["name"], row["about"]])
+        if row.get("at"):
+            notes.append(f"The {row['name']} row runs at {at_words(row)} at every corner.")
+        if row.get("samples"):
+            notes.append(f"The {row['name']} row is the mean of a 0/1 figure over {row['samples']} mismatch "
+                         f"samples at {', '.join(row.get('corners', corners))}, from the sign-off run alone.")
+        if len(row.get("corners", corners)) == 1 and row.get("reason"):
+            notes.append(f"It is held at {row['corners'][0]} alone, because {row['reason']}.")
+    if not rows:
+        raise MeasureError(f"{G2_CONFIG} has no spec rows")
+    text = [
+        heading("7.2 Sign-off rows", "-"),
+        wrap(f"Every row of {G2_CONFIG} is listed in the following table with its figure at each corner of that "
+             f"sign-off, from one run of ``{G2_RUN_COMMAND}``, which ended in SIGNOFF {verdict}. The "
+             f"specification locks no row for this version, so every limit is the project's. fs_cold is the "
+             f"project corner of section 1. A dash marks a corner at which the row is not run, figures are in the "
+             f"unit of their limit, and Status is judged over every corner."),
+        table(["Row", "Limit", *corners, "Source", "Status"], rows),
+    ]
+    if notes:
+        text.append(wrap(" ".join(notes)))
+    if pending:
+        text.append(wrap("The rows below are on the pending list of the sign-off, with their reasons: "
+                         + "; ".join(f"{name} ({reason})" for name, reason in pending.items()) + "."))
+    text += [wrap("The conditions of each row are given in the following table."),
+             table(["Row", "Conditions"], conditions)]
+    return "\n\n".join(text)
+
+
+def g2_figures(figures, runs, benches):
+    source = {bench: source_of(runs, bench) for bench in ("g2_noise", "g2_gain", "g2_iq", "g2_pd_current")}
+    if len(set(source.values())) != 1:
+        raise MeasureError("the gain-of-two runs do not share one view: "
+                           + ", ".join(f"{bench} on the {view}" for bench, view in source.items()))
+    vdd = 1.8
+    sourced_ua = (vdd / 2 - grid.EDGE_V) * (1 / 10e3 + 1 / (2 * STRING_OHM)) * 1e6
+    text = [
+        heading("7.3 Further figures", "-"),
+        wrap(f"The figures of the following table have no row. Each comes from a plain bench run at tt, ss_cold "
+             f"and ff_hot on the {source['g2_noise']}, with C the corner. The noise is referred to the input "
+             f"source, from .noise with out at {grid.EDGE_V:g} V, VDD/2 and VDD - {grid.EDGE_V:g} V, by "
+             f"{sim_command('g2_noise')}. The input offset change is the greatest less the least input offset as "
+             f"inp takes out from {grid.EDGE_V:g} V to VDD - {grid.EDGE_V:g} V with ref at mid-supply, by "
+             f"{sim_command('g2_gain', samples=0)}, which leaves the yield row's samples out. The supply current "
+             f"is the mean over the last {g2_iq.WINDOW_S * 1e6:g} us of each hold of out, by "
+             f"{sim_command('g2_iq')}. With out at VDD - {grid.EDGE_V:g} V it includes what out sources into the "
+             f"load and the divider, {sourced_ua:.0f} uA at {vdd:g} V. The current with en low is the mean after "
+             f"en falls with out at ref, by {sim_command('g2_pd_current')}."),
+        corner_table(figures, [
+            (f"Noise at 10 kHz, out at {grid.EDGE_V:g} V", "g2_noise", "en_10k_low_nv", "nV/rtHz"),
+            ("Noise at 10 kHz, out at VDD/2", "g2_noise", "en_10k_mid_nv", "nV/rtHz"),
+            (f"Noise at 10 kHz, out at VDD - {grid.EDGE_V:g} V", "g2_noise", "en_10k_high_nv", "nV/rtHz"),
+            ("Input offset change over the swing", "g2_gain", "offset_change_mv", "mV"),
+            ("Supply current, out at ref", "g2_iq", "idd_ref_ua", "uA"),
+            (f"Supply current, out at {grid.EDGE_V:g} V", "g2_iq", "idd_low_ua", "uA"),
+            (f"Supply current, out at VDD - {grid.EDGE_V:g} V", "g2_iq", "idd_high_ua", "uA"),
+            ("Supply current, en low", "g2_pd_current", "idd_na", "nA")]),
+    ]
+    if G2_MODEL in benches:
+        transistors = source_of(runs, G2_MODEL)
+        text += [
+            wrap(f"The Verilog-A model of the buffer with the kit divider is compared with the transistors in the "
+                 f"following table, as closed-loop -3 dB frequencies of the gain-of-two version, from "
+                 f"{sim_command(G2_MODEL)}. The transistor figures are on the {transistors}."),
+            table(["Parameter", "Source", *CORNERS, "Unit"], [
+                [label, view, *(number(need(figures, G2_MODEL, corner, name)) for corner in CORNERS), unit]
+                for label, view, name, unit in (
+                    ("Closed-loop bandwidth", MODEL, "bw_model_mhz", "MHz"),
+                    ("Closed-loop bandwidth", transistors, "bw_transistors_mhz", "MHz"),
+                    ("Bandwidth error", f"{MODEL} against transistors", "bw_error_pct", "%"))]),
+        ]
+    return "\n\n".join(text)
+
+
+def capacitive_load(figures, runs):
+    versions = (("Follower", "pm_load"), ("Gain of two", "g2_pm_load"))
+    rows = [[f"{load:g}", *(number(need(figures, bench, corner, f"pm_{load}p_deg"))
+                            for _, bench in versions for corner in CORNERS)]
+            for load in pm_load.LOADS_PF]
+    return "\n\n".join([
+        heading("8. Capacitive load", "="),
+        wrap(f"The phase margin of both versions with out at mid-supply and a load capacitance from "
+             f"{pm_load.LOADS_PF[0]:g} pF to {pm_load.LOADS_PF[-1] / 1e3:g} nF, in parallel with 10 kohm, is given "
+             f"in degrees in the following table. The follower's loop is broken at inn, by "
+             f"{sim_command('pm_load')} on the {source_of(runs, 'pm_load')}. The gain-of-two loop is taken by "
+             f"double injection at the divider's top, by {sim_command('g2_pm_load')} on the "
+             f"{source_of(runs, 'g2_pm_load')}. The series resistor of the driven-right-leg output, which limits "
+             f"the patient current and isolates the electrode cable's capacitance, is outside the IP and not in "
+             f"these benches, so the table gives the margin with the capacitance on out itself."),
+        table(["Load (pF)", *(f"{label} {corner}" for label, _ in versions for corner in CORNERS)], rows),
+    ])
+
+
 def model_params(runs):
     """{corner: {name: (value, unit)}} of the model bench, the same names and units at every corner."""
     params = {corner: read_model_params(run_folder(plots.out_folder(runs, "model", corner), "model", corner)
@@ -822,10 +1104,17 @@ def model_section(figures, runs):
     count = {len(found) for found in knots.values()}
     if len(count) > 1 or any(found != list(range(len(found))) for found in knots.values()):
         raise MeasureError("the model's knot parameters do not share one grid of knots from 0")
+    unknown = [family for family in knots if family not in CM_KNOTS + OUTPUT_KNOTS]
+    if unknown:
+        raise MeasureError(f"the model's knot families {', '.join(unknown)} are neither common-mode nor output-level knots")
     last = max(count, default=1) - 1
-    knot_rows = [[f"{index:02d}", f"{index / last:.2f}",
-                  *(engineering(*params[corner][f"{family}_{index:02d}"]) for family in knots for corner in CORNERS)]
-                 for index in range(last + 1)]
+
+    def knot_table(families, place):
+        return table(["Knot", place, *(f"{family} {corner}" for family in families for corner in CORNERS)],
+                     [[f"{index:02d}", f"{index / last:.2f}",
+                       *(engineering(*params[corner][f"{family}_{index:02d}"]) for family in families
+                         for corner in CORNERS)]
+                      for index in range(last + 1)])
 
     compare = []
     for corner in CORNERS:
@@ -841,6 +1130,10 @@ def model_section(figures, runs):
         ("DC gain at mid-supply", transistors, "transistors_gain_mid_db", "dB"),
         ("UGF error, worst over CM", "model against transistors", "ugf_error_pct", "%"),
         ("CM of the worst UGF error", "model against transistors", "cm_error_max_v", "V"),
+        ("Least follower phase margin", MODEL, "pm_min_deg", "deg"),
+        ("Least follower phase margin", transistors, "transistors_pm_min_deg", "deg"),
+        ("Phase margin error, worst over the levels", "model against transistors", "pm_error_deg", "deg"),
+        ("Level of the worst phase margin error", "model against transistors", "level_pm_error_v", "V"),
     ]
     against_rows = [[label, source, *(number(need(figures, "model", corner, name)) for corner in CORNERS), unit]
                     for label, source, name, unit in against]
@@ -848,14 +1141,14 @@ def model_section(figures, runs):
     thd = [need(figures, "thd", "tt", name) for name in ("thd_dbc", "fundamental_v")]
     thd_transistors = need(figures, "thd_transistors", "tt", "thd_dbc")
     return "\n\n".join([
-        heading("7. Model", "="),
+        heading("9. Model", "="),
         wrap("The Verilog-A model of the buffer (model/drago_rail.va, compiled with OpenVAF) takes its parameters "
              "from block simulations of the transistors at the same corner, and the model bench then runs the "
-             "model and the whole buffer on the transistors in the open-loop set-up. Its figures against the "
-             f"transistors' at each locked corner are given in the following table, from {sim_command('model')}. "
-             f"The transistor figures are on the {transistors}. The last line is worked out here from the two UGF "
-             f"curves that the bench wrote, as a check of its printed error, which the model_agreement row holds to "
-             f"10%."),
+             "model and the whole buffer on the transistors in the open-loop and follower loop-gain set-ups. Its "
+             f"figures against the transistors' at each locked corner are given in the following table, from "
+             f"{sim_command('model')}. The transistor figures are on the {transistors}. The last line is worked "
+             f"out here from the two UGF curves that the bench wrote, as a check of its printed error, which the "
+             f"model_agreement row holds to 10%. The model_pm_error row holds the phase margin error to 5 degrees."),
         table(["Parameter", "Source", *CORNERS, "Unit"], against_rows),
         wrap("The model's parameters other than those at its common-mode knots are given in the following table, "
              "as the model bench wrote them at each corner."),
@@ -863,7 +1156,11 @@ def model_section(figures, runs):
         wrap(f"The parameters that the model interpolates over common mode are given at each of its {last + 1} "
              f"knots in the following table. Knot k sits at a common mode of k/{last} of VDD, given as a share of "
              f"VDD in the second column."),
-        table(["Knot", "CM / VDD", *(f"{family} {corner}" for family in knots for corner in CORNERS)], knot_rows),
+        knot_table([family for family in knots if family in CM_KNOTS], "CM / VDD"),
+        wrap(f"The output stage's parameters are interpolated over the output level instead, at {last + 1} knots "
+             f"from 0.1 V to VDD - 0.1 V. Knot k sits at 0.1 V + k/{last} of (VDD - 0.2 V), whose share is given "
+             f"in the second column of the following table."),
+        knot_table([family for family in knots if family in OUTPUT_KNOTS], "Share of the output span"),
         wrap(f"The follower THD of the model for a {number(2 * thd[1])} Vpp sine at 1 kHz and 1.8 V is "
              f"{number(thd[0])} dBc, from {sim_command('thd', 'tt')}, whose model takes its parameters from block "
              f"runs on the {source_of(runs, 'thd', ['tt'])}. The same record on transistors, "
@@ -874,12 +1171,14 @@ def model_section(figures, runs):
 
 def curves(runs, plot_folder, figures_path):
     made = Path(figures_path).stat().st_mtime
-    for name in (plots.UGF, plots.BODE, plots.STEP, plots.OFFSET, plots.NOISE, plots.THD):
+    for name in (plots.UGF, plots.BODE, plots.STEP, plots.OFFSET, plots.NOISE, plots.THD, plots.G2_BODE,
+                 plots.PM_LOAD):
         path = Path(plot_folder) / name
         if not path.is_file() or path.stat().st_mtime < made:
             raise MeasureError(f"{path} is missing or older than {FIGURES}; run doc/plots.py first")
-    if not (ROOT / "doc" / LAYOUT_PICTURE).is_file():
-        raise MeasureError(f"doc/{LAYOUT_PICTURE} is missing; run klayout -zz -r doc/input_stage_layout.py")
+    for cell, picture in LAYOUT_PICTURES.items():
+        if not (ROOT / "doc" / picture).is_file():
+            raise MeasureError(f"doc/{picture} is missing; run klayout -zz -rd cell={cell} -r doc/layout_picture.py")
     captions = [
         (plots.UGF, f"UGF and DC gain against input common mode at tt, ss_cold and ff_hot, {source_of(runs, 'openloop')} "
                     f"({sim_command('openloop')}), with the model's UGF dashed ({sim_command('model')})."),
@@ -894,22 +1193,31 @@ def curves(runs, plot_folder, figures_path):
                       f"({sim_command('noise')})."),
         (plots.THD, f"Output spectrum of the model as a follower for 1.4 Vpp at 1 kHz at tt, {MODEL} "
                     f"({sim_command('thd', 'tt')})."),
+        (plots.G2_BODE, f"Closed-loop gain and phase of the gain-of-two version from the input source, out at "
+                        f"mid-supply, at tt, ss_cold and ff_hot, {source_of(runs, 'g2_bandwidth')} "
+                        f"({sim_command('g2_bandwidth')})."),
+        (plots.PM_LOAD, f"Phase margin against load capacitance on out at mid-supply at tt, ss_cold and ff_hot, "
+                        f"the follower solid, {source_of(runs, 'pm_load')} ({sim_command('pm_load')}), and the "
+                        f"gain-of-two version dashed, {source_of(runs, 'g2_pm_load')} "
+                        f"({sim_command('g2_pm_load')})."),
     ]
-    text = [heading("8. Curves", "="),
+    text = [heading("10. Curves", "="),
             wrap("The curves below are drawn by doc/plots.py from the runs of the tables above.")]
     for name, caption in captions:
         text.append(f".. figure:: plots/{name}\n\n" + "\n".join(f"   {line}" for line in wrap(caption, 75).splitlines()))
-    text.append(f".. figure:: {LAYOUT_PICTURE}\n\n"
-                + "\n".join(f"   {line}" for line in wrap(
-                    "The drawn input stage, from layout/input_stage.tcl by ``make layout``, pictured by "
-                    "``klayout -zz -r doc/input_stage_layout.py``.", 75).splitlines()))
+    for cell, words in (("input_stage", "input stage"), ("divider", "divider of the gain-of-two version")):
+        text.append(f".. figure:: {LAYOUT_PICTURES[cell]}\n\n"
+                    + "\n".join(f"   {line}" for line in wrap(
+                        f"The drawn {words}, from layout/{cell}.tcl by ``make layout``, pictured by "
+                        f"``klayout -zz -rd cell={cell} -r doc/layout_picture.py``.", 75).splitlines()))
     return "\n\n".join(text)
 
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-def compose(folder=FOLDER, signoff=SIGNOFF, plot_folder=plots.PLOTS):
+def compose(folder=FOLDER, signoff=SIGNOFF, plot_folder=plots.PLOTS, g2_signoff=G2_SIGNOFF,
+            divider_signoff=DIVIDER_SIGNOFF):
     limits = read_toml(ROOT / LIMITS)
     config = read_toml(ROOT / CONFIG)
     crossing_config = read_toml(ROOT / CROSSING_CONFIG)
@@ -922,6 +1230,19 @@ def compose(folder=FOLDER, signoff=SIGNOFF, plot_folder=plots.PLOTS):
     crossings = read_crossings(CROSSINGS)
     _, ports = read_ports(ROOT / "cells" / "drago_rail.spice")
 
+    # gain-of-two sign-off and the divider's own
+    g2_config = read_toml(ROOT / G2_CONFIG)
+    g2_verdict, g2_pending = read_verdict(g2_signoff, f"; run {G2_RUN_COMMAND}")
+    g2_values = read_values(Path(g2_signoff) / "spec" / "values.csv")
+    check_signoff_view(g2_signoff, G2_DRAWN)
+    divider_row = spec_row(read_toml(ROOT / DIVIDER_CONFIG), "gain_error", DIVIDER_CONFIG)
+    divider_values = Path(divider_signoff) / "spec" / "values.csv"
+    divider_samples = read_samples(divider_values, divider_row)
+    g2_results = [folder / FIGURES, folder / RUNS, Path(g2_signoff) / "spec" / "values.csv"]
+    check_fresh(g2_results)
+    check_fresh(g2_results + [divider_values], ROOT / "build" / "layout" / "divider.gds")
+    _, g2_ports = read_ports(ROOT / G2_CELL)
+
     sections = [
         banner(),
         description(limits, config, read_state(folder / STATE), runs),
@@ -931,6 +1252,12 @@ def compose(folder=FOLDER, signoff=SIGNOFF, plot_folder=plots.PLOTS):
         more_figures(limits, figures, runs, crossings, crossing_config, read_bbox(MAGIC_LOG),
                      read_stage_area(STAGE_SIGNOFF)),
         power_down(config, figures, runs),
+        "\n\n".join([g2_design(g2_ports),
+                      g2_divider(read_divider(ROOT / DIVIDER_CELL), read_bbox(MAGIC_LOG, "divider"),
+                                 read_stage_area(divider_signoff, "divider"), divider_row, divider_samples),
+                      g2_rows(g2_config, g2_values, g2_verdict, g2_pending),
+                      g2_figures(figures, runs, config_benches(G2_CONFIG))]),
+        capacitive_load(figures, runs),
         model_section(figures, runs),
         curves(runs, plot_folder, folder / FIGURES),
     ]

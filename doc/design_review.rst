@@ -14,9 +14,9 @@ began, and the faults that could be shown with a concrete failing case were
 fixed in the plan. The table below gives each finding with its failing case,
 its severity, the fix or the reason for none, and the test or run that covers
 it. Findings L to N came from a review of the first circuit, O to S from
-a review of the work that drew the input stage, T to V from a review of
-the drawn stage and the model, and X, Y and AB to AD from a review of the
-work beyond the specification.
+a review of the work that drew the input stage, T to Y from a review of
+the drawn stage and the model, and Z to AD from a review of the work beyond
+the specification.
 
 .. list-table::
    :header-rows: 1
@@ -260,6 +260,17 @@ work beyond the specification.
        width when class_ab is drawn.
      - iq and loopgain with mismatch samples, once class_ab is drawn (not
        run yet).
+   * - W
+     - The model copies gm and offset against CM from the transistors, so
+       model_agreement tests only UGF = gm / (2 pi Cc). A slip in Rz, the
+       mirror pole or the output stage moves neither the model nor its
+       rows.
+     - Medium
+     - MODEL_FIX
+     - model_pm_error row (project, at most 5 degrees at every corner of
+       signoff/drago_rail.toml); g2_model_bandwidth row (project, at most
+       10% at every corner of signoff/drago_rail_g2.toml); tests of
+       meas/model.py and meas/g2_model.py.
    * - X
      - With every block on its schematic and no hints, a plain ``op`` of the
        follower at fs, 0 C, 1.62 V failed at 29 of 79 levels and of the
@@ -280,12 +291,15 @@ work beyond the specification.
    * - Y
      - (Part covered here.) No power-down, so a duty-cycled patch cannot
        turn the ADC driver off and two buffers cannot share one ADC input.
+       No gain-of-two version for the driven-right-leg output.
      - Medium
      - Pin en, active high. With en low the reference is held at zero
        current, every bias and gate node is pulled to the rail that turns
        its devices off and Mp and Mn are off, so out is high impedance. The
        switches and inverters sit in bias_ref and class_ab. The gain-of-two
-       version and the other drawn blocks are later work.
+       version drago_rail_g2 is the buffer with a drawn res_high_po divider
+       from out to inn and from inn to ref (findings Z and AA). The other
+       drawn blocks are later work.
        At fs, 85 C, 1.98 V, a range crossing, the power-down current is
        1094 nA, over 1 uA, through the lvt class-AB control device xmabp
        (doc/design_failures.rst, section 14). It is listed on
@@ -330,6 +344,36 @@ work beyond the specification.
        reference leaves its band, so the iq bench gives no figure and
        supply_current cannot count it as a miss.
      - faults check of ``signoff run signoff/drago_rail.toml``.
+   * - Z
+     - At ss_cold, 1.62 V, ref at 0.81 V, a full output swing needs inp
+       from about 0.46 to 1.17 V, which crosses the steering transition.
+       The offset passes from the p pair's to the n pair's, so a gain taken
+       from a large-signal slope carries their difference, and about 7 of
+       200 samples would exceed 0.5% before any divider mismatch.
+     - Medium
+     - The gain is taken from ref stepped 0.1 V each way about mid-supply
+       with inp held at mid-supply, so the input stage stays at one level.
+       The change of the input offset over the inp levels of a full swing
+       is printed as its own figure (offset_change_mv). Over the 200
+       samples at ss_cold it reaches 5.58 mV (sigma 1.06 mV) while the gain
+       error stays within 0.21%.
+     - g2_gain_error row at every corner and g2_gain_yield row (200
+       samples at ss_cold, gain error within 0.5% and out - ref within
+       16 mV) in signoff/drago_rail_g2.toml; tests of meas/g2_gain.py.
+   * - AA
+     - A loop broken at inn puts the tap's capacitance on the ideal test
+       source, so the tap's pole leaves the measured loop and about
+       10 degrees at ff_hot are read as margin that is not there.
+     - Medium
+     - The loop is not broken. A voltage and then a current are injected
+       between out and the divider's top, and the two return ratios give
+       T = (Tv Ti - 1) / (Tv + Ti + 2), so the tap keeps its capacitance
+       and out its load and the divider. With 10 kohm at the tap the pole
+       sits far above the 1.3 to 2.9 MHz closed-loop bandwidth. The same
+       injection on the unity follower gives 77.2 degrees at tt against
+       77.8 from the break at inn.
+     - g2_phase_margin row (bench g2_loopgain) at every corner of
+       signoff/drago_rail_g2.toml.
 
 2. Block runs
 =============

@@ -15,22 +15,79 @@ drago_rail`` and the parameters below. It is continuous-time only.
 1. Equations
 ============
 
-The model is a two-stage Miller amplifier whose input stage follows the
-buffer's common mode. With CM = (V(inp) + V(inn)) / 2 referred to vss, the
-transconductance gm(CM) and the offset vos(CM) are interpolated linearly
-between 21 knots at CM = k VDD / 20. The input stage delivers
+The model is the buffer's own two-stage structure: an input stage that
+follows the common mode, the summing circuit's paths into the two output
+gates gp and gn, a Miller branch from each gate to out, the class-AB control
+between the gates, and an output stage whose figures follow the output
+level. All voltages are referred to vss.
 
-    i1 = itail tanh(gm (V(inp) - V(inn) - vos) / itail)
+1.1 Input stage
+---------------
 
-into the Miller node, which is the large-signal law of a pair in weak
-inversion. Its current saturates at itail, so the slew rate is itail / cc.
-The Miller node has the resistance r1 and the capacitance c1 to mid-supply,
-and the branch cc in series with rz to out. The output stage is a
-transconductance gm2 from the Miller node to out with the output resistance
-ro. The load on out (10 pF and 10 kohm in every bench) closes the output
-pole, so p2 is near gm2 cc / (c1 cload + cc (c1 + cload)) and is not a
-parameter of its own. Soft clamps keep the Miller node within the rails and
-out within swing_low of vss and swing_high of vdd.
+With CM = (V(inp) + V(inn)) / 2, the transconductance gm(CM), its share into
+gp, share(CM), the n pair's part of the tail current, itailn(CM), and the
+offset vos(CM) are interpolated linearly between 21 knots at CM = k VDD / 20.
+The pairs' current is carried as the input difference that drives it,
+
+    drive = (itail / gm) tanh(gm (V(inp) - V(inn) - vos) / itail)
+
+which is the large-signal law of a pair in weak inversion. The current
+gm drive saturates at itail, so the slew rate is itail / (ccp + ccn). The
+inputs have the capacitance cin_dm between them and cin_cm from each to
+vss.
+
+1.2 Summing paths
+-----------------
+
+The n pair's current splits evenly between gp, through the PMOS cascodes,
+and gn, through the floating current source and the bottom mirror. The p
+pair's current reaches gn alone, half of it through the mirror. Each path is
+a second-order section of unit gain and low-frequency delay tau,
+
+    H(s, tau) = 1 / (1 + s tau + (s tau)^2 / 2)
+
+which is maximally flat, so a path's phase lag near the unity-gain frequency
+is carried without a loss of gain. The currents drawn from the gates are
+
+    i(gp) = H(s, delay_n_gp) (share gm drive + itailn / 2)
+    i(gn) = H(s, delay_n_gn) (share gm drive - itailn / 2) + H(s, delay_p_gn) (1 - 2 share) gm drive
+
+The mirror's pole and zero sit inside delay_n_gn and delay_p_gn. The itailn
+terms carry the tail's move between the pairs. Where common mode steers the
+tail to the n pair, that pair draws more from gp and, through the mirror,
+less from gn. The p pair's part reaches gn by both of its paths and cancels
+there, so it is left out.
+
+1.3 Gates and compensation
+--------------------------
+
+Each gate has the resistance 2 r1 to mid-supply, so the two together have
+r1, and its own capacitance (cgp, cgn) to vss. The branch ccp in series with
+rzp runs from gp to out, and ccn in series with rzn from gn to out. The
+class-AB control carries the current
+
+    i(gp to gn) = abp (V(gp) - VDD / 2) - abn (V(gn) - VDD / 2)
+
+1.4 Output stage
+----------------
+
+The output stage draws
+
+    i(out) = gmp (V(gp) - VDD / 2) + gmn (V(gn) - VDD / 2) + go (V(out) - V(level))
+
+from out. The load on out (10 pF and 10 kohm in every bench) closes the
+output pole. abp, abn, gmp, gmn and go are interpolated linearly between 21
+knots at out = 0.1 V + k (VDD - 0.2 V) / 20, the span of the loopgain
+bench's levels, and held at the end knots beyond it. The position is taken
+from the internal node level, which follows out with a time constant of
+1000 s (parameter hold). An operating point therefore sets the stage at its
+own output level, and an AC analysis sees the stage's figures at that level
+and not their slope against out. At DC the go term vanishes, so an
+operating point sees no output resistance of the stage. From 1 Hz up go is
+in place.
+
+Soft clamps keep both gates within the rails and out within swing_low of
+vss and swing_high of vdd.
 
 2. Parameters
 =============
@@ -38,80 +95,254 @@ out within swing_low of vss and swing_high of vdd.
 Every parameter is measured at the corner where the model is used, by block
 runs that the model bench and the thd bench make before they run the model
 (meas/model.py, decks in benches/model/). The block runs put bias_ref, the
-extracted input stage, summing and class_ab together, so the bias, the MIM
-capacitor and the resistor all sit at that corner. The parameters and their
-sources are given in the following table.
+extracted input stage, summing and class_ab together, or class_ab alone, so
+the bias, the MIM capacitors and the resistors all sit at that corner. No
+parameter is taken from the loopgain or openloop bench, against which the
+model is judged. The block runs are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 40 44
+   :widths: 18 82
+
+   * - Deck
+     - Set-up
+   * - block.sp
+     - The buffer open loop with 0 V probes on the four pair drains, the
+       openloop bench's servo and its common-mode grid. A first sweep reads
+       the gates at 1 Hz. A second and a third sweep hold gp, gn and out with
+       1 F, which is open at the operating point, drive the inputs
+       differentially and then in common mode, and read the currents into
+       gp, gn and inp.
+   * - levels.sp
+     - The buffer as a DC follower at each of the 21 output-level knots. It
+       gives the pin levels of class_ab there (fp, fn, gp, gn, iab, out).
+   * - miller.sp
+     - class_ab alone with every pin held at one knot's levels. Three sweeps
+       drive out, gp and gn in turn, with the other two held, and read the
+       currents into all three.
+   * - swing.sp
+     - The whole buffer open loop, driven 50 mV high and then low.
+
+The parameters and their sources are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 38 44
 
    * - Parameter
      - Meaning
      - Block run
    * - gm_00 to gm_20
-     - Summed transconductance of the two pairs at each knot
-     - block.sp: 0 V probes on the four pair drains, open loop with the
-       openloop bench's servo and grid. The differential drain current over
-       the input difference at 100 kHz, where the Miller capacitors hold the
-       fold nodes still. At 1 Hz the fold nodes move, and at CM 0 V at tt
-       the pairs' output conductance takes about 40% of the current.
+     - Transconductance of the pairs into the gates at each CM knot
+     - block.sp, second sweep: the currents into the held gp and gn
+       together, over the input difference, at 100 kHz.
+   * - share_00 to share_20
+     - Share of gm delivered into gp
+     - block.sp, second sweep: the current into gp over that sum.
    * - vos_00 to vos_20
-     - Input offset at each knot
+     - Input offset at each CM knot
      - block.sp: the input difference that the servo leaves with out at
        mid-supply.
+   * - itailn_00 to itailn_20
+     - The n pair's part of the tail current at each CM knot
+     - block.sp: the sum of the n pair's drain currents at the operating
+       point.
    * - itail
-     - Tail current, and with cc the slew rate
+     - Tail current, and with ccp and ccn the slew rate
      - block.sp: the sum of the four pair drain currents at mid-supply.
+   * - cin_dm, cin_cm
+     - Input capacitance between the inputs and from each input to vss
+     - block.sp, second and third sweeps at mid-supply: the current into inp
+       at 1 MHz per volt of common mode gives cin_cm, and per volt of input
+       difference cin_dm + cin_cm / 2.
+   * - delay_n_gp, delay_n_gn
+     - Delays of the n pair's paths into gp and into gn
+     - block.sp, second sweep at CM = VDD - 0.1 V, where the n pair carries
+       the whole tail: the lag of the current into each gate at 1 MHz
+       against 10 kHz, taken as that of H(s, tau).
+   * - delay_p_gn
+     - Delay of the p pair's path into gn
+     - block.sp, second sweep at CM = 0.1 V, where the p pair carries the
+       whole tail, as above.
    * - r1
-     - Resistance of the Miller node
+     - Resistance of both gates together to mid-supply
      - block.sp: the mean gain from the input to gp and gn at 1 Hz, over gm
        at mid-supply.
-   * - cc, rz
-     - The two Miller branches of class_ab together
-     - miller.sp: class_ab with every pin held at the block run's levels and
-       out driven. The admittance into gp and gn at 1 MHz is taken as one
-       series RC.
-   * - c1
-     - Capacitance of the Miller node to the rails
-     - miller.sp: the gates driven together, less the Miller branches, at
-       100 kHz.
-   * - gm2, ro
-     - Output stage transconductance and output resistance
-     - miller.sp: the current into the held out with both gates driven, and
-       the admittance at out, at 1 kHz.
+   * - ccp, rzp, ccn, rzn
+     - The Miller branch of each gate
+     - miller.sp at the middle knot (out at mid-supply), out driven: the
+       admittance into each held gate at 1 MHz, taken as one series RC.
+   * - cgp, cgn
+     - Capacitance of each gate to the rails
+     - miller.sp at the middle knot: the current into each gate with both
+       driven, less its own branch, at 100 kHz.
+   * - abp_00 to abp_20, abn_00 to abn_20
+     - Class-AB control at each output knot
+     - miller.sp at that knot: the current into gp per volt on gp (abp) and
+       on gn (less abn), at 1 kHz.
+   * - gmp_00 to gmp_20, gmn_00 to gmn_20, go_00 to go_20
+     - Output stage at each output knot
+     - miller.sp at that knot: the current into out per volt on gp, gn and
+       out, at 1 kHz.
    * - swing_low, swing_high
      - Distance of out from each rail under the 10 kohm load
-     - swing.sp: the whole buffer open loop, driven 50 mV high and then low.
+     - swing.sp.
+
+The delays are those of the paths as a whole. At VDD - 0.1 V the current
+into gn is within 5% of that into gp, and at 0.1 V the current into gp is
+below 2% of the total, or the bench refuses the run.
 
 3. Agreement with the transistors
 =================================
 
 The model bench runs the model in the openloop bench's set-up on the
 openloop bench's common-mode grid (20 mV steps from 0 V to VDD - 0.1 V, and
-VDD), and then the whole buffer on transistors in the same deck as the
-openloop bench. The row model_agreement holds the worst ratio of the two UGFs
-over the grid to within 10%. The model's own least UGF and spread are held
-to the specification's limits by the project's rows model_ugf and
-model_ugf_spread, so that a slip in a circuit that moves the model is caught
-on the model. The figures of the last sign-off are given in the README.
+VDD), and the whole buffer on transistors in benches/openloop.sp. It then
+runs the model in the loopgain bench's set-up (benches/model/loopgain.sp,
+the same sources, load and loop break, at the follower levels 0.1 V to
+VDD - 0.1 V in 0.1 V steps), and the whole buffer in benches/loopgain.sp.
+The rows are given in the following table.
 
-The model's UGF sits 0.1% to 6.8% above the transistors' over the whole grid
-at tt, ss_cold, ff_hot and fs_cold (``signoff sim signoff/drago_rail.toml
-model --corner C``, extracted input stage). It lumps the gates gp and gn into
-one Miller node and leaves out the summing block's non-dominant poles (the
-bottom mirror near 23 MHz at tt), which take a few percent of loop gain at
-the UGF. At tt the error is about 6% where the p pair carries the tail and
-about 2% where the n pair does. The cause of that difference was not traced.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Row
+     - Figure
+     - Limit
+   * - model_agreement
+     - model.ugf_error_pct
+     - Worst \|UGF_model / UGF_transistors - 1\| over the CM grid, at most
+       10% (locked).
+   * - model_ugf
+     - model.ugf_min_mhz
+     - The model's least UGF, at least 1.5 MHz.
+   * - model_ugf_spread
+     - model.ugf_spread
+     - The model's UGF spread over CM, at most 0.40.
+   * - model_pm_error
+     - model.pm_error_deg
+     - Worst \|PM_model - PM_transistors\| over the follower levels, at most
+       5 degrees.
+
+The model's own least UGF and spread are held to the specification's limits,
+so that a slip in a circuit that moves the model is caught on the model.
+The model carries the summing paths, both Miller branches and the output
+stage against the output level, so model_pm_error checks each of them
+against the transistors' loop. The bench also prints the level where the PM
+error falls (level_pm_error_v) and the least PM of the model and of the
+transistors (pm_min_deg, transistors_pm_min_deg).
+
+The figures at each corner are given in the following table. They come from
+the model with the extracted input stage, ``signoff sim
+signoff/drago_rail.toml model --corner tt,ss_cold,ff_hot,fs_cold -j 2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold
+   * - UGF error (%)
+     - 4.65
+     - 3.94
+     - 6.02
+     - 3.82
+   * - CM of the UGF error (V)
+     - 0.68
+     - 1.62
+     - 0.64
+     - 0.94
+   * - Model least UGF (MHz)
+     - 3.12
+     - 2.14
+     - 4.41
+     - 2.91
+   * - Model UGF spread
+     - 0.109
+     - 0.102
+     - 0.116
+     - 0.088
+   * - PM error (deg)
+     - 0.84
+     - 0.81
+     - 0.90
+     - 0.78
+   * - Level of the PM error (V)
+     - 0.8
+     - 0.7
+     - 1.0
+     - 0.7
+   * - Model least PM (deg)
+     - 78.2
+     - 81.9
+     - 72.2
+     - 77.5
+   * - Transistors' least PM (deg)
+     - 77.8
+     - 81.1
+     - 71.6
+     - 77.0
+
+The model's UGF sits 1.0% to 5.9% above the transistors' where the p pair
+carries the tail and 0.2% to 3.9% below where the n pair does, over the four
+corners. The cause of that difference was not traced. The model's PM is
+above the transistors' at every level and corner, by 0.02 to 0.9 degrees.
+
+The g2_model bench (meas/g2_model.py) serves the gain-of-two version. It
+makes the same block runs at its corner, runs the model with the kit divider
+from the cells (benches/model/g2_bandwidth.sp, the set-up of
+benches/g2/bandwidth.sp), and then benches/g2/bandwidth.sp on transistors.
+It prints bw_error_pct, the error of the model's closed-loop -3 dB frequency
+against the transistors', each taken against its own low-frequency gain,
+beside bw_model_mhz and bw_transistors_mhz. The row g2_model_bandwidth holds
+it to 10%. There the input capacitance at inn and the divider's 10 kohm
+place a pole in the loop, and the tail steering is in play at mid-supply, so
+the figure depends on cin_dm, cin_cm and itailn. The figures at each corner
+are given in the following table. They come from the model with the
+extracted input stage, from ``signoff sim`` of the g2_model bench at tt,
+ss_cold, ff_hot and fs_cold with a copy of signoff/drago_rail_g2.toml that
+holds the bench and the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold
+   * - Bandwidth error (%)
+     - 0.74
+     - 0.54
+     - 0.63
+     - 0.33
+   * - Model bandwidth (MHz)
+     - 1.964
+     - 1.282
+     - 2.926
+     - 1.711
+   * - Transistors' bandwidth (MHz)
+     - 1.978
+     - 1.289
+     - 2.945
+     - 1.717
 
 4. Limits
 =========
 
 The model has no noise, no supply current and no supply or common-mode
-rejection, and its output stage is linear up to the clamps. Its distortion
-comes from gm(CM), vos(CM) and its finite gain. The thd row is taken on the
-model, as the specification sets it. The same follower record is also run on
-transistors by the bench thd_transistors, which has no row, as a check of
-the model. ``signoff sim signoff/drago_rail.toml thd thd_transistors
---corner tt`` gave -102.4 dBc on the model and -93.0 dBc on transistors
-(extracted input stage).
+rejection. Its input capacitances are those at mid-supply, and the p pair's
+part of the tail steering is left out (section 1.2). A transient sees the
+output stage at its starting level, since the node level holds it, so the
+stage is linear about that level up to the clamps. Its distortion comes from
+gm(CM), vos(CM), the tail steering and its finite gain. The thd row is taken
+on the model, as the specification sets it. The same follower record is also
+run on transistors by the bench thd_transistors, which has no row, as a
+check of the model. ``signoff sim signoff/drago_rail.toml thd
+thd_transistors --corner tt`` gave -102.0 dBc on the model and -93.4 dBc on
+transistors (extracted input stage).

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import signals  # noqa: E402
+from meas import pm_load, signals  # noqa: E402
 from meas.datasheet import CORNERS, FOLDER, OFFSET_SAMPLES, RUNS, read_csv, read_runs, run_folder, shown  # noqa: E402
 from meas.wrdata import MeasureError, column, read_blocks, read_table  # noqa: E402
 
@@ -28,6 +28,8 @@ STEP = "step.png"
 OFFSET = "offset_histogram.png"
 NOISE = "noise.png"
 THD = "thd_spectrum.png"
+G2_BODE = "g2_closed_loop.png"
+PM_LOAD = "pm_load.png"
 
 OFFSET_LEVELS = {"offset_01_mv": "0.1 V", "offset_mid_mv": "mid-supply", "offset_top_mv": "VDD - 0.1 V"}
 OFFSET_LIMIT_MV = 8.0
@@ -37,6 +39,9 @@ FIGURE_LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 LEVEL_TOLERANCE_V = 1e-6
 FUNDAMENTAL_TOLERANCE_DB = 0.01
 THD_FLOOR_DBC = -160
+G2_GAIN_DB = 20 * np.log10(2)
+G2_GAIN_TOLERANCE_DB = 0.2
+LOAD_TOLERANCE = 1e-6
 
 
 # ----------------------------------------------------------------------------
@@ -146,6 +151,30 @@ def read_thd_spectrum(path):
         raise MeasureError(f"{path}: a frequency is negative")
     if abs(np.max(table["level_dbc"])) > FUNDAMENTAL_TOLERANCE_DB:
         raise MeasureError(f"{path}: the largest line is at {np.max(table['level_dbc']):.4g} dBc, not 0 dBc")
+    return table
+
+
+def read_g2_response(path):
+    """frequency_hz, gain_db and phase_deg of g2_bandwidth's g2_response.csv, flat at 2 to start."""
+    table = {name: np.array(values) for name, values in
+             read_csv(path, ["frequency_hz", "gain_db", "phase_deg"]).items()}
+    rising(table["frequency_hz"], "frequency_hz", path)
+    if table["frequency_hz"][0] <= 0:
+        raise MeasureError(f"{path}: a frequency is not positive")
+    if abs(table["gain_db"][0] - G2_GAIN_DB) > G2_GAIN_TOLERANCE_DB:
+        raise MeasureError(f"{path}: the gain starts at {table['gain_db'][0]:.4g} dB, not {G2_GAIN_DB:.3g} dB")
+    return table
+
+
+def read_pm_load(path):
+    """cload_pf, pm_deg and ugf_mhz of pm_load.csv, at the loads of the pm_load benches."""
+    table = {name: np.array(values) for name, values in read_csv(path, ["cload_pf", "pm_deg", "ugf_mhz"]).items()}
+    loads = table["cload_pf"]
+    if loads.size != len(pm_load.LOADS_PF) or np.any(np.abs(loads / np.array(pm_load.LOADS_PF) - 1) > LOAD_TOLERANCE):
+        raise MeasureError(f"{path}: loads of {', '.join(f'{load:g}' for load in loads)} pF, "
+                           f"not {', '.join(f'{load:g}' for load in pm_load.LOADS_PF)} pF")
+    if np.any(np.abs(table["pm_deg"]) > 180) or np.any(table["ugf_mhz"] <= 0):
+        raise MeasureError(f"{path}: a margin is beyond 180 deg or a UGF is not positive")
     return table
 
 
@@ -263,6 +292,34 @@ def draw_thd(path, spectrum):
     save(shape, path)
 
 
+def draw_g2_bode(path, responses):
+    shape, (top, bottom) = figure(2)
+    for corner, table in responses.items():
+        top.semilogx(table["frequency_hz"], table["gain_db"], color=COLOURS[corner], label=corner)
+        bottom.semilogx(table["frequency_hz"], table["phase_deg"], color=COLOURS[corner], label=corner)
+    top.axhline(G2_GAIN_DB - 3, color="black", linewidth=0.6, linestyle=":")
+    top.set_ylabel("Gain (dB)")
+    top.set_title("Gain of two, out at mid-supply", fontsize="medium")
+    top.legend(fontsize="small")
+    bottom.set_ylabel("Phase (deg)")
+    bottom.set_xlabel("Frequency (Hz)")
+    save(shape, path)
+
+
+def draw_pm_load(path, follower, gain_of_two):
+    shape, (axis,) = figure()
+    for corner in follower:
+        axis.semilogx(follower[corner]["cload_pf"], follower[corner]["pm_deg"], color=COLOURS[corner], marker="o",
+                      markersize=3, label=f"{corner} follower")
+        axis.semilogx(gain_of_two[corner]["cload_pf"], gain_of_two[corner]["pm_deg"], color=COLOURS[corner],
+                      marker="o", markersize=3, linestyle="--", label=f"{corner} gain of two")
+    axis.set_xlabel("Load capacitance (pF)")
+    axis.set_ylabel("Phase margin (deg)")
+    axis.set_ylim(bottom=0)
+    axis.legend(fontsize="small", ncol=2)
+    save(shape, path)
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -275,6 +332,9 @@ def main(folder=FOLDER, plots=PLOTS):
     offsets = read_offset_samples(out_folder(runs, "offset", "ss_cold"))
     noise = {corner: read_noise_spectrum(data_file(runs, "noise", corner, "noise_spectrum.csv")) for corner in CORNERS}
     thd = read_thd_spectrum(data_file(runs, "thd", "tt", "thd_spectrum.csv"))
+    g2_bode = {corner: read_g2_response(data_file(runs, "g2_bandwidth", corner, "g2_response.csv")) for corner in CORNERS}
+    follower_pm = {corner: read_pm_load(data_file(runs, "pm_load", corner, pm_load.PLOT)) for corner in CORNERS}
+    g2_pm = {corner: read_pm_load(data_file(runs, "g2_pm_load", corner, pm_load.PLOT)) for corner in CORNERS}
 
     draw_ugf(plots / UGF, openloop, model)
     draw_bode(plots / BODE, *bode)
@@ -282,7 +342,9 @@ def main(folder=FOLDER, plots=PLOTS):
     draw_offset(plots / OFFSET, offsets)
     draw_noise(plots / NOISE, noise)
     draw_thd(plots / THD, thd)
-    for name in (UGF, BODE, STEP, OFFSET, NOISE, THD):
+    draw_g2_bode(plots / G2_BODE, g2_bode)
+    draw_pm_load(plots / PM_LOAD, follower_pm, g2_pm)
+    for name in (UGF, BODE, STEP, OFFSET, NOISE, THD, G2_BODE, PM_LOAD):
         print(f"{shown(plots / name)}: {(plots / name).stat().st_size / 1024:.0f} kB")
 
 

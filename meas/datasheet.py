@@ -11,6 +11,7 @@ import re
 import subprocess
 import sys
 import threading
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,6 +20,7 @@ from meas.wrdata import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/drago_rail.toml"
 SCHEMATIC_CONFIG = "signoff/drago_rail_schematic.toml"
+G2_CONFIG = "signoff/drago_rail_g2.toml"
 FOLDER = ROOT / "build" / "datasheet"
 FIGURES = "figures.csv"
 RUNS = "runs.csv"
@@ -26,10 +28,14 @@ STATE = "commit.txt"
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BENCHES = ("openloop", "loopgain", "step", "swing", "iq", "noise", "rejection", "model",
-           "op", "pd_current", "out_leakage", "wake", "modes")
+           "op", "pd_current", "out_leakage", "wake", "modes", "pm_load")
 SCHEMATIC_BENCHES = ("op",)
 MODEL_BENCHES = ("model", "thd")
+G2_BENCHES = ("g2_gain", "g2_bandwidth", "g2_loopgain", "g2_step", "g2_swing", "g2_noise", "g2_iq",
+              "g2_pd_current", "g2_pm_load")
+G2_MODEL = "g2_model"
 DRAWN = "input_stage"
+G2_DRAWN = ("input_stage", "divider")
 CORES = 8
 OFFSET_SAMPLES = 200
 OFFSET_CORES = 4
@@ -50,6 +56,7 @@ class Job:
     samples: int = 0
     folder: Path = FOLDER
     config: str = CONFIG
+    no_samples: bool = False
 
     @property
     def key(self):
@@ -68,6 +75,8 @@ class Job:
         words = ["signoff", "sim", self.config, self.bench, "--corner", self.corner, "--out", shown(self.out)]
         if self.samples:
             words += ["--samples", str(self.samples)]
+        elif self.no_samples:
+            words += ["--samples", "0"]
         return words + ["-j", str(self.cores)]
 
     def run_folder(self, sample=None):
@@ -103,13 +112,35 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def jobs(folder=FOLDER, cores=CORES):
+def config_benches(config):
+    """Names of the benches of a configuration."""
+    path = ROOT / config
+    if not path.is_file():
+        raise MeasureError(f"{config}: no such file")
+    try:
+        return [bench["name"] for bench in tomllib.loads(path.read_text()).get("bench", [])]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise MeasureError(f"{config}: no bench names ({error})") from None
+
+
+def g2_benches(config=G2_CONFIG):
+    """The gain-of-two benches of the datasheet, with the model bench where the configuration has it."""
+    names = config_benches(config)
+    if missing := [bench for bench in G2_BENCHES if bench not in names]:
+        raise MeasureError(f"{config} has no bench {', '.join(missing)}")
+    return G2_BENCHES + (G2_MODEL,) * (G2_MODEL in names)
+
+
+def jobs(folder=FOLDER, cores=CORES, g2_config=G2_CONFIG):
     """Every run that the datasheet needs, the widest first."""
+    # --samples 0 keeps g2_gain's yield samples out, because that row's figure is the sign-off's
     return ([Job("offset", "ss_cold", min(OFFSET_CORES, cores), OFFSET_SAMPLES, folder)]
             + [Job(bench, corner, folder=folder) for bench in BENCHES for corner in CORNERS]
             + [Job(bench, corner, folder=folder, config=SCHEMATIC_CONFIG) for bench in SCHEMATIC_BENCHES
                for corner in CORNERS]
-            + [Job("thd", "tt", folder=folder), Job("thd_transistors", "tt", folder=folder)])
+            + [Job("thd", "tt", folder=folder), Job("thd_transistors", "tt", folder=folder)]
+            + [Job(bench, corner, folder=folder, config=g2_config, no_samples=bench == "g2_gain")
+               for bench in g2_benches(g2_config) for corner in CORNERS])
 
 
 # ----------------------------------------------------------------------------
@@ -333,7 +364,10 @@ def main(argv=None):
     if args.cores < 1:
         parser.error("--cores takes 1 or more")
 
-    chosen = jobs(args.out.resolve(), args.cores)
+    try:
+        chosen = jobs(args.out.resolve(), args.cores)
+    except MeasureError as error:
+        sys.exit(f"datasheet runs: {error}")
     if args.only:
         names = args.only.split(",")
         if unknown := sorted(set(names) - {job.key for job in chosen}):

@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------------
-# model.py  Model parameters from block runs, and its UGF agreement
+# model.py  Model parameters from block runs, and its agreement
 # ----------------------------------------------------------------------------
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from meas import grid, openloop, signals, spice
+from meas import grid, loopgain, openloop, signals, spice
 from meas.startup import check_band
 from meas.wrdata import MeasureError, column, read_blocks, read_table, report
 
@@ -16,18 +17,40 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "drago_rail.va"
 DECKS = ROOT / "benches" / "model"
 TRANSISTOR_DECK = ROOT / "benches" / "openloop.sp"
+TRANSISTOR_LOOP_DECK = ROOT / "benches" / "loopgain.sp"
 
 KNOTS = 21
+MIDDLE = KNOTS // 2
 SERVO_TOLERANCE_V = 0.01
+FOLLOWER_TOLERANCE_V = 0.005
 GAIN_FREQUENCY_HZ = 1.0
 GM_FREQUENCY_HZ = 1e5
+HELD_REFERENCE_HZ = 1e4
+DELAY_FREQUENCY_HZ = 1e6
 BRANCH_FREQUENCY_HZ = 1e6
 GATE_FREQUENCY_HZ = 1e5
 OUTPUT_FREQUENCY_HZ = 1e3
 HIGH_WINDOW_S = (35e-6, 39e-6)
-UNITS = {"gm": "S", "vos": "V", "itail": "A", "r1": "Ohm", "rz": "Ohm", "ro": "Ohm", "cc": "F", "c1": "F", "gm2": "S", "swing": "V"}
 LOW_WINDOW_S = (75e-6, 79e-6)
 SETTLED_V = 1e-3
+ALONE_SHARE = 0.02
+EVEN_SPLIT = 0.05
+UNITS = {"gm": "S", "share": "", "itailn": "A", "vos": "V", "itail": "A", "cin": "F", "delay": "s", "r1": "Ohm", "cgp": "F", "cgn": "F",
+         "ccp": "F", "rzp": "Ohm", "ccn": "F", "rzn": "Ohm", "abp": "S", "abn": "S", "gmp": "S", "gmn": "S",
+         "go": "S", "swing": "V"}
+
+
+def unit(name):
+    """Unit of a model parameter, from its family: gm_03 and gm share S, delay_n_gp is in s."""
+    family = re.sub(r"_\d+$", "", name).split("_")[0]
+    if family not in UNITS:
+        raise MeasureError(f"model parameter {name} has no unit")
+    return UNITS[family]
+
+
+def output_knots(vdd, count=KNOTS):
+    """Out levels of the output-stage knots, from 0.1 V to VDD - 0.1 V."""
+    return np.linspace(grid.EDGE_V, vdd - grid.EDGE_V, count)
 
 
 # ----------------------------------------------------------------------------
@@ -76,6 +99,59 @@ def block_rows(path):
     return rows
 
 
+def _sweeps(path, levels):
+    """The blocks of a held sweep file, checked against the block run's CM steps."""
+    blocks = read_blocks(path)
+    if len(blocks) != len(levels):
+        raise MeasureError(f"{path}: {len(blocks)} held sweeps for {len(levels)} CM steps of the block run")
+    for table, level in zip(blocks, levels):
+        cm = _scalar(table, "cm", path)
+        if abs(cm - level) > grid.TOLERANCE_V:
+            raise MeasureError(f"{path}: a held sweep at CM {cm:.4g} V where the block run has {level:.4g} V")
+    return blocks
+
+
+def _capacitance(table, name, path):
+    return _at(table, name, DELAY_FREQUENCY_HZ, path).imag / (2 * math.pi * DELAY_FREQUENCY_HZ)
+
+
+def held_rows(path, levels):
+    """Currents into the held gp, gn and inp per volt of input difference, one dict a CM step.
+
+    gp and gn hold the transconductances at GM_FREQUENCY_HZ, gp_lag and gn_lag
+    the phase lags in degrees at DELAY_FREQUENCY_HZ against HELD_REFERENCE_HZ
+    (not a number where a gate receives nothing), and inp the capacitance
+    into inp at DELAY_FREQUENCY_HZ.
+    """
+    rows = []
+    for table in _sweeps(path, levels):
+        cm = _scalar(table, "cm", path)
+        row = {"cm": cm, "inp": _capacitance(table, "into_inp", path)}
+        for node in ("gp", "gn"):
+            name = f"into_{node}"
+            reference = _at(table, name, HELD_REFERENCE_HZ, path)
+            row[node] = _at(table, name, GM_FREQUENCY_HZ, path).real
+            late = _at(table, name, DELAY_FREQUENCY_HZ, path)
+            row[f"{node}_lag"] = -math.degrees(np.angle(late / reference)) if reference else math.nan
+        if row["gp"] + row["gn"] <= 0:
+            raise MeasureError(f"{path} at CM {cm:.4g} V: the gates receive no current from the input")
+        rows.append(row)
+    return rows
+
+
+def common_rows(path, levels):
+    """Capacitance into inp per volt of common mode at DELAY_FREQUENCY_HZ, one a CM step."""
+    return [_capacitance(table, "into_inp", path) for table in _sweeps(path, levels)]
+
+
+def flat_delay(lag_deg, frequency):
+    """Delay of the model's maximally flat section 1 / (1 + s tau + (s tau)^2 / 2) that lags by lag_deg at frequency."""
+    if not math.isfinite(lag_deg) or not 0 < lag_deg < 90:
+        raise MeasureError(f"a summing path lags by {lag_deg:.4g} degrees at {frequency:g} Hz, not between 0 and 90")
+    slope = math.tan(math.radians(lag_deg))
+    return (math.sqrt(1 + 2 * slope**2) - 1) / slope / (2 * math.pi * frequency)
+
+
 def knots(levels, values, vdd, count=KNOTS):
     """values at count evenly spaced common-mode levels from 0 V to VDD."""
     levels = np.asarray(levels, dtype=float)
@@ -84,42 +160,116 @@ def knots(levels, values, vdd, count=KNOTS):
     return list(np.interp(np.linspace(0, vdd, count), levels, values))
 
 
-def input_parameters(rows):
-    """Input-stage and Miller-node parameters of the model from the block run."""
+def input_parameters(rows, held, common):
+    """Input-stage, summing-path and Miller-node parameters of the model from the block run."""
     vdd = rows[0]["vdd_v"]
     levels = [row["cm"] for row in rows]
-    middle = min(rows, key=lambda row: abs(row["cm"] - vdd / 2))
+    middle = min(range(len(rows)), key=lambda k: abs(rows[k]["cm"] - vdd / 2))
+    gm = [row["gp"] + row["gn"] for row in held]
     parameters = {}
-    for k, value in enumerate(knots(levels, [row["gm"] for row in rows], vdd)):
+    for k, value in enumerate(knots(levels, gm, vdd)):
         parameters[f"gm_{k:02d}"] = value
+    for k, value in enumerate(knots(levels, [row["gp"] / total for row, total in zip(held, gm)], vdd)):
+        parameters[f"share_{k:02d}"] = value
+    for k, value in enumerate(knots(levels, [row["in_dc"] for row in rows], vdd)):
+        parameters[f"itailn_{k:02d}"] = value
     for k, value in enumerate(knots(levels, [row["offset"] for row in rows], vdd)):
         parameters[f"vos_{k:02d}"] = value
-    parameters["itail"] = middle["in_dc"] + middle["ip_dc"]
-    parameters["r1"] = -middle["av1"] / middle["gm"]
-    return parameters, middle
+    parameters["itail"] = rows[middle]["in_dc"] + rows[middle]["ip_dc"]
+
+    # a differential drive puts half the input difference on each side
+    parameters["cin_cm"] = common[middle]
+    parameters["cin_dm"] = held[middle]["inp"] - common[middle] / 2
+    for name in ("cin_cm", "cin_dm"):
+        if not parameters[name] > 0:
+            raise MeasureError(f"{name} comes out as {parameters[name]:.4g} F at mid-supply, not a positive value")
+
+    # each path alone: the p pair at 0.1 V, the n pair at VDD - 0.1 V
+    low = min(held, key=lambda row: abs(row["cm"] - grid.EDGE_V))
+    high = min(held, key=lambda row: abs(row["cm"] - vdd + grid.EDGE_V))
+    if low["gp"] / (low["gp"] + low["gn"]) > ALONE_SHARE:
+        raise MeasureError(f"at CM {low['cm']:.4g} V the n pair still delivers into gp, so the p pair is not alone")
+    if high["gp"] <= 0 or abs(high["gn"] - high["gp"]) > EVEN_SPLIT * high["gp"]:
+        raise MeasureError(f"at CM {high['cm']:.4g} V gn receives {high['gn'] * 1e6:.4g} uS and gp "
+                           f"{high['gp'] * 1e6:.4g} uS, so the n pair is not alone")
+    parameters["delay_n_gp"] = flat_delay(high["gp_lag"], DELAY_FREQUENCY_HZ)
+    parameters["delay_n_gn"] = flat_delay(high["gn_lag"], DELAY_FREQUENCY_HZ)
+    parameters["delay_p_gn"] = flat_delay(low["gn_lag"], DELAY_FREQUENCY_HZ)
+
+    parameters["r1"] = -rows[middle]["av1"] / gm[middle]
+    return parameters, rows[middle]
 
 
-def miller_parameters(out_path, gate_path):
-    """Cc and Rz of the two branches together, gate load, output gm and resistance."""
-    driven = read_table(out_path)
-    gates = read_table(gate_path)
+def level_rows(path, vdd=None):
+    """Pin levels of the follower at each output-level knot, one dict a knot."""
+    rows = []
+    for table in read_blocks(path):
+        row = {name: _scalar(table, name, path) for name in
+               ("knot", "out_dc", "fp_dc", "fn_dc", "gp_dc", "gn_dc", "iab_dc", "iref", "vdd_v")}
+        where = f"{path} at {row['knot']:.4g} V"
+        check_band(row["iref"], where)
+        if abs(row["out_dc"] - row["knot"]) > FOLLOWER_TOLERANCE_V:
+            raise MeasureError(f"{where}: the follower's out sits at {row['out_dc']:.4g} V")
+        rows.append(row)
+    supplies = np.array([row["vdd_v"] for row in rows])
+    if np.ptp(supplies) > grid.TOLERANCE_V or (vdd is not None and abs(supplies[0] - vdd) > grid.TOLERANCE_V):
+        raise MeasureError(f"{path}: the knots disagree on VDD")
+    expected = output_knots(supplies[0])
+    found = np.array([row["knot"] for row in rows])
+    if found.shape != expected.shape or np.any(np.abs(found - expected) > grid.TOLERANCE_V):
+        raise MeasureError(f"{path}: the knots are not the {KNOTS} levels from {grid.EDGE_V:g} V to VDD - {grid.EDGE_V:g} V")
+    return rows
 
-    branch = _at(driven, "branch", BRANCH_FREQUENCY_HZ, out_path)
-    impedance = 1 / branch
-    omega = 2 * math.pi * BRANCH_FREQUENCY_HZ
-    cc = -1 / (omega * impedance.imag)
-    rz = impedance.real
 
-    load = _at(gates, "gate", GATE_FREQUENCY_HZ, gate_path) - _at(driven, "branch", GATE_FREQUENCY_HZ, out_path)
-    c1 = load.imag / (2 * math.pi * GATE_FREQUENCY_HZ)
+def _admittances(folder):
+    """{(row, column): table} of the three Miller run sweeps in folder."""
+    tables = {}
+    for driven in ("out", "gp", "gn"):
+        path = Path(folder) / f"miller_{driven}.txt"
+        table = read_table(path)
+        for node in ("gp", "gn", "out"):
+            tables[(node, driven)] = (table, f"y_{node}_{driven}", path)
+    return tables
 
-    gm2 = _at(gates, "drive", OUTPUT_FREQUENCY_HZ, gate_path).real
-    conductance = _at(driven, "output", OUTPUT_FREQUENCY_HZ, out_path).real
 
-    found = {"cc": cc, "rz": rz, "c1": c1, "gm2": gm2, "ro": 1 / conductance if conductance > 0 else -1.0}
+def _y(tables, node, driven, frequency):
+    table, name, path = tables[(node, driven)]
+    return _at(table, name, frequency, path)
+
+
+def stage_parameters(folder):
+    """Class-AB control and output stage at one knot: abp, abn, gmp, gmn and go at OUTPUT_FREQUENCY_HZ."""
+    tables = _admittances(folder)
+    found = {
+        "abp": _y(tables, "gp", "gp", OUTPUT_FREQUENCY_HZ).real,
+        "abn": -_y(tables, "gp", "gn", OUTPUT_FREQUENCY_HZ).real,
+        "gmp": _y(tables, "out", "gp", OUTPUT_FREQUENCY_HZ).real,
+        "gmn": _y(tables, "out", "gn", OUTPUT_FREQUENCY_HZ).real,
+        "go": _y(tables, "out", "out", OUTPUT_FREQUENCY_HZ).real,
+    }
     for name, value in found.items():
         if not math.isfinite(value) or value <= 0:
-            raise MeasureError(f"{out_path}, {gate_path}: {name} comes out as {value:.4g}, not a positive value")
+            raise MeasureError(f"{folder}: {name} comes out as {value:.4g}, not a positive value")
+    return found
+
+
+def miller_parameters(folder):
+    """Each Miller branch as Cc in series with Rz, and each gate's own capacitance."""
+    tables = _admittances(folder)
+    omega = 2 * math.pi * BRANCH_FREQUENCY_HZ
+    found = {}
+    for node, side in (("gp", "p"), ("gn", "n")):
+        impedance = -1 / _y(tables, node, "out", BRANCH_FREQUENCY_HZ)
+        found[f"cc{side}"] = -1 / (omega * impedance.imag)
+        found[f"rz{side}"] = impedance.real
+
+        # both gates driven, less this gate's branch to the held out
+        load = (_y(tables, node, "gp", GATE_FREQUENCY_HZ) + _y(tables, node, "gn", GATE_FREQUENCY_HZ)
+                + _y(tables, node, "out", GATE_FREQUENCY_HZ))
+        found[f"cg{side}"] = load.imag / (2 * math.pi * GATE_FREQUENCY_HZ)
+    for name, value in found.items():
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{folder}: {name} comes out as {value:.4g}, not a positive value")
     return found
 
 
@@ -140,6 +290,34 @@ def swing_parameters(path):
     return {"swing_low": low, "swing_high": supply - high}
 
 
+def phase_margins(path, reference=True):
+    """Input levels, VDD and the least phase margin in degrees at each level of a loopgain table.
+
+    reference=False takes a table with no reference current, as the
+    behavioural model writes.
+    """
+    levels, supplies, margins = [], [], []
+    for block in read_blocks(path):
+        frequency = column(block, "frequency", path)
+        loop = column(block, "loop.re", path) + 1j * column(block, "loop.im", path)
+        level, vdd = (float(np.median(column(block, name, path))) for name in ("cm", "vdd_v"))
+        if reference:
+            check_band(float(np.median(column(block, "iref", path))), f"{path} at {level:.4g} V")
+        if abs(math.degrees(np.angle(loop[0]))) > loopgain.LOW_PHASE_LIMIT_DEG:
+            raise MeasureError(f"{path}: at {level:.4g} V the loop gain at {frequency[0]:.3g} Hz is not positive")
+        crossings = signals.unity_crossings(frequency, loop)
+        if abs(loop[0]) < 1 or not crossings:
+            raise MeasureError(f"{path}: at {level:.4g} V the loop gain never crosses 1")
+        levels.append(level)
+        supplies.append(vdd)
+        margins.append(min(180 + phase for _, phase in crossings))
+    levels, supplies = np.array(levels), np.array(supplies)
+    if np.ptp(supplies) > grid.TOLERANCE_V:
+        raise MeasureError(f"{path}: the blocks disagree on VDD")
+    grid.check_follower_grid(levels, supplies[0])
+    return levels, supplies[0], np.array(margins)
+
+
 # ----------------------------------------------------------------------------
 # Model card and agreement
 # ----------------------------------------------------------------------------
@@ -152,12 +330,25 @@ def model_card(parameters, name="drago_model", module="drago_rail"):
     return "\n".join(lines) + "\n"
 
 
-def agreement(model_levels, model_ugfs, transistor_levels, transistor_ugfs):
-    """Worst |UGF_model / UGF_transistors - 1| in percent, and the CM where it falls."""
+def _same_grid(model_levels, transistor_levels):
     model_levels, transistor_levels = np.asarray(model_levels, dtype=float), np.asarray(transistor_levels, dtype=float)
     if model_levels.shape != transistor_levels.shape or np.any(np.abs(model_levels - transistor_levels) > grid.TOLERANCE_V):
         raise MeasureError("the model and the transistors were run on different common-mode grids")
+    return model_levels
+
+
+def agreement(model_levels, model_ugfs, transistor_levels, transistor_ugfs):
+    """Worst |UGF_model / UGF_transistors - 1| in percent, and the CM where it falls."""
+    model_levels = _same_grid(model_levels, transistor_levels)
     errors = np.abs(np.asarray(model_ugfs, dtype=float) / np.asarray(transistor_ugfs, dtype=float) - 1) * 100
+    worst = int(np.argmax(errors))
+    return float(errors[worst]), float(model_levels[worst])
+
+
+def margin_error(model_levels, model_margins, transistor_levels, transistor_margins):
+    """Worst |PM_model - PM_transistors| in degrees, and the input level where it falls."""
+    model_levels = _same_grid(model_levels, transistor_levels)
+    errors = np.abs(np.asarray(model_margins, dtype=float) - np.asarray(transistor_margins, dtype=float))
     worst = int(np.argmax(errors))
     return float(errors[worst]), float(model_levels[worst])
 
@@ -176,20 +367,35 @@ def run_deck(deck, folder, **files):
     spice.run(target, folder)
 
 
+def write_levels(path, row):
+    names = {"fp": "fp_dc", "fn": "fn_dc", "gp": "gp_dc", "gn": "gn_dc", "out": "out_dc", "iab": "iab_dc"}
+    Path(path).write_text("".join(f".param level_{key} = {row[name]:.9g}\n" for key, name in names.items()))
+
+
 def characterise(folder, header, netlist):
     """Block runs at this corner, the model's parameters from them, and the compiled model."""
     osdi = spice.compile_model(SOURCE, folder)
 
     run_deck(DECKS / "block.sp", folder / "block", header=header, netlist=netlist)
     rows = block_rows(folder / "block" / "block.txt")
-    parameters, middle = input_parameters(rows)
+    levels = [row["cm"] for row in rows]
+    held = held_rows(folder / "block" / "held.txt", levels)
+    common = common_rows(folder / "block" / "held_cm.txt", levels)
+    parameters, _ = input_parameters(rows, held, common)
 
-    (folder / "miller").mkdir(exist_ok=True)
-    levels = {"fp": middle["fp_dc"], "fn": middle["fn_dc"], "gp": middle["gp_dc"], "gn": middle["gn_dc"],
-              "out": middle["out_dc"], "iab": middle["iab_dc"]}
-    (folder / "miller" / "levels.inc").write_text("".join(f".param level_{key} = {value:.9g}\n" for key, value in levels.items()))
-    run_deck(DECKS / "miller.sp", folder / "miller", header=header, netlist=netlist)
-    parameters.update(miller_parameters(folder / "miller" / "miller_out.txt", folder / "miller" / "miller_gate.txt"))
+    run_deck(DECKS / "levels.sp", folder / "levels", header=header, netlist=netlist)
+    stage = []
+    for k, row in enumerate(level_rows(folder / "levels" / "levels.txt", rows[0]["vdd_v"])):
+        run = folder / "miller" / f"knot_{k:02d}"
+        run.mkdir(parents=True, exist_ok=True)
+        write_levels(run / "levels.inc", row)
+        run_deck(DECKS / "miller.sp", run, header=header, netlist=netlist)
+        stage.append(stage_parameters(run))
+        if k == MIDDLE:
+            parameters.update(miller_parameters(run))
+    for family in stage[0]:
+        for k, found in enumerate(stage):
+            parameters[f"{family}_{k:02d}"] = found[family]
 
     run_deck(DECKS / "swing.sp", folder / "swing", header=header, netlist=netlist)
     parameters.update(swing_parameters(folder / "swing" / "swing.txt"))
@@ -197,29 +403,40 @@ def characterise(folder, header, netlist):
     with open(folder / "model_params.csv", "w") as stream:
         stream.write("name,value,unit\n")
         for key, value in parameters.items():
-            stream.write(f"{key},{value:.9g},{UNITS[key.split('_')[0]]}\n")
+            stream.write(f"{key},{value:.9g},{unit(key)}\n")
     return parameters, osdi
 
 
 def bench(folder, header, netlist):
     parameters, osdi = characterise(folder, header, netlist)
-
-    # model and transistors on one grid
     (folder / "model").mkdir(exist_ok=True)
     (folder / "model" / "model.inc").write_text(model_card(parameters))
+
+    # open loop, model and transistors on one grid
     run_deck(DECKS / "openloop.sp", folder / "model", header=header, osdi=osdi)
     model_levels, _, model_gains, model_ugfs = openloop.table(folder / "model" / openloop.DATA, reference=False)
-
     run_deck(TRANSISTOR_DECK, folder / "transistors", header=header, netlist=netlist)
     levels_tr, _, gains_tr, ugfs_tr = openloop.table(folder / "transistors" / openloop.DATA)
-
     error, where = agreement(model_levels, model_ugfs, levels_tr, ugfs_tr)
     with open(folder / "ugf_compare.csv", "w") as stream:
         stream.write("cm_v,ugf_model_mhz,ugf_transistors_mhz\n")
         for level, ugf_model, ugf_tr in zip(model_levels, model_ugfs, ugfs_tr):
             stream.write(f"{level:.6g},{ugf_model / 1e6:.6g},{ugf_tr / 1e6:.6g}\n")
 
-    middle_gm = parameters[f"gm_{KNOTS // 2:02d}"]
+    # follower loop, model and transistors on one grid
+    (folder / "model_loop").mkdir(exist_ok=True)
+    (folder / "model_loop" / "model.inc").write_text(model_card(parameters))
+    run_deck(DECKS / "loopgain.sp", folder / "model_loop", header=header, osdi=osdi)
+    loop_levels, _, model_margins = phase_margins(folder / "model_loop" / loopgain.DATA, reference=False)
+    run_deck(TRANSISTOR_LOOP_DECK, folder / "transistors_loop", header=header, netlist=netlist)
+    loop_levels_tr, _, margins_tr = phase_margins(folder / "transistors_loop" / loopgain.DATA)
+    pm_error, pm_where = margin_error(loop_levels, model_margins, loop_levels_tr, margins_tr)
+    with open(folder / "pm_compare.csv", "w") as stream:
+        stream.write("level_v,pm_model_deg,pm_transistors_deg\n")
+        for level, pm_model, pm_tr in zip(loop_levels, model_margins, margins_tr):
+            stream.write(f"{level:.6g},{pm_model:.6g},{pm_tr:.6g}\n")
+
+    middle_gm = parameters[f"gm_{MIDDLE:02d}"]
     middle = int(np.argmin(np.abs(model_levels - model_levels[-1] / 2)))
     return {
         "ugf_error_pct": error,
@@ -230,15 +447,28 @@ def bench(folder, header, netlist):
         "transistors_ugf_spread": spread(ugfs_tr),
         "gain_mid_db": float(model_gains[middle]),
         "transistors_gain_mid_db": float(gains_tr[middle]),
+        "pm_error_deg": pm_error,
+        "level_pm_error_v": pm_where,
+        "pm_min_deg": float(np.min(model_margins)),
+        "transistors_pm_min_deg": float(np.min(margins_tr)),
         "gm_mid_us": middle_gm * 1e6,
-        "cc_pf": parameters["cc"] * 1e12,
-        "rz_kohm": parameters["rz"] / 1e3,
-        "c1_ff": parameters["c1"] * 1e15,
-        "gm2_us": parameters["gm2"] * 1e6,
-        "ro_kohm": parameters["ro"] / 1e3,
+        "share_mid": parameters[f"share_{MIDDLE:02d}"],
+        "cin_dm_ff": parameters["cin_dm"] * 1e15,
+        "cin_cm_ff": parameters["cin_cm"] * 1e15,
+        "delay_n_gp_ns": parameters["delay_n_gp"] * 1e9,
+        "delay_n_gn_ns": parameters["delay_n_gn"] * 1e9,
+        "delay_p_gn_ns": parameters["delay_p_gn"] * 1e9,
+        "cc_pf": (parameters["ccp"] + parameters["ccn"]) * 1e12,
+        "rzp_kohm": parameters["rzp"] / 1e3,
+        "rzn_kohm": parameters["rzn"] / 1e3,
+        "cgp_ff": parameters["cgp"] * 1e15,
+        "cgn_ff": parameters["cgn"] * 1e15,
+        "gmp_mid_us": parameters[f"gmp_{MIDDLE:02d}"] * 1e6,
+        "gmn_mid_us": parameters[f"gmn_{MIDDLE:02d}"] * 1e6,
+        "ro_mid_kohm": 1e-3 / parameters[f"go_{MIDDLE:02d}"],
         "r1_mohm": parameters["r1"] / 1e6,
         "itail_ua": parameters["itail"] * 1e6,
-        "slew_vus": parameters["itail"] / parameters["cc"] / 1e6,
+        "slew_vus": parameters["itail"] / (parameters["ccp"] + parameters["ccn"]) / 1e6,
         "swing_low_mv": parameters["swing_low"] * 1e3,
         "swing_high_mv": parameters["swing_high"] * 1e3,
     }

@@ -98,7 +98,7 @@ def test_plain_figures_in_a_mismatch_run_fail():
 
 def test_every_run_is_planned_once_within_the_cores():
     planned = runs.jobs(cores=2)
-    assert len({(one.key, one.corner) for one in planned}) == len(planned) == 1 + 13 * 3 + 3 + 2
+    assert len({(one.key, one.corner) for one in planned}) == len(planned) == 1 + 14 * 3 + 3 + 2 + 10 * 3
     assert all(one.cores <= 2 for one in planned)
     for bench in ("op", "op_schematic", "pd_current", "out_leakage", "wake", "modes"):
         assert sorted(one.corner for one in planned if one.key == bench) == sorted(runs.CORNERS)
@@ -610,7 +610,8 @@ def project_values():
             "out_leakage_corners": [("tt", 0.077502), ("ss_cold", 0.056366), ("ff_hot", 48.708), ("fs_cold", 1.4374)],
             "wake": [("tt", 3.6036), ("ss_cold", 5.273), ("ff_hot", 2.4697), ("fs_cold", 4.3531)],
             "model_ugf": [("tt", 3.2), ("ss_cold", 2.2), ("ff_hot", 4.5), ("fs_cold", 3.0)],
-            "model_ugf_spread": [("tt", 0.091), ("ss_cold", 0.090), ("ff_hot", 0.105), ("fs_cold", 0.099)]}
+            "model_ugf_spread": [("tt", 0.091), ("ss_cold", 0.090), ("ff_hot", 0.105), ("fs_cold", 0.099)],
+            "model_pm_error": [("tt", 0.84), ("ss_cold", 0.81), ("ff_hot", 0.90), ("fs_cold", 0.78)]}
 
 
 def test_project_rows_are_listed_with_their_corners():
@@ -627,13 +628,16 @@ def test_project_rows_are_listed_with_their_corners():
     assert [cell(rows, ["op (project)"], column) for column in ("Limit", "Min", "Max")] == ["at most 0", "0 (all)", "0 (all)"]
     assert cell(rows, ["wake (project)"], "Source") == "extracted input stage"
     assert cell(rows, ["model_ugf (project)"], "Source") == "model"
+    assert cell(rows, ["model_pm_error (project)"], "Source") == "model against extracted input stage"
+    assert [cell(rows, ["model_pm_error (project)"], column) for column in ("Min", "Max")] == \
+        ["0.810 (ss_cold)", "0.900 (ff_hot)"]
 
     words = " ".join(text.split())
     assert "The project holds pd_current_tt at tt alone, because the power-down current" in words
     assert "The project holds out_leakage at tt alone, because the output" in words
     assert ("op, op_false, pd_current_tt, pd_current, out_leakage, out_leakage_corners and wake, because the record "
             "has no run of the op, pd_current, out_leakage and wake benches") in words
-    assert "model_ugf and model_ugf_spread, because the model benches are not run at the crossings" in words
+    assert "model_ugf, model_ugf_spread and model_pm_error, because the model benches are not run at the crossings" in words
 
 
 def test_a_missed_project_row_is_missed_at_the_project_corner():
@@ -673,3 +677,368 @@ def test_row_words_and_project_row_lookup():
     assert sheet.row_words(sheet.spec_row(CONFIG, "wake", "c")) == "the wake row (at most 20 us at every corner)"
     with pytest.raises(MeasureError, match="signoff/drago_rail.toml has no row pd_current_ss"):
         sheet.spec_row(CONFIG, "pd_current_ss", "signoff/drago_rail.toml")
+
+
+# ---- gain-of-two runs ------------------------------------------------------------------
+def g2_job(bench, corner="tt"):
+    return runs.Job(bench, corner, config=runs.G2_CONFIG, no_samples=bench == "g2_gain")
+
+
+def test_g2_runs_give_their_figures():
+    gain = runs.parse(g2_job("g2_gain"), read("datasheet_g2_gain_tt.txt"), 0)
+    assert gain.figures["gain"] == 1.9994 and gain.figures["offset_change_mv"] == 0.19731
+    assert gain.schematic == ["bias_ref", "summing", "class_ab"]
+    swing = runs.parse(g2_job("g2_swing"), read("datasheet_g2_swing_tt.txt"), 0)
+    assert swing.figures == {"rail_gap_mv": 29.162, "gap_low_mv": 18.596, "gap_high_mv": 29.162}
+    current = runs.parse(g2_job("g2_iq"), read("datasheet_g2_iq_tt.txt"), 0)
+    assert current.figures == {"idd_ref_ua": 116.28, "idd_low_ua": 88.565, "idd_high_ua": 212.17}
+    noise = runs.parse(g2_job("g2_noise"), read("datasheet_g2_noise_tt.txt"), 0)
+    assert (noise.figures["en_10k_low_nv"], noise.figures["en_10k_high_nv"]) == (42.018, 36.89)
+    loaded = runs.parse(g2_job("g2_pm_load"), read("datasheet_g2_pm_load_tt.txt"), 0)
+    follower = runs.parse(job("pm_load", "tt"), read("datasheet_pm_load_tt.txt"), 0)
+    assert (loaded.figures["pm_47p_deg"], follower.figures["pm_47p_deg"]) == (63.396, 51.59)
+
+
+def test_g2_gain_with_samples_fails():
+    text = read("datasheet_g2_gain_tt.txt").replace("g2_gain tt:", "g2_gain tt mismatch:")
+    with pytest.raises(MeasureError, match="is a mismatch run"):
+        runs.parse(g2_job("g2_gain"), text, 0)
+    with pytest.raises(MeasureError, match="not this run"):
+        runs.parse(g2_job("g2_gain"), read("datasheet_g2_iq_tt.txt"), 0)
+
+
+def test_g2_runs_are_planned_at_the_locked_corners():
+    planned = runs.jobs(cores=2)
+    g2 = [one for one in planned if one.config == runs.G2_CONFIG]
+    assert sorted({one.bench for one in g2}) == sorted(runs.G2_BENCHES + (runs.G2_MODEL,))
+    assert len(g2) == 3 * (len(runs.G2_BENCHES) + 1) and len(runs.G2_BENCHES) == 9
+    for one in g2:
+        words = one.command()
+        assert words[:4] == ["signoff", "sim", "signoff/drago_rail_g2.toml", one.bench]
+        assert ("--samples" in words) == (one.bench == "g2_gain") and not one.samples
+        if one.bench == "g2_gain":
+            assert words[words.index("--samples") + 1] == "0"
+        assert words[words.index("--out") + 1] == f"build/datasheet/{one.bench}_{one.corner}"
+    follower = [one for one in planned if one.bench == "pm_load"]
+    assert sorted(one.corner for one in follower) == sorted(runs.CORNERS)
+    assert all(one.config == runs.CONFIG for one in follower)
+
+
+def test_g2_model_is_run_when_configured(tmp_path):
+    text = (ROOT / runs.G2_CONFIG).read_text()
+    (tmp_path / "g2.toml").write_text(text.replace('name    = "g2_model"', 'name    = "g2_other"'))
+    assert runs.G2_MODEL not in {one.bench for one in runs.jobs(g2_config=tmp_path / "g2.toml")}
+    (tmp_path / "g2.toml").write_text(text)
+    planned = [one for one in runs.jobs(g2_config=tmp_path / "g2.toml") if one.bench == runs.G2_MODEL]
+    assert sorted(one.corner for one in planned) == sorted(runs.CORNERS)
+    assert all("--samples" not in one.command() for one in planned)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace('name = "g2_noise"', 'name = "g2_hum"'), "has no bench g2_noise"),
+    (lambda text: text.replace("[[bench]]", "[[bench]", 1), "no bench names"),
+])
+def test_broken_g2_configuration_fails(tmp_path, change, words):
+    (tmp_path / "g2.toml").write_text(change((ROOT / runs.G2_CONFIG).read_text()))
+    with pytest.raises(MeasureError, match=words):
+        runs.jobs(g2_config=tmp_path / "g2.toml")
+    with pytest.raises(MeasureError, match="no such file"):
+        runs.jobs(g2_config=tmp_path / "none.toml")
+
+
+def test_g2_figures_are_written_and_read_back(tmp_path):
+    made = [runs.parse(g2_job("g2_gain"), read("datasheet_g2_gain_tt.txt"), 0),
+            runs.parse(job("pm_load", "tt"), read("datasheet_pm_load_tt.txt"), 0)]
+    runs.write_figures(tmp_path / "figures.csv", made)
+    runs.write_runs(tmp_path / "runs.csv", made)
+    figures, commands = runs.read_figures(tmp_path / "figures.csv")
+    assert figures[("g2_gain", "tt")]["offset_change_mv"] == pytest.approx(0.19731)
+    assert figures[("pm_load", "tt")]["pm_1000p_deg"] == pytest.approx(12.757)
+    assert commands[("g2_gain", "tt")].startswith("signoff sim signoff/drago_rail_g2.toml g2_gain --corner tt "
+                                                  "--out build/datasheet/g2_gain_tt --samples 0")
+    listed = runs.read_runs(tmp_path / "runs.csv")
+    assert listed[("g2_gain", "tt")].out == ROOT / "build/datasheet/g2_gain_tt"
+
+
+# ---- gain-of-two sections ------------------------------------------------------------------
+G2_CONFIG = sheet.read_toml(ROOT / runs.G2_CONFIG)
+G2_EXTRACTED = ["bias_ref", "summing", "class_ab"], ["divider", "input_stage"]
+
+# figures unequal at every corner and between neighbouring names
+G2_MEASURED = {
+    "g2_noise": {"en_10k_low_nv": (42.018, 51.2, 37.7), "en_10k_mid_nv": (36.088, 44.1, 33.3),
+                 "en_10k_high_nv": (36.89, 45.6, 34.4)},
+    "g2_gain": {"offset_change_mv": (0.19731, 0.311, 0.152)},
+    "g2_iq": {"idd_ref_ua": (116.28, 82.4, 161.0), "idd_low_ua": (88.565, 61.3, 127.0),
+              "idd_high_ua": (212.17, 171.0, 268.0)},
+    "g2_pd_current": {"idd_na": (5.3926, 4.2, 371.0)},
+    "pm_load": {f"pm_{load}p_deg": (tt, tt + 3, tt - 4) for load, tt in
+                zip((10, 22, 47, 100, 220, 470, 1000), (77.783, 66.168, 51.59, 37.822, 26.421, 18.403, 12.757))},
+    "g2_pm_load": {f"pm_{load}p_deg": (tt, tt + 2, tt - 5) for load, tt in
+                   zip((10, 22, 47, 100, 220, 470, 1000), (81.14, 74.561, 63.396, 49.068, 35.045, 24.578, 17.093))},
+    "g2_model": {"bw_model_mhz": (2.05, 1.41, 2.72), "bw_transistors_mhz": (1.9784, 1.38, 2.61),
+                 "bw_error_pct": (3.6, 2.2, 4.2)},
+}
+
+
+def g2_measured():
+    return {(bench, corner): {name: values[index] for name, values in names.items()}
+            for bench, names in G2_MEASURED.items() for index, corner in enumerate(runs.CORNERS)}
+
+
+def g2_listed(figures):
+    return {(bench, corner): runs.Listed(0, *(G2_EXTRACTED if bench.startswith("g2_") else EXTRACTED), ROOT, "")
+            for bench, corner in figures}
+
+
+def test_g2_views_and_commands():
+    made = g2_listed(g2_measured())
+    assert sheet.source_of(made, "g2_noise") == "extracted input stage and divider"
+    assert sheet.source_of(made, "pm_load") == "extracted input stage"
+    made[("g2_iq", "ss_cold")] = runs.Listed(0, ["bias_ref", "divider"], ["input_stage"], ROOT, "")
+    assert sheet.view_of(made, "g2_iq", "ss_cold") == "extracted input stage and schematic divider"
+    made[("g2_iq", "tt")] = runs.Listed(0, ["bias_ref"], ["input_stage"], ROOT, "")
+    with pytest.raises(MeasureError, match="g2_iq at tt names no netlist of divider"):
+        sheet.source_of(made, "g2_iq")
+    assert sheet.sim_command("g2_gain", samples=0) == \
+        "``signoff sim signoff/drago_rail_g2.toml g2_gain --corner C --samples 0``"
+    assert sheet.sim_command("pm_load", "tt") == "``signoff sim signoff/drago_rail.toml pm_load --corner tt``"
+
+
+def test_g2_design_follows_the_spice_ports():
+    name, ports = sheet.read_ports(ROOT / "cells" / "drago_rail_g2.spice")
+    assert name == "drago_rail_g2" and ports == list(sheet.G2_PINS)
+    text = sheet.g2_design(ports)
+    pins, = tables(text)
+    assert cell(pins, ["ref"], "Direction") == "input" and "low-impedance" in cell(pins, ["ref"], "Function")
+    words = " ".join(text.split())
+    assert "out = 2 inp - ref" in words and "from 0.5 V to 1.3 V at 1.8 V" in words
+    assert "through 10 ohm, which lowers the gain by 0.025%" in words and "reaches 20 uA" in words
+    with pytest.raises(MeasureError, match="not inp out ref vdd vss en"):
+        sheet.g2_design(["inp", "ref", "out", "vdd", "vss", "en"])
+
+
+def test_divider_units_from_the_cell():
+    assert sheet.read_divider(ROOT / "cells" / "divider.spice") == \
+        {"upper": 4, "lower": 4, "dummies": 2, "w": 2.85, "l": 42.5}
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: re.sub(r"^xrb2 .*\n", "", text, flags=re.M), "no single string of units from tap to bottom"),
+    (lambda text: text.replace("xra3  a2   a3   vss  sky130_fd_pr__res_high_po w=2.85 l=42.5",
+                               "xra3  a2   a3   vss  sky130_fd_pr__res_high_po w=1.41 l=42.5"), "not all one size"),
+    (lambda text: text.replace(".ends", "xrx  q1 q2 vss sky130_fd_pr__res_high_po w=2.85 l=42.5\n.ends"),
+     "1 units are in neither string"),
+    (lambda text: text.replace(".subckt divider top tap bottom vss", ".subckt divider top tap bottom"), "ports"),
+    (lambda text: text.replace("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po"), "no res_high_po units"),
+])
+def test_broken_divider_cell_fails(tmp_path, change, words):
+    (tmp_path / "divider.spice").write_text(change((ROOT / "cells" / "divider.spice").read_text()))
+    with pytest.raises(MeasureError, match=words):
+        sheet.read_divider(tmp_path / "divider.spice")
+
+
+DIVIDER_ROW = {"name": "gain_error", "figure": "divider.gain_error_pct", "max": 0.25, "samples": 2,
+               "corners": ["tt", "ss_cold", "ff_hot"], "unit": "%"}
+
+
+def divider_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return path
+
+
+GOOD_SAMPLES = ["gain_error,tt sample 1,0.0881,%,layout", "gain_error,tt sample 2,0.0418,%,layout",
+                "gain_error,ss_cold sample 1,0.1898,%,layout", "gain_error,ss_cold sample 2,0.0123,%,layout",
+                "gain_error,ff_hot sample 1,0.0020,%,layout", "gain_error,ff_hot sample 2,0.1155,%,layout",
+                "other,tt,5,%,schematic"]
+
+
+def test_divider_samples_and_table(tmp_path):
+    samples = sheet.read_samples(divider_values(tmp_path / "values.csv", GOOD_SAMPLES), DIVIDER_ROW)
+    assert samples == {"tt": [0.0881, 0.0418], "ss_cold": [0.1898, 0.0123], "ff_hot": [0.0020, 0.1155]}
+    (tmp_path / "magic.log").write_text("input_stage bbox um: -21.3 0.0 21.3 54.4\n"
+                                        "divider bbox um: -17.51 -27.4 17.51 24.47\n")
+    bbox = sheet.read_bbox(tmp_path / "magic.log", "divider")
+    assert bbox == (pytest.approx(35.02), pytest.approx(51.87))
+    (tmp_path / "report.json").write_text('{"verdict": "PASS", "figures": {"divider.area_um2": 1838.2724}}')
+    area = sheet.read_stage_area(tmp_path, "divider")
+    text = sheet.g2_divider(sheet.read_divider(ROOT / "cells" / "divider.spice"), bbox, area, DIVIDER_ROW, samples)
+    rows, = tables(text)
+    assert [cell(rows, ["ss_cold"], column) for column in ("Samples", "Least", "Greatest", "Status")] == \
+        ["2", "0.0123", "0.190", "met"]
+    assert cell(rows, ["ff_hot"], "Greatest") == "0.116" and cell(rows, ["tt"], "Least") == "0.0418"
+    words = " ".join(text.split())
+    assert "4 res_high_po units in series, every unit 2.85 um wide and 42.5 um long, and 2 dummy units" in words
+    assert "area of 1838 um2" in words and "35.0 um by 51.9 um" in words and "ended in PASS" in words
+    assert "held by the gain_error row (at most 0.25 % at tt, ss_cold and ff_hot alone) of the same" in words
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda lines: lines[:-2], "not 2 samples at ff_hot"),
+    (lambda lines: [line for line in lines if not line.startswith("gain_error,ss_cold")], "not at tt, ss_cold, ff_hot"),
+    (lambda lines: [lines[0].replace("layout", "schematic")] + lines[1:], "on the schematic, not the layout"),
+    (lambda lines: [lines[0].replace("0.0881", "x")] + lines[1:], "not a number"),
+])
+def test_broken_divider_samples_fail(tmp_path, change, words):
+    with pytest.raises(MeasureError, match=words):
+        sheet.read_samples(divider_values(tmp_path / "values.csv", change(list(GOOD_SAMPLES))), DIVIDER_ROW)
+
+
+def test_missing_divider_sign_off_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file; run signoff run signoff/divider.toml"):
+        sheet.read_stage_area(tmp_path, "divider")
+    (tmp_path / "magic.log").write_text("input_stage bbox um: -21.3 0.0 21.3 54.4\n")
+    with pytest.raises(MeasureError, match="0 divider bbox lines"):
+        sheet.read_bbox(tmp_path / "magic.log", "divider")
+
+
+def g2_values():
+    """Sign-off figures of every row of the gain-of-two configuration, unequal at every corner."""
+    corners = ("tt", "ss_cold", "ff_hot", "fs_cold")
+    return {"g2_gain_error": list(zip(corners, (0.0307, 0.0412, 0.0256, 0.0388))),
+            "g2_gain_yield": [("ss_cold, mean of 200 samples", 1.0)],
+            "g2_bandwidth": list(zip(corners, (1.9784, 1.38, 2.61, 1.62))),
+            "g2_phase_margin": list(zip(corners, (80.957, 82.1, 77.4, 81.5))),
+            "g2_settling": list(zip(corners, (0.8718, 1.21, 0.64, 1.05))),
+            "g2_swing": [(f"{corner} vdd=1.62", value) for corner, value in zip(corners, (29.162, 31.4, 33.9, 27.5))],
+            "g2_model_bandwidth": list(zip(corners, (0.74, 0.54, 0.63, 0.33)))}
+
+
+def test_g2_rows_at_every_corner():
+    text = sheet.g2_rows(G2_CONFIG, g2_values(), "PASS", {})
+    rows, conditions = tables(text)
+    assert rows[0] == ["Row", "Limit", "tt", "ss_cold", "ff_hot", "fs_cold", "Source", "Status"]
+    assert [line[0] for line in rows[1:]] == [row["name"] for row in G2_CONFIG["spec"]]
+    assert [cell(rows, ["g2_bandwidth"], corner) for corner in ("tt", "ss_cold", "ff_hot", "fs_cold")] == \
+        ["1.98", "1.38", "2.61", "1.62"]
+    assert [cell(rows, ["g2_gain_yield"], corner) for corner in ("tt", "ss_cold", "ff_hot", "fs_cold")] == \
+        ["-", "1.00", "-", "-"]
+    assert cell(rows, ["g2_swing"], "fs_cold") == "27.5" and cell(rows, ["g2_swing"], "Limit") == "at most 80 mV"
+    assert cell(rows, ["g2_settling"], "Source") == "extracted input stage and divider"
+    assert all(line[-1] == "met" for line in rows[1:])
+    assert cell(conditions, ["g2_bandwidth"], "Conditions") == sheet.spec_row(G2_CONFIG, "g2_bandwidth")["about"]
+    words = " ".join(text.split())
+    assert "``signoff run signoff/drago_rail_g2.toml``, which ended in SIGNOFF PASS" in words
+    assert "The g2_swing row runs at VDD = 1.62 V at every corner." in words
+    assert "over 200 mismatch samples at ss_cold" in words
+
+
+def test_g2_row_missed_at_the_project_corner():
+    values = g2_values()
+    values["g2_bandwidth"][-1] = ("fs_cold", 0.7)
+    rows, _ = tables(sheet.g2_rows(G2_CONFIG, values, "FAIL", {"g2_bandwidth": "slow at fs"}))
+    assert cell(rows, ["g2_bandwidth"], "Status") == "missed, pending"
+    assert cell(rows, ["g2_bandwidth"], "fs_cold") == "0.700"
+
+
+def test_g2_model_row_is_taken_when_configured():
+    config = {**G2_CONFIG, "spec": [row for row in G2_CONFIG["spec"] if row["name"] != "g2_model_bandwidth"]}
+    values = {name: found for name, found in g2_values().items() if name != "g2_model_bandwidth"}
+    rows, _ = tables(sheet.g2_rows(config, values, "PASS", {}))
+    assert "g2_model_bandwidth" not in [line[0] for line in rows]
+    rows, _ = tables(sheet.g2_rows(G2_CONFIG, g2_values(), "PASS", {}))
+    assert cell(rows, ["g2_model_bandwidth"], "Source") == "model against extracted input stage and divider"
+    assert [cell(rows, ["g2_model_bandwidth"], corner) for corner in ("ss_cold", "fs_cold")] == ["0.540", "0.330"]
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda values: values.pop("g2_settling"), "no figure for row g2_settling"),
+    (lambda values: values["g2_phase_margin"].pop(3), "g2_phase_margin has figures at tt, ss_cold, ff_hot, not at"),
+    (lambda values: values["g2_gain_yield"].append(("tt, mean of 200 samples", 1.0)), "g2_gain_yield has figures"),
+])
+def test_broken_g2_rows_fail(change, words):
+    values = g2_values()
+    change(values)
+    with pytest.raises(MeasureError, match=words):
+        sheet.g2_rows(G2_CONFIG, values, "PASS", {})
+
+
+def test_g2_figures_land_in_their_cells():
+    figures = g2_measured()
+    text = sheet.g2_figures(figures, g2_listed(figures), runs.G2_BENCHES)
+    printed, = tables(text)
+    assert [cell(printed, ["Noise at 10 kHz, out at 0.1 V"], corner) for corner in runs.CORNERS] == \
+        ["42.0", "51.2", "37.7"]
+    assert cell(printed, ["Noise at 10 kHz, out at VDD - 0.1 V"], "ss_cold") == "45.6"
+    assert cell(printed, ["Input offset change over the swing"], "tt") == "0.197"
+    assert [cell(printed, [label], "tt") for label in ("Supply current, out at ref", "Supply current, out at 0.1 V",
+                                                        "Supply current, out at VDD - 0.1 V")] == \
+        ["116", "88.6", "212"]
+    assert cell(printed, ["Supply current, en low"], "ff_hot") == "371"
+    words = " ".join(text.split())
+    assert "on the extracted input stage and divider" in words
+    assert "``signoff sim signoff/drago_rail_g2.toml g2_gain --corner C --samples 0``" in words
+    assert "load and the divider, 100 uA at 1.8 V" in words
+    assert "Verilog-A" not in words
+
+
+def test_g2_model_figures_when_configured():
+    figures = g2_measured()
+    text = sheet.g2_figures(figures, g2_listed(figures), runs.G2_BENCHES + (runs.G2_MODEL,))
+    _, model = tables(text)
+    assert cell(model, ["Closed-loop bandwidth", "model"], "ss_cold") == "1.41"
+    assert cell(model, ["Closed-loop bandwidth", "extracted input stage and divider"], "ff_hot") == "2.61"
+    assert cell(model, ["Bandwidth error", "model against transistors"], "tt") == "3.60"
+    del figures[(runs.G2_MODEL, "tt")]["bw_error_pct"]
+    with pytest.raises(MeasureError, match="g2_model at tt printed no bw_error_pct"):
+        sheet.g2_figures(figures, g2_listed(figures), runs.G2_BENCHES + (runs.G2_MODEL,))
+
+
+@pytest.mark.parametrize("bench, corner, name", [
+    ("g2_noise", "ff_hot", "en_10k_mid_nv"), ("g2_gain", "ss_cold", "offset_change_mv"),
+    ("g2_iq", "tt", "idd_high_ua"), ("g2_pd_current", "ss_cold", "idd_na"),
+])
+def test_missing_g2_figure_fails(bench, corner, name):
+    figures = g2_measured()
+    del figures[(bench, corner)][name]
+    with pytest.raises(MeasureError, match=f"{bench} at {corner} printed no {name}"):
+        sheet.g2_figures(figures, g2_listed(figures), runs.G2_BENCHES)
+
+
+def test_g2_figures_on_mixed_views_fail():
+    figures = g2_measured()
+    made = g2_listed(figures)
+    made[("g2_iq", "tt")] = runs.Listed(0, ["bias_ref", "divider", "input_stage"], [], ROOT, "")
+    with pytest.raises(MeasureError, match="do not share one view"):
+        sheet.g2_figures(figures, made, runs.G2_BENCHES)
+
+
+def test_phase_margin_against_load_for_both_versions():
+    figures = g2_measured()
+    text = sheet.capacitive_load(figures, g2_listed(figures))
+    margins, = tables(text)
+    assert margins[0] == ["Load (pF)", "Follower tt", "Follower ss_cold", "Follower ff_hot",
+                          "Gain of two tt", "Gain of two ss_cold", "Gain of two ff_hot"]
+    assert [line[0] for line in margins[1:]] == ["10", "22", "47", "100", "220", "470", "1000"]
+    assert cell(margins, ["47"], "Follower tt") == "51.6" and cell(margins, ["47"], "Gain of two tt") == "63.4"
+    assert cell(margins, ["1000"], "Follower ss_cold") == "15.8" and cell(margins, ["1000"], "Gain of two ff_hot") == "12.1"
+    words = " ".join(text.split())
+    assert "``signoff sim signoff/drago_rail.toml pm_load --corner C`` on the extracted input stage." in words
+    assert "``signoff sim signoff/drago_rail_g2.toml g2_pm_load --corner C`` on the extracted input stage and " \
+           "divider" in words
+    assert "driven-right-leg output" in words and "outside the IP" in words
+    del figures[("g2_pm_load", "ss_cold")]["pm_220p_deg"]
+    with pytest.raises(MeasureError, match="g2_pm_load at ss_cold printed no pm_220p_deg"):
+        sheet.capacitive_load(figures, g2_listed(figures))
+
+
+def test_curves_list_the_gain_of_two_plots(tmp_path):
+    figures = g2_measured() | {(bench, corner): {} for bench in ("openloop", "step", "noise", "model", "thd",
+                                                                 "thd_transistors", "g2_bandwidth")
+                               for corner in runs.CORNERS}
+    figures[("offset", "ss_cold")] = {}
+    made = g2_listed(figures)
+    (tmp_path / "figures.csv").write_text("")
+    os.utime(tmp_path / "figures.csv", (1000, 1000))
+    names = ("ugf_vs_cm.png", "open_loop_bode.png", "step.png", "offset_histogram.png", "noise.png",
+             "thd_spectrum.png", "g2_closed_loop.png", "pm_load.png")
+    for name in names:
+        (tmp_path / name).write_text("")
+    words = " ".join(sheet.curves(made, tmp_path, tmp_path / "figures.csv").split())
+    assert words.startswith("10. Curves")
+    assert ".. figure:: plots/g2_closed_loop.png Closed-loop gain and phase of the gain-of-two version" in words
+    assert "(``signoff sim signoff/drago_rail_g2.toml g2_bandwidth --corner C``)" in words
+    assert ".. figure:: plots/pm_load.png Phase margin against load capacitance" in words
+    (tmp_path / "pm_load.png").unlink()
+    with pytest.raises(MeasureError, match="pm_load.png is missing"):
+        sheet.curves(made, tmp_path, tmp_path / "figures.csv")

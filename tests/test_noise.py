@@ -196,3 +196,13 @@ def test_two_levels_with_one_spectrum_fail(tmp_path, run_post):
     blocks = [generate.noise_block(level, 40e-9, SOURCES, VDD) for level in (VDD / 2, 0.1, VDD - 0.1)]
     generate.write(tmp_path / noise.DATA, blocks)
     assert_fails(run_post, tmp_path, "hold the same spectrum")
+
+
+def test_gain_of_two_names_the_output_level(tmp_path):
+    from meas import g2_noise
+
+    write_levels(tmp_path, {LOW: corner(40e-9), MID: corner(60e-9), HIGH: corner(50e-9)})
+    found = g2_noise.measure(tmp_path)
+    assert found["en_10k_nv"] == pytest.approx(60 * np.sqrt(3), rel=1e-6)
+    assert found["out_en_10k_worst_v"] == pytest.approx(MID)
+    assert not any(name.startswith("cm_") for name in found)

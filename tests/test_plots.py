@@ -163,3 +163,70 @@ def test_missing_run_fails(tmp_path):
         plots.data_file({}, "noise", "tt", "noise_spectrum.csv")
     listed = {("noise", "tt"): Listed(0, [], [], tmp_path / "noise_tt", "")}
     assert plots.data_file(listed, "noise", "tt", "noise_spectrum.csv") == tmp_path / "noise_tt/spec/noise/tt/noise_spectrum.csv"
+
+
+# ---- gain-of-two response and load capacitance -------------------------------------
+CASES = ROOT / "tests" / "cases"
+
+
+def test_g2_response_is_read():
+    table = plots.read_g2_response(CASES / "datasheet_g2_response_tt.csv")
+    assert table["gain_db"][0] == pytest.approx(6.01715) and table["phase_deg"][0] == pytest.approx(-3.2136e-05)
+
+    # the bench printed bw_mhz=1.9784 for the same run
+    below = np.nonzero(table["gain_db"] < table["gain_db"][0] - 10 * np.log10(2))[0][0]
+    corner = np.interp(table["gain_db"][0] - 10 * np.log10(2), table["gain_db"][[below, below - 1]],
+                       np.log10(table["frequency_hz"][[below, below - 1]]))
+    assert 10 ** corner / 1e6 == pytest.approx(1.9784, rel=0.01)
+    assert np.interp(5, np.log10(table["frequency_hz"]), table["phase_deg"]) == pytest.approx(-3.21104, abs=1e-4)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("frequency_hz,phase_deg,gain_db\n1,0,6.02\n10,-0.01,6.02\n", "header"),
+    ("frequency_hz,gain_db,phase_deg\n1,0.0,0\n10,0.0,-0.01\n", "starts at 0 dB, not 6.02 dB"),
+    ("frequency_hz,gain_db,phase_deg\n1,12.04,0\n10,12.04,-0.01\n", "starts at 12.04 dB"),
+    ("frequency_hz,gain_db,phase_deg\n1,0,6.02\n10,-0.01,6.02\n", "starts at 0 dB"),
+    ("frequency_hz,gain_db,phase_deg\n10,6.02,0\n1,6.02,-0.01\n", "not strictly rising"),
+    ("frequency_hz,gain_db,phase_deg\n0,6.02,0\n1,6.02,-0.01\n", "not positive"),
+    ("frequency_hz,gain_db,phase_deg\n1,6.02,0\n10,6.02\n", "2 values under 3"),
+])
+def test_garbled_g2_response_fails(tmp_path, text, words):
+    with pytest.raises(MeasureError, match=words):
+        plots.read_g2_response(write(tmp_path / "g2_response.csv", text))
+
+
+def test_missing_g2_response_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        plots.read_g2_response(tmp_path / "g2_response.csv")
+
+
+def test_load_margins_of_both_versions_are_read():
+    follower = plots.read_pm_load(CASES / "datasheet_pm_load_tt.csv")
+    gain_of_two = plots.read_pm_load(CASES / "datasheet_g2_pm_load_tt.csv")
+    assert np.allclose(follower["cload_pf"], [10, 22, 47, 100, 220, 470, 1000])
+    assert follower["pm_deg"][2] == pytest.approx(51.5904) and gain_of_two["pm_deg"][2] == pytest.approx(63.396)
+    assert follower["ugf_mhz"][-1] == pytest.approx(0.716561) and gain_of_two["ugf_mhz"][0] == pytest.approx(1.65249)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda lines: lines[:-1], "not 10, 22, 47, 100, 220, 470, 1000 pF"),
+    (lambda lines: [lines[0]] + [line.replace("47,", "94,") for line in lines[1:]], "loads of 10, 22, 94"),
+    (lambda lines: ["cload_pf,ugf_mhz,pm_deg"] + lines[1:], "header"),
+    (lambda lines: lines[:3] + ["47,263.396,1.51219"] + lines[4:], "beyond 180 deg"),
+    (lambda lines: lines[:3] + ["47,63.396,0"] + lines[4:], "not positive"),
+    (lambda lines: lines[:3] + ["47,63.396"] + lines[4:], "2 values under 3"),
+])
+def test_garbled_load_margins_fail(tmp_path, change, words):
+    lines = (CASES / "datasheet_g2_pm_load_tt.csv").read_text().splitlines()
+    with pytest.raises(MeasureError, match=words):
+        plots.read_pm_load(write(tmp_path / "pm_load.csv", "\n".join(change(lines)) + "\n"))
+
+
+def test_gain_of_two_runs_give_their_files(tmp_path):
+    listed = {("g2_bandwidth", "ss_cold"): Listed(0, [], [], tmp_path / "g2_bandwidth_ss_cold", ""),
+              ("g2_pm_load", "tt"): Listed(0, [], [], tmp_path / "g2_pm_load_tt", "")}
+    assert plots.data_file(listed, "g2_bandwidth", "ss_cold", "g2_response.csv") == \
+        tmp_path / "g2_bandwidth_ss_cold/spec/g2_bandwidth/ss_cold/g2_response.csv"
+    assert plots.data_file(listed, "g2_pm_load", "tt", "pm_load.csv") == tmp_path / "g2_pm_load_tt/spec/g2_pm_load/tt/pm_load.csv"
+    with pytest.raises(MeasureError, match="no datasheet run of pm_load at tt"):
+        plots.data_file(listed, "pm_load", "tt", "pm_load.csv")

@@ -2,6 +2,8 @@ drago-rail model block run: gm, offset and Miller-node gain against common mode
 * ----------------------------------------------------------------------------
 * block.sp  Input stage with bias_ref, loaded by summing and class_ab
 * ----------------------------------------------------------------------------
+* Two more sweeps at each level hold the gates and out, and read the
+* currents into gp, gn and inp for a differential and a common-mode drive.
 .include probed.inc
 .csparam supply = {vdd}
 
@@ -16,8 +18,9 @@ rload out  mid  10k
 .param cm_level = 0
 vcm   cm   0    {cm_level}
 vac   src  drive dc 0 ac 1
+vacn  cm   cmn  dc 0 ac 0
 rinp  src  inp  1k
-rinn  cm   inn  1k
+rinn  cmn  inn  1k
 
 * DC servo, bench only
 * Holds out at mid-supply, so the input difference it leaves is the offset.
@@ -31,7 +34,17 @@ eadj  drive cm  hold 0 -1
 ven   enr  0    dc {vdd} pwl(0 0 10n {vdd})
 ren   enr  en   1k
 
-xdut  inp inn out vdd vss en drago_probed
+* Gate and output holds, bench only
+* 1e-18 F leaves the nodes free for the op and the first sweep; 1 F holds
+* them in the second, and the 0 V sources read the currents into them.
+chgp  gp   hgp  1e-18
+vhgp  hgp  0    0
+chgn  gn   hgn  1e-18
+vhgn  hgn  0    0
+chout out  hout 1e-18
+vhout hout mid  0
+
+xdut  inp inn out vdd vss en gp gn drago_probed
 
 .control
 set wr_singlescale
@@ -52,7 +65,8 @@ let grid[count] = top
 let grid[count + 1] = supply
 
 * op, then the Miller-node gain at 1 Hz, where Cc is still open, and gm at
-* 100 kHz, where Cc holds the fold nodes and the pair drains stay put
+* 100 kHz, where Cc holds the fold nodes and the pair drains stay put; then
+* the held gates, driven differentially and then in common mode
 unset appendwrite
 let index = 0
 while index < length(grid)
@@ -75,16 +89,16 @@ while index < length(grid)
   set fp_op = $&value
   let value = v(xdut.fn)
   set fn_op = $&value
-  let value = v(xdut.gp)
+  let value = v(gp)
   set gp_op = $&value
-  let value = v(xdut.gn)
+  let value = v(gn)
   set gn_op = $&value
   let value = v(xdut.iab)
   set iab_op = $&value
   ac dec 1 1 100k
   let vid = v(inp) - v(inn)
   let gm = (i(v.xdut.vpn1) - i(v.xdut.vpn2) - i(v.xdut.vpp1) + i(v.xdut.vpp2)) / vid
-  let av1 = (v(xdut.gp) + v(xdut.gn)) / (2 * vid)
+  let av1 = (v(gp) + v(gn)) / (2 * vid)
   let cm = 0*real(frequency) + $level
   let offset = 0*real(frequency) + $offset_op
   let out_dc = 0*real(frequency) + $out_op
@@ -98,6 +112,31 @@ while index < length(grid)
   let gn_dc = 0*real(frequency) + $gn_op
   let iab_dc = 0*real(frequency) + $iab_op
   wrdata block.txt gm av1 cm offset out_dc in_dc ip_dc iref vdd_v fp_dc fn_dc gp_dc gn_dc iab_dc
+  alter chgp = 1
+  alter chgn = 1
+  alter chout = 1
+  alter @vac[acmag] = 0.5
+  alter @vacn[acmag] = 0.5
+  ac dec 2 10k 1meg
+  let vid = v(inp) - v(inn)
+  let into_gp = -i(vhgp) / vid
+  let into_gn = -i(vhgn) / vid
+  let into_inp = (v(src) - v(inp)) / 1e3 / vid
+  let cm = 0*real(frequency) + $level
+  wrdata held.txt into_gp into_gn into_inp cm
+  alter @vac[acmag] = 1
+  alter @vacn[acmag] = 1
+  alter @vacn[acphase] = 180
+  ac dec 2 10k 1meg
+  let vcm = (v(inp) + v(inn)) / 2
+  let into_inp = (v(src) - v(inp)) / 1e3 / vcm
+  let cm = 0*real(frequency) + $level
+  wrdata held_cm.txt into_inp cm
+  alter chgp = 1e-18
+  alter chgn = 1e-18
+  alter chout = 1e-18
+  alter @vacn[acmag] = 0
+  alter @vacn[acphase] = 0
   set appendwrite
   let index = index + 1
 end

@@ -1,11 +1,11 @@
-drago-rail model Miller run: Cc, Rz, gate load and output stage of class_ab
+drago-rail model Miller run: Miller branches, gate loads and output stage of class_ab
 * ----------------------------------------------------------------------------
-* miller.sp  class_ab with its pins held at the block run's levels
+* miller.sp  class_ab with its pins held at one output-level knot
 * ----------------------------------------------------------------------------
-* Every pin sits at the level that the block run found at mid-supply, so
-* the devices carry their own bias at this corner. The first .ac drives out
-* and reads the Rz and Cc branches into the gates; the second drives both
-* gates and reads the output stage's transconductance and the gate load.
+* Every pin sits at the level that the levels run found at this knot, so
+* the devices carry their own bias at this corner. Each .ac drives one of
+* out, gp and gn with the other two held, and reads the currents into all
+* three: y_a_b is the current into a per volt on b.
 .include levels.inc
 
 vsup  vdd  0    {vdd}
@@ -29,19 +29,29 @@ set wr_vecnames
 optran 1 1 1 0 10u 0
 op
 
-* out driven, gates held
+* out driven
 ac dec 10 1k 10meg
-let branch = i(vgp) + i(vgn)
-let output = -i(vout)
-wrdata miller_out.txt branch output
+let y_gp_out = -i(vgp)
+let y_gn_out = -i(vgn)
+let y_out_out = -i(vout)
+wrdata miller_out.txt y_gp_out y_gn_out y_out_out
 
-* gates driven together, out held
+* gp driven
 alter @vout[acmag] = 0
 alter @vgp[acmag] = 1
+ac dec 10 1k 10meg
+let y_gp_gp = -i(vgp)
+let y_gn_gp = -i(vgn)
+let y_out_gp = -i(vout)
+wrdata miller_gp.txt y_gp_gp y_gn_gp y_out_gp
+
+* gn driven
+alter @vgp[acmag] = 0
 alter @vgn[acmag] = 1
 ac dec 10 1k 10meg
-let gate = -(i(vgp) + i(vgn))
-let drive = -i(vout)
-wrdata miller_gate.txt gate drive
+let y_gp_gn = -i(vgp)
+let y_gn_gn = -i(vgn)
+let y_out_gn = -i(vout)
+wrdata miller_gn.txt y_gp_gn y_gn_gn y_out_gn
 .endc
 .end

@@ -2,10 +2,10 @@
 * probed.inc  Buffer wiring with current probes on the pair drains
 * ----------------------------------------------------------------------------
 * The wiring of cells/drago_rail.spice, with 0 V sources between the input
-* stage's drains and the summing block. Instance and net names are those of
-* drago_rail.
+* stage's drains and the summing block, and the gates gp and gn brought out.
+* Instance and net names are those of drago_rail.
 
-.subckt drago_probed inp inn out vdd vss en
+.subckt drago_probed inp inn out vdd vss en gp gn
 xbias vdd vss ibt ibs iab en                             bias_ref
 xin   vdd vss inp inn ibt pd1 pd2 nd1 nd2                input_stage
 xsum  vdd vss dn1 dn2 dp1 dp2 ibs fp fn gp gn            summing

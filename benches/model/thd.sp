@@ -3,9 +3,11 @@ drago-rail model follower distortion, 1.4 Vpp at 1 kHz
 * thd.sp  The Verilog-A model as a follower, for an FFT
 * ----------------------------------------------------------------------------
 * Two periods settle, then eight are kept. The tight tolerances hold the
-* simulator's own error well below the harmonics of interest.
+* simulator's own error well below the harmonics of interest. abstol stays
+* at 1 pA, 60 dB under a harmonic at -100 dBc, since at 1 fA the current in
+* vss, where every branch of the model returns, does not converge.
 .include model.inc
-.options reltol=1e-7 abstol=1e-15 vntol=1e-10
+.options reltol=1e-7 abstol=1e-12 vntol=1e-10
 
 * Supply and load
 vsup  vdd  0    {vdd}

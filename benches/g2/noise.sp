@@ -1,0 +1,75 @@
+drago-rail gain-of-two input noise spectrum at three output levels
+* ----------------------------------------------------------------------------
+* noise.sp  Gain-of-two noise referred to the input source, divider included
+* ----------------------------------------------------------------------------
+.include ../../cells/drago_rail_g2.spice
+.include ../../cells/drago_rail.spice
+.csparam supply = {vdd}
+
+* Sparse 1.3 is named, because KLU breaks .noise
+.option sparse
+
+* Supply and load
+vsup  vdd  0    dc {vdd}
+vgnd  vss  0    0
+vmid  mid  0    dc {vdd/2}
+cload out  mid  10p
+rload out  mid  10k
+
+* Input drive, set so that out sits at level, with the ac value that .noise
+* needs
+.param level = {vdd/2}
+vin   src  0    dc {(level + vdd/2)/2} ac 1
+rinp  src  inp  1k
+
+* Reference, a buffered mid-supply of 10 ohm
+vref  refs 0    dc {vdd/2}
+rref  refs ref  10
+
+* Enable, high through 1 kohm from t = 0
+ven   enr  0    dc {vdd} pwl(0 0 10n {vdd})
+ren   enr  en   1k
+
+xdut  inp out ref vdd vss en drago_rail_g2
+
+.control
+set wr_singlescale
+set wr_vecnames
+* A failed operating point must stop the run, not fall back to a transient
+optran 1 1 1 0 10u 0
+
+* output levels 0.1 V, mid-supply and VDD - 0.1 V, mid-supply first
+let grid = vector(3)
+let grid[0] = supply/2
+let grid[1] = 0.1
+let grid[2] = supply - 0.1
+
+* op then the spectrum at each level, each a plain op
+* 10 per decade from 10 Hz puts 1 kHz and 10 kHz exactly on points. A swept
+* .noise leaves its integrated plot current, and the spectrum is the plot
+* made just before it.
+unset appendwrite
+setplot const
+let index = 0
+while index < length(grid)
+  let value = grid[index]
+  set level = $&value
+  alterparam level = $level
+  reset
+  op
+  let value = @m.xdut.xbuf.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
+  set iref_op = $&value
+  reset
+  noise v(out) vin dec 10 10 10meg 1
+  setplot previous
+  * cm holds the output level, as meas/g2_noise.py reads it
+  let cm = 0*real(frequency) + $level
+  let iref = 0*real(frequency) + $iref_op
+  let vdd_v = 0*real(frequency) + supply
+  wrdata noise.txt all
+  set appendwrite
+  setplot const
+  let index = index + 1
+end
+.endc
+.end

@@ -1,0 +1,59 @@
+drago-rail model levels run: pin levels of the follower at the output knots
+* ----------------------------------------------------------------------------
+* levels.sp  The buffer as a follower at each output-level knot
+* ----------------------------------------------------------------------------
+* Knots sit at out = 0.1 V + k (VDD - 0.2 V) / 20, k = 0 to 20, the span of
+* the loopgain bench's levels. The class_ab pins found here set miller.sp.
+.include ../../cells/drago_rail.spice
+.csparam supply = {vdd}
+
+* Supply and load, as in the loopgain bench
+vsup  vdd  0    dc {vdd}
+vgnd  vss  0    0
+vmid  mid  0    dc {vdd/2}
+cload out  mid  10p
+rload out  mid  10k
+
+* Input drive, inn tied to out
+.param level = 0.1
+vin   src  0    {level}
+rinp  src  inp  1k
+vfb   out  inn  0
+
+* Enable, high through 1 kohm from t = 0
+ven   enr  0    dc {vdd} pwl(0 0 10n {vdd})
+ren   enr  en   1k
+
+xdut  inp inn out vdd vss en drago_rail
+
+.control
+set wr_singlescale
+set wr_vecnames
+* A failed operating point must stop the run, not fall back to a transient
+optran 1 1 1 0 10u 0
+
+* one plain op at each knot
+unset appendwrite
+let step = (supply - 0.2)/20
+let index = 0
+while index <= 20
+  let value = 0.1 + index*step
+  set level = $&value
+  alterparam level = $level
+  reset
+  op
+  let knot = $level
+  let out_dc = v(out)
+  let fp_dc = v(xdut.fp)
+  let fn_dc = v(xdut.fn)
+  let gp_dc = v(xdut.gp)
+  let gn_dc = v(xdut.gn)
+  let iab_dc = v(xdut.iab)
+  let iref = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
+  let vdd_v = supply
+  wrdata levels.txt knot out_dc fp_dc fn_dc gp_dc gn_dc iab_dc iref vdd_v
+  set appendwrite
+  let index = index + 1
+end
+.endc
+.end

@@ -37,6 +37,16 @@ The blocks and their ports, in SPICE order, are listed below. The buffer is inn 
 | summing | cells/summing.spice | vdd vss dn1 dn2 dp1 dp2 ibs fp fn gp gn |
 | class_ab | cells/class_ab.spice | vdd vss fp fn gp gn out iab en |
 | drago_rail | cells/drago_rail.spice | inp inn out vdd vss en |
+| divider | cells/divider.spice | top tap bottom vss |
+| drago_rail_g2 | cells/drago_rail_g2.spice | inp out ref vdd vss en |
+
+The gain-of-two version drago_rail_g2 drives the patch's driven-right-leg electrode. It is the
+buffer with a feedback divider from out to inn and from inn to ref, so out = 2 inp - ref. The divider
+is two strings of four res_high_po units (2.85 um by 42.5 um, 19.9 kohm a string) with a dummy at
+each end of the row. 20 kohm a string keeps out's load at 8 kohm beside the 10 kohm of the benches,
+adds 12.9 nV/rtHz at inn (4kT R/2) to the buffer's noise, and leaves the tap's pole far above the
+closed-loop bandwidth. ref must come from a low-impedance mid-supply, because it carries up to 20 uA
+of divider current. The benches drive it through 10 ohm, which lowers the gain by 0.025%.
 
 Every passive is one the kit can draw as netlisted. Each Miller capacitor is two 28 x 28 um
 cap_mim_m3_1 units (the kit's Magic generator draws at most 30 x 30 um), and every res_high_po is
@@ -79,6 +89,7 @@ operating point.
 | thd (stretch) | at most -60 dBc | -102.8 | | | | thd (model) | met |
 | model_ugf (project) | at least 1.5 MHz | 3.22 | 2.23 | 4.51 | 2.97 | model (model's own) | met |
 | model_ugf_spread (project) | at most 0.40 | 0.091 | 0.091 | 0.105 | 0.099 | model (model's own) | met |
+| model_pm_error (project) | at most 5 deg | 0.84 | 0.81 | 0.90 | 0.78 | model | met |
 | op (project) | at most 0 levels | 0 | 0 | 0 | 0 | op | met |
 | op_false (project) | at most 0 levels | 0 | 0 | 0 | 0 | op | met |
 | pd_current_tt (project) | at most 10 nA | 5.39 | | | | pd_current | met |
@@ -108,7 +119,11 @@ through the supply ramp and raises it during the ramp, and every case ends follo
 the reference in its band (doc/datasheet.rst).
 
 The model's UGF lies at most 6.4% from the transistors' over the whole common-mode grid at the four
-corners, most where the p pair carries the tail. The project's rows model_ugf and model_ugf_spread hold the model itself to the specification's UGF
+corners, most where the p pair carries the tail. The model also answers for the loop: it carries
+both output gates with their own Miller branches, the summing paths' lag and the output stage over
+the output level, each measured by block runs at the corner, and its follower phase margin lies
+within 0.9 degrees of the transistors' at every level of the four corners (project row
+model_pm_error, at most 5 degrees). The project's rows model_ugf and model_ugf_spread hold the model itself to the specification's UGF
 and spread limits, so that a circuit slip that moves the model fails on the model. The planted fault
 miller_cap_doubled (each class_ab Miller branch drawn with four units, the whole compensation) is
 caught by model_ugf. startup_stuck (the start-up device's gate on vdd) is caught by pd_current, and
@@ -153,9 +168,9 @@ in one line when PDK_ROOT is not set, holds no sky130A, or a tool is missing fro
 
 | Command | What it does |
 |---|---|
-| `make` | Draws the input stage, then runs the sign-off of the whole buffer (`signoff run signoff/drago_rail.toml`) and prints the results. |
-| `make layout` | Draws the input stage from layout/input_stage.tcl into build/layout/input_stage.gds with Magic. |
-| `make test` | Draws the input stage, runs the measurement tests, then `signoff run` on each configuration in signoff/ (drago_rail, drago_rail_schematic and input_stage). |
+| `make` | Draws the input stage and the divider, then runs the sign-off of both versions (`signoff run signoff/drago_rail.toml` and `signoff run signoff/drago_rail_g2.toml`) and prints the results. |
+| `make layout` | Draws the input stage and the divider from layout/input_stage.tcl and layout/divider.tcl into build/layout/ with Magic. |
+| `make test` | Draws both blocks, runs the measurement tests, then `signoff run` on each configuration in signoff/ (drago_rail, drago_rail_g2, drago_rail_schematic, input_stage and divider). |
 | `make sim BENCH=openloop CORNER=ff_hot` | Runs one bench at one corner while designing. |
 | `make datasheet` | Runs the whole sign-off, the input stage's sign-off and every datasheet bench at tt, ss_cold and ff_hot by `signoff sim`, then draws doc/plots/ and writes doc/datasheet.rst. It installs matplotlib (pinned) for the plots and is not part of CI. |
 | `make crossings VIEW=extracted` | Runs every bench at every range crossing by `signoff sim` and rewrites that part of doc/crossings.rst (VIEW is schematic or extracted). It is not part of CI. |
@@ -175,5 +190,5 @@ calls `make test`.
 - doc/design_failures.rst holds each design failure met so far, with its cause and fix.
 - doc/crossings.rst holds every bench's figures at the 11 range crossings, on the schematic and on
   the extracted input stage. It is written by `make crossings`.
-- doc/input_stage_layout.png is a picture of the drawn input stage, made by
-  `klayout -zz -r doc/input_stage_layout.py` after `make layout`.
+- doc/input_stage_layout.png and doc/divider_layout.png are pictures of the drawn input stage and
+  divider, made by `klayout -zz -rd cell=NAME -r doc/layout_picture.py` after `make layout`.
