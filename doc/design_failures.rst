@@ -370,3 +370,40 @@ W 40 um, L 1 um     421 nA         297 mV            179 mV
 The change moves the class-AB loop that the idle-current repair (finding AF)
 and the drawing of class_ab (finding V) rebuild next, so it is left to that
 work, and the crossing stays on signoff/pending until it reads 1 uA or less.
+
+15. Model phase margin 14 degrees off the transistors'
+======================================================
+
+With the gain-of-two version came a project row that holds the model's
+follower phase margin to the transistors' within 5 degrees. The model as it
+stood (one gate node, one Miller branch, one output transconductance taken
+at mid-supply) gave about 91.7 degrees at every level at tt, against 77.8 to
+94.4 degrees on the transistors, 14.0 degrees off at 0.9 V.
+
+Cause. The model's UGF matched because it is gm / (2 pi Cc), but the
+second pole and the zeros were not the circuit's. The buffer drives two
+gates, each with its own Miller branch, the n pair's current reaches them by
+paths of different lag (the PMOS cascodes into gp, the floating source and
+the bottom mirror into gn), and the output stage's transconductance moves
+with the output level.
+
+Fix. The model now carries both gates with their own capacitance and Miller
+branch, each summing path as a maximally flat second-order section whose
+delay is measured at 1 MHz with the pairs alone, and the class-AB control
+and output stage at 21 output-level knots (doc/model.rst). Each step was
+tried at tt before it was kept, and the error at each corner is given in the
+following table (model bench, ``signoff sim signoff/drago_rail.toml model
+--corner C``, extracted input stage).
+
+=================================================  ====  =======  ======  =======
+Model                                              tt    ss_cold  ff_hot  fs_cold
+=================================================  ====  =======  ======  =======
+One gate, output stage at mid-supply               14.0  -        -       -
+Two gates, no tail steering, no input capacitance  1.65  1.60     2.35    1.73
+Two gates, tail steering, input capacitance        0.84  0.81     0.90    0.78
+=================================================  ====  =======  ======  =======
+
+The second line also read the gain-of-two bandwidth 7.6% low at tt (1.83
+against 1.98 MHz), because the tap of the divider sees the pairs' input
+capacitance, which the model lacked. With it the bandwidth error is 0.33 to
+0.74% at the four corners.

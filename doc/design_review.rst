@@ -266,7 +266,18 @@ the specification.
        mirror pole or the output stage moves neither the model nor its
        rows.
      - Medium
-     - MODEL_FIX
+     - The model carries both output gates, each with its own capacitance
+       and Miller branch (Cc with Rz), the summing paths into them as
+       maximally flat sections whose delays hold the mirror's pole and
+       zero, the tail steering between the pairs, the input capacitance,
+       and the class-AB control and output stage at 21 output-level knots.
+       Every new parameter comes from block runs at the bench's corner
+       (doc/model.rst), none from the loop-gain run it is judged against.
+       The follower phase margin of the model lies within 0.78 to 0.90
+       degrees of the transistors' at tt, ss_cold, ff_hot and fs_cold, and
+       the gain-of-two bandwidth within 0.33 to 0.74%. With the Miller
+       capacitance doubled (the planted fault) the model follows, 90.8
+       against 90.6 degrees.
      - model_pm_error row (project, at most 5 degrees at every corner of
        signoff/drago_rail.toml); g2_model_bandwidth row (project, at most
        10% at every corner of signoff/drago_rail_g2.toml); tests of

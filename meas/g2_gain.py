@@ -19,7 +19,7 @@ GAIN = 2.0
 GAIN_LIMIT_PCT = 0.5
 OFFSET_LIMIT_MV = 16
 LINEARITY_PCT = 0.05
-SWEEP_STEP_V = 0.05
+SWEEP_STEPS = 16
 
 
 def check_supply(table, path):
@@ -58,11 +58,11 @@ def input_offset_change(table, path, vdd):
         raise MeasureError(f"{path}: VDD differs from the ref steps'")
     source, output, offset = (column(table, name, path) for name in ("src_v", "out_v", "offset"))
     low, high = (grid.EDGE_V + vdd / 2) / 2, (vdd - grid.EDGE_V + vdd / 2) / 2
-    if abs(source[0] - low) > grid.TOLERANCE_V or abs(source[-1] - high) > SWEEP_STEP_V / 2:
+    if abs(source[0] - low) > grid.TOLERANCE_V or abs(source[-1] - high) > grid.TOLERANCE_V:
         raise MeasureError(f"{path}: inp runs from {source[0]:.4g} V to {source[-1]:.4g} V, "
                            f"not {low:.4g} V to {high:.4g} V")
-    if np.any(np.diff(source) <= 0) or np.max(np.diff(source)) > SWEEP_STEP_V * (1 + 1e-6):
-        raise MeasureError(f"{path}: inp does not rise in steps of {SWEEP_STEP_V * 1e3:g} mV or less")
+    if source.size != SWEEP_STEPS + 1 or np.any(np.diff(source) <= 0):
+        raise MeasureError(f"{path}: inp does not rise in {SWEEP_STEPS} steps")
     worst, best = int(np.argmax(offset)), int(np.argmin(offset))
     return float(offset[worst] - offset[best]), float(output[best]), float(output[worst])
 

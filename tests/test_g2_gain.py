@@ -23,12 +23,11 @@ def write_ref(folder, gain=2.0, offset=0.0, vdd=VDD, bend=0.0, iref=2e-6, levels
         "inp_v": np.full(3, middle), "iref": np.full(3, iref), "vdd_v": np.full(3, vdd)}])
 
 
-def write_in(folder, offset_of, vdd=VDD, low=None, high=None, step=0.01):
+def write_in(folder, offset_of, vdd=VDD, low=None, high=None, steps=16):
     """gain_in.txt: inp swept over the levels that take out from 0.1 V to VDD - 0.1 V."""
     low = (0.1 + vdd / 2) / 2 if low is None else low
     high = (vdd - 0.1 + vdd / 2) / 2 if high is None else high
-    source = np.arange(low, high - step / 2, step)
-    source = np.append(source, high)
+    source = np.linspace(low, high, steps + 1)
     generate.write(folder / "gain_in.txt", [{
         "v-sweep": source, "src_v": source, "out_v": 2 * source - vdd / 2,
         "offset": np.array([offset_of(value) for value in source]),
@@ -98,7 +97,7 @@ def test_ref_steps_refused(tmp_path, change, reason):
 @pytest.mark.parametrize("change, reason", [
     ({"low": 0.5}, "not"),
     ({"high": 1.0}, "not"),
-    ({"step": 0.1}, "steps"),
+    ({"steps": 8}, "16 steps"),
     ({"vdd": 1.8}, "VDD"),
 ])
 def test_input_sweep_refused(tmp_path, change, reason):

@@ -48,11 +48,15 @@ let vdd_v = 0*v(out) + supply
 wrdata gain_ref.txt refs_v out_v ref_v inp_v iref vdd_v
 
 * inp over the levels that take out from 0.1 V to VDD - 0.1 V, ref at mid-supply
+* 16 equal steps, with the end half a step past high so that rounding keeps it
 let low = (0.1 + supply/2)/2
 let high = (supply - 0.1 + supply/2)/2
+let step = (high - low)/16
+let end = high + step/2
 set low = $&low
-set high = $&high
-dc vin $low $high 0.05
+set end = $&end
+set step = $&step
+dc vin $low $end $step
 let src_v = v(src)
 let out_v = v(out)
 let offset = v(inp) - v(xdut.inn)
