@@ -85,10 +85,10 @@ operating point.
 | function_tt | at most 10 mV | 0.46 | | | | follow | met |
 | function | at most 10 mV | 0.46 | 0.44 | 0.55 | 0.46 | follow | met |
 | noise (stretch) | at most 60 nV/rtHz | 40.5 | 41.7 | 40.8 | 41.2 | noise | met |
-| model_agreement | at most 10% | 5.57 | 4.00 | 6.37 | 3.27 | model | met |
-| thd (stretch) | at most -60 dBc | -102.8 | | | | thd (model) | met |
-| model_ugf (project) | at least 1.5 MHz | 3.22 | 2.23 | 4.51 | 2.97 | model (model's own) | met |
-| model_ugf_spread (project) | at most 0.40 | 0.091 | 0.091 | 0.105 | 0.099 | model (model's own) | met |
+| model_agreement | at most 10% | 4.65 | 3.94 | 6.02 | 3.82 | model | met |
+| thd (stretch) | at most -60 dBc | -102.0 | | | | thd (model) | met |
+| model_ugf (project) | at least 1.5 MHz | 3.12 | 2.14 | 4.41 | 2.91 | model (model's own) | met |
+| model_ugf_spread (project) | at most 0.40 | 0.109 | 0.102 | 0.116 | 0.088 | model (model's own) | met |
 | model_pm_error (project) | at most 5 deg | 0.84 | 0.81 | 0.90 | 0.78 | model | met |
 | op (project) | at most 0 levels | 0 | 0 | 0 | 0 | op | met |
 | op_false (project) | at most 0 levels | 0 | 0 | 0 | 0 | op | met |
@@ -118,7 +118,7 @@ bench modes, with no row, toggles en with the input at 0.1 V and at VDD - 0.1 V,
 through the supply ramp and raises it during the ramp, and every case ends following its input with
 the reference in its band (doc/datasheet.rst).
 
-The model's UGF lies at most 6.4% from the transistors' over the whole common-mode grid at the four
+The model's UGF lies at most 6.0% from the transistors' over the whole common-mode grid at the four
 corners, most where the p pair carries the tail. The model also answers for the loop: it carries
 both output gates with their own Miller branches, the summing paths' lag and the output stage over
 the output level, each measured by block runs at the corner, and its follower phase margin lies
@@ -136,6 +136,50 @@ The datasheet, doc/datasheet.rst, gives every row at the locked corners with the
 extremes, and the figures that have no row (slew rate, gain margin, PSRR and CMRR, noise at 1 kHz
 and 10 kHz, supply current at every corner and crossing, swing, area, the model's parameters) with
 the command of each run, and its curves.
+
+The gain-of-two version has a configuration of its own, signoff/drago_rail_g2.toml, with the
+corners of the first and the project's own rows, since the specification locks none for it. Its
+input stage and divider are simulated from their extractions. The following table gives each row
+from one run of `signoff run signoff/drago_rail_g2.toml`.
+
+| Row | Limit | tt | ss_cold | ff_hot | fs_cold | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| g2_gain_error | at most 0.5% | 0.031 | 0.033 | 0.036 | 0.037 | g2_gain | met |
+| g2_gain_yield | at least 0.99 | | 1.00 (200 of 200) | | | g2_gain, 200 mismatch samples | met |
+| g2_bandwidth | at least 0.75 MHz | 1.98 | 1.29 | 2.94 | 1.72 | g2_bandwidth | met |
+| g2_phase_margin | at least 55 deg | 81.0 | 83.1 | 77.7 | 80.8 | g2_loopgain | met |
+| g2_settling | at most 4 us | 0.87 | 1.27 | 0.56 | 0.96 | g2_step | met |
+| g2_swing at 1.62 V | at most 80 mV | 29.2 | 29.8 | 30.9 | 24.2 | g2_swing | met |
+| g2_model_bandwidth | at most 10% | 0.74 | 0.54 | 0.63 | 0.33 | g2_model | met |
+
+The gain is taken from ref stepped 0.1 V each way about mid-supply with inp held there, so the
+input stage stays at one level and its offset drops out. Over the 200 mismatch samples at ss_cold
+the gain error reaches 0.26% and out - ref 10.1 mV, and the input offset changes by up
+to 5.57 mV (sigma 1.06 mV) over the input levels of a full output swing, because
+that swing crosses the steering transition. The loop gain is taken by double injection of a voltage
+and a current between out and the divider's top, so the tap's pole stays in the loop. The input
+noise at 10 kHz, divider included, is 42.0 nV/rtHz at tt with out at 0.1 V (36.1 at mid-supply),
+of which the divider's eight units give 12.7 nV/rtHz. With out at ref the supply current at tt is
+116.3 uA, and 88.6 and 212.2 uA with out 0.1 V from vss and from vdd, where out also carries the
+load and divider currents (`signoff sim signoff/drago_rail_g2.toml g2_iq --corner tt`). The
+power-down current is that of the buffer. The phase margin at mid-supply falls with the load on out
+from 81.1 degrees at 10 pF to 17.1 at 1 nF at tt (77.8 to 12.8 for the follower), so the
+driven-right-leg electrode is driven through its series resistor, which is outside the IP.
+
+The divider is drawn in Magic (layout/divider.tcl, 35.0 um by 51.9 um, 1838 um2): the two strings'
+units alternate as A B B A A B B A between a dummy at each end of the row, inside a p+ ring. Its
+sign-off, `signoff run signoff/divider.toml`, ends in SIGNOFF PASS with DRC clean and LVS matched,
+and its row holds the gain error that unit mismatch alone gives, over 30 samples at each of tt,
+ss_cold and ff_hot, to 0.25% (worst 0.19%). The planted fault divider_tap_misplaced (the tap taken
+from the strap between the second and third units of string A, so the gain is 1 + 2/6) is caught
+by LVS, because the merged strings then differ from the schematic's.
+
+The benches of the gain-of-two version ran once at the 11 range crossings on the extracted input
+stage and divider (`signoff sim crossings/crossings_g2.toml BENCH --corner C`, outside CI, on
+commit 2571a95, and g2_gain at the five 1.98 V crossings again on d31d14a). Every
+row held there: phase margin 76.5 to 83.5 degrees, bandwidth 1.29 to 2.94 MHz, settling 0.56 to
+1.27 us, swing at 1.62 V 24.2 to 37.3 mV and gain error 0.051% at most. The power-down current
+reads 1094 nA at fs, 85 C, 1.98 V, as the buffer's does.
 
 The input stage has a sign-off of its own, `signoff run signoff/input_stage.toml`, which ends in
 SIGNOFF PASS. Its DRC (KLayout and Magic) is clean, its LVS matches, its extraction adds 722 fF of
