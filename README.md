@@ -100,7 +100,7 @@ operating point.
 
 The offset sigma at ss_cold over the 200 samples is 1.80, 1.57 and 1.47 mV at 0.1 V, mid-supply and
 VDD - 0.1 V, and the worst sample is 6.01 mV (`signoff sim signoff/drago_rail.toml offset --corner
-ss_cold --samples 200` in `make datasheet` on commit 71907bd, extracted input stage). The noise row takes the worst of three input levels
+ss_cold --samples 200` in `make datasheet` on commit 2734402, extracted input stage). The noise row takes the worst of three input levels
 (0.1 V, mid-supply and VDD - 0.1 V), which is 0.1 V at every corner, where the p pair's current adds
 to the top sources' in the summing block's bottom mirror. That mirror is nfet_01v8_lvt and the tail
 is 12 uA, which brought the worst level from 113.6 to 125.4 nV/rtHz down to 40.5 to 41.7 nV/rtHz
@@ -135,7 +135,8 @@ runs that give its parameters and its limits are in doc/model.rst.
 The datasheet, doc/datasheet.rst, gives every row at the locked corners with the crossings'
 extremes, and the figures that have no row (slew rate, gain margin, PSRR and CMRR, noise at 1 kHz
 and 10 kHz, supply current at every corner and crossing, swing, area, the model's parameters) with
-the command of each run, and its curves.
+the command of each run, and its curves. Its sections 7 and 8 give the gain-of-two version and the
+phase margin of both versions against load capacitance from 10 pF to 1 nF.
 
 The gain-of-two version has a configuration of its own, signoff/drago_rail_g2.toml, with the
 corners of the first and the project's own rows, since the specification locks none for it. Its
@@ -216,7 +217,7 @@ in one line when PDK_ROOT is not set, holds no sky130A, or a tool is missing fro
 | `make layout` | Draws the input stage and the divider from layout/input_stage.tcl and layout/divider.tcl into build/layout/ with Magic. |
 | `make test` | Draws both blocks, runs the measurement tests, then `signoff run` on each configuration in signoff/ (drago_rail, drago_rail_g2, drago_rail_schematic, input_stage and divider). |
 | `make sim BENCH=openloop CORNER=ff_hot` | Runs one bench at one corner while designing. |
-| `make datasheet` | Runs the whole sign-off, the input stage's sign-off and every datasheet bench at tt, ss_cold and ff_hot by `signoff sim`, then draws doc/plots/ and writes doc/datasheet.rst. It installs matplotlib (pinned) for the plots and is not part of CI. |
+| `make datasheet` | Runs the sign-offs of both versions, the input stage and the divider, and every datasheet bench at tt, ss_cold and ff_hot by `signoff sim`, then draws doc/plots/ and writes doc/datasheet.rst. It installs matplotlib (pinned) for the plots and is not part of CI. |
 | `make crossings VIEW=extracted` | Runs every bench at every range crossing by `signoff sim` and rewrites that part of doc/crossings.rst (VIEW is schematic or extracted). It is not part of CI. |
 
 The model is compiled by OpenVAF (`openvaf`) inside the model and thd benches. The measurements
