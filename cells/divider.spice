@@ -9,7 +9,7 @@
 
 * string A, out to inn
 xra1  top  a1   vss  sky130_fd_pr__res_high_po w=2.85 l=42.5  $ 4.98 kohm unit, 19.9 kohm a string: out's load is 8 kohm with the 10 kohm one
-xra2  a1   a2   vss  sky130_fd_pr__res_high_po w=2.85 l=42.5  $ 121 um2 a unit, gain sigma 0.073% from the divider over 300 samples
+xra2  a1   a2   vss  sky130_fd_pr__res_high_po w=2.85 l=42.5  $ 121 um2 a unit: gain error at most 0.19% over the divider sign-off's 30 samples a corner
 xra3  a2   a3   vss  sky130_fd_pr__res_high_po w=2.85 l=42.5
 xra4  a3   tap  vss  sky130_fd_pr__res_high_po w=2.85 l=42.5
 

@@ -885,8 +885,8 @@ def power_down(config, figures, runs):
              f"given in the following table, from {sim_command('wake')} on the {source_of(runs, 'wake')}. Two "
              f"followers, one with its input at mid-supply and one at {grid.EDGE_V:g} V, share the supply and en. "
              f"The supply is up from 10 us with en low, and en rises at 30 us. The final value is the mean over "
-             f"the run's last {wake.FINAL_S * 1e6:g} us, and the bench refuses a follower that then sits more than "
-             f"{wake.FOLLOW_V * 1e3:g} mV off its input or has its reference current outside {band_words()}. The "
+             f"the run's last {modes.FINAL_S * 1e6:g} us, and the bench refuses a follower that then sits more than "
+             f"{modes.FOLLOW_V * 1e3:g} mV off its input or has its reference current outside {band_words()}. The "
              f"greater time is held by {row_words(rows['wake'])}."),
         corner_table(figures, [("Wake time, input at mid-supply", "wake", "wake_mid_us", "us"),
                                (f"Wake time, input at {grid.EDGE_V:g} V", "wake", "wake_low_us", "us"),

@@ -1,15 +1,11 @@
 # ----------------------------------------------------------------------------
 # g2_model.py  Gain-of-two bandwidth of the model against transistors
 # ----------------------------------------------------------------------------
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from meas import g2_bandwidth, model
 from meas.startup import check_band
-from meas.wrdata import MeasureError, column, read_table, report
+from meas.wrdata import MeasureError, column, read_table
 
 MODEL_DECK = model.DECKS / "g2_bandwidth.sp"
 TRANSISTOR_DECK = model.ROOT / "benches" / "g2" / "bandwidth.sp"
@@ -65,15 +61,7 @@ def bench(folder, header, netlist):
 
 
 def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-        if not folder or not header or not netlist:
-            raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        report(bench(Path(folder), header, netlist))
-    except MeasureError as error:
-        print(f"g2_model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    model.command_main(bench, "g2_model")
 
 
 if __name__ == "__main__":

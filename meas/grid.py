@@ -65,3 +65,21 @@ def check_follower_grid(grid, vdd):
     """The grid, if it holds 0.1 V and VDD - 0.1 V and steps by 0.1 V or less between them."""
     top = vdd - EDGE_V
     return _check(grid, vdd, EDGE_V, top, (EDGE_V, top), COARSE_STEP_V, (EDGE_V, top))
+
+
+OUTPUT_TOLERANCE_V = 0.01
+
+
+def check_output_levels(blocks, path):
+    """Refuse blocks whose operating point left out more than 10 mV from the level in cm.
+
+    The gain-of-two benches name each block by the output level they aim at
+    and record where out sat (out_dc), so a false operating point shows here.
+    """
+    for block in blocks:
+        if "cm" not in block or "out_dc" not in block:
+            raise MeasureError(f"{path}: a block lacks cm or out_dc")
+        level, output = float(np.median(block["cm"])), float(np.median(block["out_dc"]))
+        if abs(output - level) > OUTPUT_TOLERANCE_V:
+            raise MeasureError(f"{path}: out sat at {output:.4g} V where the block aims at {level:.4g} V")
+

@@ -13,17 +13,28 @@ DATA = "loopgain.txt"
 LOW_PHASE_LIMIT_DEG = 45
 
 
-def margin(block, path):
-    """(input level, VDD, least phase margin in degrees, least gain margin in dB) of one .ac block."""
+def phase_margin(block, path, reference=True):
+    """(input level, VDD, frequency, loop gain, least phase margin in degrees) of one .ac block.
+
+    reference=False takes a block with no reference current, as the
+    behavioural model writes.
+    """
     frequency = column(block, "frequency", path)
     loop = column(block, "loop.re", path) + 1j * column(block, "loop.im", path)
-    level, vdd, iref = (float(np.median(column(block, name, path))) for name in ("cm", "vdd_v", "iref"))
-    check_band(iref, f"{path} at {level:.4g} V")
+    level, vdd = (float(np.median(column(block, name, path))) for name in ("cm", "vdd_v"))
+    if reference:
+        check_band(float(np.median(column(block, "iref", path))), f"{path} at {level:.4g} V")
     if abs(np.degrees(np.angle(loop[0]))) > LOW_PHASE_LIMIT_DEG:
         raise MeasureError(f"{path}: at {level:.4g} V the loop gain at {frequency[0]:.3g} Hz is not positive")
     crossings = signals.unity_crossings(frequency, loop)
     if abs(loop[0]) < 1 or not crossings:
         raise MeasureError(f"{path}: at {level:.4g} V the loop gain never crosses 1")
+    return level, vdd, frequency, loop, min(180 + phase for _, phase in crossings)
+
+
+def margin(block, path):
+    """(input level, VDD, least phase margin in degrees, least gain margin in dB) of one .ac block."""
+    level, vdd, frequency, loop, phase_margin_deg = phase_margin(block, path)
 
     # gain margin at every pass through -180 degrees
     turns = signals.phase_crossings(frequency, loop)
@@ -32,7 +43,7 @@ def margin(block, path):
         raise MeasureError(f"{path}: at {level:.4g} V the loop phase never reaches -180 degrees "
                            f"(it is {end:.1f} degrees at {frequency[-1]:.3g} Hz)")
     gain_margin = min(-20 * math.log10(size) for _, size in turns)
-    return level, vdd, min(180 + phase for _, phase in crossings), gain_margin
+    return level, vdd, phase_margin_deg, gain_margin
 
 
 def measure(folder):

@@ -296,26 +296,12 @@ def phase_margins(path, reference=True):
     reference=False takes a table with no reference current, as the
     behavioural model writes.
     """
-    levels, supplies, margins = [], [], []
-    for block in read_blocks(path):
-        frequency = column(block, "frequency", path)
-        loop = column(block, "loop.re", path) + 1j * column(block, "loop.im", path)
-        level, vdd = (float(np.median(column(block, name, path))) for name in ("cm", "vdd_v"))
-        if reference:
-            check_band(float(np.median(column(block, "iref", path))), f"{path} at {level:.4g} V")
-        if abs(math.degrees(np.angle(loop[0]))) > loopgain.LOW_PHASE_LIMIT_DEG:
-            raise MeasureError(f"{path}: at {level:.4g} V the loop gain at {frequency[0]:.3g} Hz is not positive")
-        crossings = signals.unity_crossings(frequency, loop)
-        if abs(loop[0]) < 1 or not crossings:
-            raise MeasureError(f"{path}: at {level:.4g} V the loop gain never crosses 1")
-        levels.append(level)
-        supplies.append(vdd)
-        margins.append(min(180 + phase for _, phase in crossings))
-    levels, supplies = np.array(levels), np.array(supplies)
+    rows = [loopgain.phase_margin(block, path, reference) for block in read_blocks(path)]
+    levels, supplies, margins = (np.array([row[index] for row in rows]) for index in (0, 1, 4))
     if np.ptp(supplies) > grid.TOLERANCE_V:
         raise MeasureError(f"{path}: the blocks disagree on VDD")
     grid.check_follower_grid(levels, supplies[0])
-    return levels, supplies[0], np.array(margins)
+    return levels, supplies[0], margins
 
 
 # ----------------------------------------------------------------------------
@@ -460,16 +446,25 @@ def bench(folder, header, netlist):
     }
 
 
-def main():
+def command_main(bench, name):
+    """Run a command bench, bench(folder, header, netlist) -> figures, in signoff's environment.
+
+    A missing variable or a failed measurement prints why and exits 1, so no
+    figure is printed.
+    """
     try:
-        folder = Path(os.environ.get("SIGNOFF_DIR") or "")
+        folder = os.environ.get("SIGNOFF_DIR")
         header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-        if not os.environ.get("SIGNOFF_DIR") or not header or not netlist:
+        if not folder or not header or not netlist:
             raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        report(bench(folder, header, netlist))
+        report(bench(Path(folder), header, netlist))
     except MeasureError as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
+        print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def main():
+    command_main(bench, "model")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from meas import signals
+from meas import grid, signals
 from meas.startup import check_band
 from meas.wrdata import MeasureError, column, main, read_blocks
 
@@ -17,9 +17,12 @@ def load_margin(block, path):
     """(load in pF, least phase margin in degrees, unity-gain frequency there) of one .ac block."""
     frequency = column(block, "frequency", path)
     loop = column(block, "loop.re", path) + 1j * column(block, "loop.im", path)
-    load, iref = (float(np.median(column(block, name, path))) for name in ("cload_f", "iref"))
+    load, iref, output, vdd = (float(np.median(column(block, name, path)))
+                               for name in ("cload_f", "iref", "out_dc", "vdd_v"))
     where = f"{path} at {load * 1e12:.4g} pF"
     check_band(iref, where)
+    if abs(output - vdd / 2) > grid.OUTPUT_TOLERANCE_V:
+        raise MeasureError(f"{where}: out sat at {output:.4g} V, not at mid-supply")
     if abs(loop[0]) < 1 or abs(np.degrees(np.angle(loop[0]))) > 45:
         raise MeasureError(f"{where}: the loop gain at {frequency[0]:.3g} Hz is not large and positive")
     crossings = signals.unity_crossings(frequency, loop)

@@ -2,14 +2,11 @@
 # thd.py  Follower THD of the model, by FFT
 # ----------------------------------------------------------------------------
 import math
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
 from meas import model
-from meas.wrdata import MeasureError, column, read_table, report
+from meas.wrdata import MeasureError, column, read_table
 
 DATA = "thd.txt"
 SPECTRUM = "thd_spectrum.csv"
@@ -85,15 +82,7 @@ def bench(folder, header, netlist):
 
 
 def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-        if not folder or not header or not netlist:
-            raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        report(bench(Path(folder), header, netlist))
-    except MeasureError as error:
-        print(f"thd bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    model.command_main(bench, "thd")
 
 
 if __name__ == "__main__":

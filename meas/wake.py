@@ -11,7 +11,7 @@ of their final output with the reference back in its band.
 import numpy as np
 
 from meas import signals
-from meas.modes import FINAL_S, FOLLOW_V, TOLERANCE_V, final_state
+from meas.modes import TOLERANCE_V, final_state
 from meas.wrdata import MeasureError, column, main, read_table
 
 CASES = ("mid", "low")

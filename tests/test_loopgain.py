@@ -154,3 +154,27 @@ def test_good_table_prints_every_figure(tmp_path, run_post):
     generate.loopgain(tmp_path / loopgain.DATA, VDD, lambda level: POLES)
     code, found, out, _ = run_post(loopgain, tmp_path)
     assert code == 0 and set(found) == {"pm_min_deg", "cm_pm_min_v", "gain_margin_min_db", "cm_gain_margin_min_v"}
+
+
+# ----------------------------------------------------------------------------
+# Gain-of-two version
+# ----------------------------------------------------------------------------
+def test_gain_of_two_margins_with_out_at_its_levels(tmp_path):
+    from meas import g2_loopgain
+
+    generate.loopgain(tmp_path / loopgain.DATA, VDD, lambda level: POLES, out_of=lambda level: level + 3e-3)
+    assert g2_loopgain.measure(tmp_path)["pm_min_deg"] == pytest.approx(generate.margins(90.0, POLES)[1], abs=0.2)
+
+
+@pytest.mark.parametrize("out_of, words", [
+    (lambda level: level + 0.02, "out sat at"),
+    (lambda level: 0.0, "out sat at"),
+    (None, "lacks cm or out_dc"),
+])
+def test_gain_of_two_refuses_out_off_its_level(tmp_path, out_of, words):
+    from meas import g2_loopgain
+
+    generate.loopgain(tmp_path / loopgain.DATA, VDD, lambda level: POLES, out_of=out_of)
+    with pytest.raises(MeasureError, match=words):
+        g2_loopgain.measure(tmp_path)
+

@@ -8,6 +8,7 @@ import pytest
 
 from cases import generate
 from meas import noise
+from meas.wrdata import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.62
@@ -198,11 +199,36 @@ def test_two_levels_with_one_spectrum_fail(tmp_path, run_post):
     assert_fails(run_post, tmp_path, "hold the same spectrum")
 
 
+def write_output_levels(folder, referred, out_of):
+    blocks = [generate.noise_block(level, referred[level], SOURCES, VDD, out=out_of(level)) for level in BENCH_ORDER]
+    generate.write(folder / noise.DATA, blocks)
+
+
 def test_gain_of_two_names_the_output_level(tmp_path):
     from meas import g2_noise
 
-    write_levels(tmp_path, {LOW: corner(40e-9), MID: corner(60e-9), HIGH: corner(50e-9)})
+    write_output_levels(tmp_path, {LOW: corner(40e-9), MID: corner(60e-9), HIGH: corner(50e-9)}, lambda level: level + 2e-3)
     found = g2_noise.measure(tmp_path)
     assert found["en_10k_nv"] == pytest.approx(60 * np.sqrt(3), rel=1e-6)
     assert found["out_en_10k_worst_v"] == pytest.approx(MID)
     assert not any(name.startswith("cm_") for name in found)
+
+
+@pytest.mark.parametrize("out_of, words", [
+    (lambda level: level - 0.02, "out sat at"),
+    (lambda level: VDD / 2, "out sat at"),
+])
+def test_gain_of_two_refuses_out_off_its_level(tmp_path, out_of, words):
+    from meas import g2_noise
+
+    write_output_levels(tmp_path, {LOW: corner(40e-9), MID: corner(60e-9), HIGH: corner(50e-9)}, out_of)
+    with pytest.raises(MeasureError, match=words):
+        g2_noise.measure(tmp_path)
+
+
+def test_gain_of_two_refuses_a_run_without_out(tmp_path):
+    from meas import g2_noise
+
+    write_levels(tmp_path, {LOW: corner(40e-9), MID: corner(60e-9), HIGH: corner(50e-9)})
+    with pytest.raises(MeasureError, match="lacks cm or out_dc"):
+        g2_noise.measure(tmp_path)

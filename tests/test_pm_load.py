@@ -9,13 +9,14 @@ from meas import pm_load
 from meas.wrdata import MeasureError
 
 
-def write(folder, second_of, loads=pm_load.LOADS_PF, iref=2e-6):
+def write(folder, second_of, loads=pm_load.LOADS_PF, iref=2e-6, out=0.9):
     """One loop block a load; the second pole at second_of(load in pF)."""
     frequency = generate.frequencies()
     blocks = []
     for load in loads:
         loop = generate.many_pole(frequency, 90.0, (95.0, second_of(load), 60e6))
         blocks.append([("frequency", frequency), ("loop", loop), ("cload_f", np.full(frequency.size, load * 1e-12)),
+                       ("out_dc", np.full(frequency.size, out)),
                        ("iref", np.full(frequency.size, iref)), ("vdd_v", np.full(frequency.size, 1.8))])
     generate.write(folder / pm_load.DATA, blocks)
 
@@ -43,6 +44,8 @@ def test_margin_each_load_and_least_either_end(tmp_path, second_of, worst):
     ({"loads": (10, 22, 47, 100, 220, 470)}, "not 10"),
     ({"loads": (10, 22, 47, 100, 220, 1000, 470)}, "not 10"),
     ({"iref": 0.1e-6}, "outside"),
+    ({"out": 0.88}, "not at mid-supply"),
+    ({"out": 0.1}, "not at mid-supply"),
 ])
 def test_refused(tmp_path, change, reason):
     write(tmp_path, falling, **change)

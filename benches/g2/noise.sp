@@ -59,11 +59,14 @@ while index < length(grid)
   op
   let value = @m.xdut.xbuf.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
   set iref_op = $&value
+  let value = v(out)
+  set out_op = $&value
   reset
   noise v(out) vin dec 10 10 10meg 1
   setplot previous
   * cm holds the output level, as meas/g2_noise.py reads it
   let cm = 0*real(frequency) + $level
+  let out_dc = 0*real(frequency) + $out_op
   let iref = 0*real(frequency) + $iref_op
   let vdd_v = 0*real(frequency) + supply
   wrdata noise.txt all

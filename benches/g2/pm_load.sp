@@ -63,6 +63,8 @@ while index < length(loads)
   op
   let value = @m.xbuf.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
   set iref_op = $&value
+  let value = v(out)
+  set out_op = $&value
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0
   ac dec 20 1 1g
@@ -76,9 +78,10 @@ while index < length(loads)
   let tv = {$voltage_run}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let cload_f = 0*real(frequency) + $load
+  let out_dc = 0*real(frequency) + $out_op
   let iref = 0*real(frequency) + $iref_op
   let vdd_v = 0*real(frequency) + supply
-  wrdata pm_load.txt loop cload_f iref vdd_v
+  wrdata pm_load.txt loop cload_f out_dc iref vdd_v
   set appendwrite
   let index = index + 1
 end

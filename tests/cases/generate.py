@@ -94,8 +94,11 @@ def openloop(path, vdd, ugf_of, gain_of, levels=None, out_of=None, sign=1, iref=
     write(path, blocks)
 
 
-def loopgain(path, vdd, poles_of, gain_db=90.0, levels=None, sign=1, factor=None, iref=2e-6):
-    """loopgain.txt with the loop's real poles given as a function of the input level, times factor(f) if given."""
+def loopgain(path, vdd, poles_of, gain_db=90.0, levels=None, sign=1, factor=None, iref=2e-6, out_of=None):
+    """loopgain.txt with the loop's real poles given as a function of the input level, times factor(f) if given.
+
+    out_of(level) adds the out_dc column that the gain-of-two bench writes.
+    """
     levels = grid.follower_grid(vdd) if levels is None else levels
     frequency = frequencies()
     blocks = []
@@ -104,6 +107,8 @@ def loopgain(path, vdd, poles_of, gain_db=90.0, levels=None, sign=1, factor=None
         loop = sign * many_pole(frequency, gain_db, poles_of(level)) * (1 if factor is None else factor(frequency))
         blocks.append({"frequency": frequency, "loop": loop,
                        "cm": level * size, "iref": iref * size, "vdd_v": vdd * size})
+        if out_of is not None:
+            blocks[-1]["out_dc"] = out_of(level) * size
     write(path, blocks)
 
 
@@ -297,7 +302,7 @@ def follow(path, vdd, delay, shift, start=30e-6, period=1e-3, stop=1040e-6, step
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
-def noise_block(level, referred, sources, vdd=1.8, gain=1.0, frequency=None, iref=2e-6):
+def noise_block(level, referred, sources, vdd=1.8, gain=1.0, frequency=None, iref=2e-6, out=None):
     """One input level's block of noise.txt as `wrdata all` writes it: the scale, then every vector sorted by name.
 
     referred and each part's density are numbers or functions of frequency. As in ngspice, a MOSFET (m.) is named
@@ -310,6 +315,8 @@ def noise_block(level, referred, sources, vdd=1.8, gain=1.0, frequency=None, ire
 
     vectors = {"frequency": frequency, "inoise_spectrum": spread(referred), "onoise_spectrum": spread(referred) * gain,
                "cm": spread(level), "iref": spread(iref), "vdd_v": spread(vdd)}
+    if out is not None:
+        vectors["out_dc"] = spread(out)
     for device, parts in sources.items():
         joint = "." if device.startswith("m.") else "_"
         vectors[f"onoise{joint}{device}"] = np.sqrt(sum(spread(value) ** 2 for value in parts.values()))
