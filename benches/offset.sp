@@ -1,6 +1,6 @@
-drago-rail follower offset at three input levels
+drago-rail follower offset at five input levels
 * ----------------------------------------------------------------------------
-* offset.sp  Follower offset at 0.1 V, mid-supply and VDD - 0.1 V
+* offset.sp  Follower offset from 0.1 V to VDD - 0.1 V
 * ----------------------------------------------------------------------------
 .include ../cells/drago_rail.spice
 
@@ -13,8 +13,10 @@ vmid  mid  0    pwl(0 0 10u {vdd/2})
 cload out  mid  10p
 rload out  mid  10k
 
-* Input held 10 us or more at each level
-vin   src  0    pwl(0 0.1 30u 0.1 30.01u {vdd/2} 40u {vdd/2} 40.01u {vdd-0.1})
+* Input held 10 us or more at each level: 0.1 V, mid-supply - 0.2 V,
+* mid-supply, mid-supply + 0.2 V and VDD - 0.1 V
+vin   src  0    pwl(0 0.1 30u 0.1 30.01u {vdd/2-0.2} 40u {vdd/2-0.2} 40.01u {vdd/2}
++               50u {vdd/2} 50.01u {vdd/2+0.2} 60u {vdd/2+0.2} 60.01u {vdd-0.1})
 rinp  src  inp  1k
 vfb   out  inn  0
 
@@ -29,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 * A failed operating point must stop the run, not fall back to a transient
 optran 1 1 1 0 10u 0
-tran 100n 50u
+tran 100n 70u
 wrdata offset.txt src out vdd
 .endc
 .end

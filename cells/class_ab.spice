@@ -28,15 +28,15 @@ xmabp gn   vabp gp  gp  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5   as=5.8    ad
 xmabn gp   vabn gn  vss sky130_fd_pr__nfet_01v8_lvt w=5   l=1   as=1.45  ad=1.45  ps=10.58  pd=10.58  $ 2.5 x replica
 
 * output devices
-xmp   out  gp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40  l=1   as=11.6  ad=11.6  ps=80.58  pd=80.58  $ 44.5 uA idle at tt, mid-supply, lvt for the stack at 1.62 V
-xmn   out  gn   vss vss sky130_fd_pr__nfet_01v8_lvt w=20  l=1   as=5.8   ad=5.8   ps=40.58  pd=40.58  $ 44.5 uA idle at tt, mid-supply, takes the load to 16 mV of vss
+xmp   out  gp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34  l=1   as=9.86  ad=9.86  ps=68.58  pd=68.58  $ 45.5 uA idle at tt, mid-supply (29.6 uA at CM 0.1 V), lvt for the stack at 1.62 V
+xmn   out  gn   vss vss sky130_fd_pr__nfet_01v8_lvt w=17  l=1   as=4.93  ad=4.93  ps=34.58  pd=34.58  $ 45.5 uA idle at tt, mid-supply (29.6 uA at CM 0.1 V), takes the load to 19 mV of vss at 1.62 V
 
 * Miller compensation, one branch to each gate
 * Each Cc is two 28 x 28 um units, inside the kit generator's 30 um limit.
-xrzp  out  rzp  vss     sky130_fd_pr__res_high_po w=1.41 l=23                                       $ nulling resistor to gp, 5.6 kohm
+xrzp  out  rzp  vss     sky130_fd_pr__res_high_po w=1.41 l=33                                       $ nulling resistor to gp, 7.9 kohm at tt, least phase margin 74 deg at ff_hot
 xccp1 gp   rzp          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ 1.6 pF unit, top plate at the gate
 xccp2 gp   rzp          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ 3.2 pF in all keeps the UGF near 3 MHz at the 12 uA tail
-xrzn  out  rzn  vss     sky130_fd_pr__res_high_po w=1.41 l=23                                       $ nulling resistor to gn, 5.6 kohm
+xrzn  out  rzn  vss     sky130_fd_pr__res_high_po w=1.41 l=33                                       $ nulling resistor to gn, 7.9 kohm at tt
 xccn1 gn   rzn          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ 1.6 pF unit, top plate at the gate
 xccn2 gn   rzn          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ 3.2 pF in all keeps the UGF near 3 MHz at the 12 uA tail
 

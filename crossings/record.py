@@ -20,7 +20,9 @@ sys.path.insert(0, str(ROOT))
 from meas.rst import listing, table, wrap  # noqa: E402
 
 CONFIG = "crossings/crossings.toml"
+SCHEMATIC_CONFIG = "crossings/crossings_schematic.toml"
 BUFFER_CONFIG = "signoff/drago_rail.toml"
+SCHEMATIC_BUFFER_CONFIG = "signoff/drago_rail_schematic.toml"
 RECORD = ROOT / "doc" / "crossings.rst"
 SAVED = ROOT / "build" / "crossings"
 
@@ -28,6 +30,11 @@ BUFFER_BENCHES = ["openloop", "loopgain", "step", "swing", "follow", "startup", 
                   "pd_current", "out_leakage", "wake", "modes"]
 DRAWN = "input_stage"
 VIEWS = {"schematic": "Schematic", "extracted": "Extracted input stage"}
+
+# benches run on the schematic views in both parts, with the reason
+SCHEMATIC_ONLY = {
+    "transition": "it reads device currents by name, and extraction renumbers the devices",
+}
 
 HEAD = re.compile(r"(?P<bench>\S+) (?P<crossing>[^\s:]+)(?P<conditions>(?: \w+=\S+)*): (?P<summary>.+)")
 ROW = re.compile(r"row [\w.+-]+, (?P<status>met|missed|measured|not measured)(?: on the schematic)?: .+")
@@ -138,10 +145,11 @@ def check_view(view, runs):
             raise ViewError(f"{where}: no netlist of the run was found, so its view cannot be checked")
         if strange := sorted(set(run.schematic) - set(run.used)):
             raise ViewError(f"{where}: sim printed the schematic of {', '.join(strange)}, which the run did not use")
-        if view == "schematic" and layouts(run):
+        schematic = view == "schematic" or run.bench in SCHEMATIC_ONLY
+        if schematic and layouts(run):
             raise ViewError(f"{where}: ran on the layout of {', '.join(layouts(run))}, "
                             f"so it cannot be recorded as the schematic")
-        if view == "extracted" and DRAWN in run.schematic:
+        if not schematic and DRAWN in run.schematic:
             raise ViewError(f"{where}: ran on the schematic of {DRAWN}, "
                             f"so it cannot be recorded as the extracted input stage")
     if view == "extracted" and not any(DRAWN in layouts(run) for run in simulated):
@@ -151,21 +159,32 @@ def check_view(view, runs):
 # ----------------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------------
+def bench_names(config):
+    return [bench["name"] for bench in tomllib.loads((ROOT / config).read_text()).get("bench", [])]
+
+
 def benches():
-    names = [bench["name"] for bench in tomllib.loads((ROOT / BUFFER_CONFIG).read_text()).get("bench", [])]
+    names = bench_names(BUFFER_CONFIG)
     if missing := [name for name in BUFFER_BENCHES if name not in names]:
         raise SystemExit(f"{BUFFER_CONFIG} has no bench {', '.join(missing)}")
-    return BUFFER_BENCHES + [name for name in names if name.endswith("_block")]
+    if missing := [name for name in SCHEMATIC_ONLY if name not in bench_names(SCHEMATIC_BUFFER_CONFIG)]:
+        raise SystemExit(f"{SCHEMATIC_BUFFER_CONFIG} has no bench {', '.join(missing)}")
+    return BUFFER_BENCHES + [name for name in names if name.endswith("_block")] + list(SCHEMATIC_ONLY)
 
 
-def configuration():
-    return tomllib.loads((ROOT / CONFIG).read_text())
+def configuration(config=CONFIG):
+    return tomllib.loads((ROOT / config).read_text())
+
+
+def config_of(bench):
+    return SCHEMATIC_CONFIG if bench in SCHEMATIC_ONLY else CONFIG
 
 
 def sim_command(bench, crossing, view):
     """The signoff sim command of one run. The schematic view asks for the schematics, because the drawn
     stage would otherwise be simulated from its extraction wherever its layout exists."""
-    return ["signoff", "sim", CONFIG, bench, "--corner", crossing] + (["--schematic"] if view == "schematic" else [])
+    schematic = view == "schematic" or bench in SCHEMATIC_ONLY
+    return ["signoff", "sim", config_of(bench), bench, "--corner", crossing] + (["--schematic"] if schematic else [])
 
 
 def run_bench(bench, crossings, view, name):
@@ -237,11 +256,23 @@ those of the sign-off. They are listed in the following table.
 
 {table(["Crossing", "Process", "Temp (C)", "VDD (V)", "Resistors and capacitors"], rows)}
 
+{wrap(f"{named(list(SCHEMATIC_ONLY), 'runs', 'run').capitalize()} on the schematic views in both parts of "
+      f"this record, from {SCHEMATIC_CONFIG}. That file includes {SCHEMATIC_BUFFER_CONFIG} and holds the same "
+      f"corners. The reason is given in {'the section of each' if len(SCHEMATIC_ONLY) > 1 else 'its section'}.")}
+
 """
+
+
+def named(benches, one="", many=""):
+    """'the a bench runs' or 'the a and b benches run'."""
+    return f"the {listing(benches)} " + (f"benches {many}" if len(benches) > 1 else f"bench {one}").rstrip()
 
 
 def bench_section(number, bench, runs, view="extracted"):
     lines = [f"{number} {bench}", "-" * len(f"{number} {bench}"), ""]
+    if bench in SCHEMATIC_ONLY:
+        lines += [wrap(f"The {bench} bench is run on the schematic views in both parts of this record, not on "
+                       f"the extracted input stage, because {SCHEMATIC_ONLY[bench]}."), ""]
 
     # cells as sim reported them
     simulated = [run for run in runs if run.schematic is not None]
@@ -293,6 +324,9 @@ def part(view, results, state, workers, minutes):
     intro = (f"The {count} runs of this part were made on commit {state}. They took {minutes:.1f} minutes "
              f"on {workers} workers. Note that signoff sim judges each row at the crossing that it is given, "
              f"including a row that the specification sets at the typical corner alone.")
+    if view != "schematic" and (alone := [bench for bench in results if bench in SCHEMATIC_ONLY]):
+        intro += (f" Every run of {named(alone)} used the schematic views, for the reason given in "
+                  f"{'their sections' if len(alone) > 1 else 'its section'}.")
     sections = [bench_section(f"{number}.{index}", bench, runs, view)
                 for index, (bench, runs) in enumerate(results.items(), 1)]
     return (f".. begin part {view}\n\n{title}\n{'=' * len(title)}\n\n{wrap(intro)}\n\n"
@@ -329,8 +363,10 @@ def main(argv=None):
     if args.workers < 1:
         parser.error("-j takes 1 or more")
 
-    settings = configuration()
-    corners = settings.get("corner", [])
+    settings = {config: configuration(config) for config in (CONFIG, SCHEMATIC_CONFIG)}
+    corners = settings[CONFIG].get("corner", [])
+    if settings[SCHEMATIC_CONFIG].get("corner", []) != corners:
+        raise SystemExit(f"{SCHEMATIC_CONFIG} does not hold exactly the corners of {CONFIG}")
     crossings = [corner["name"] for corner in corners]
     names = benches()
     old = RECORD.read_text() if RECORD.exists() else None
@@ -346,7 +382,8 @@ def main(argv=None):
     # locks one folder for all runs of a bench.
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        futures = {bench: pool.submit(run_bench, bench, crossings, args.view, settings["name"]) for bench in names}
+        futures = {bench: pool.submit(run_bench, bench, crossings, args.view, settings[config_of(bench)]["name"])
+                   for bench in names}
     results, broken = {}, []
     for bench, future in futures.items():
         try:

@@ -13,11 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import numpy as np  # noqa: E402
+
 import plots  # noqa: E402
 from meas.datasheet import (CONFIG, CORNERS, DRAWN, FIGURES, FOLDER, G2_CONFIG, G2_DRAWN, G2_MODEL,  # noqa: E402
-                            MODEL_BENCHES, OFFSET_SAMPLES, RUNS, SCHEMATIC_CONFIG, STATE, config_benches, need,
-                            read_csv, read_figures, read_runs, read_state, run_folder)
-from meas import g2_iq, grid, modes, op, out_leakage, pd_current, pm_load, rst, wake  # noqa: E402
+                            MODEL_BENCHES, OFFSET_SAMPLES, RUNS, SCHEMATIC_CONFIG, STATE, TRANSITION, config_benches,
+                            need, read_csv, read_figures, read_runs, read_state, run_folder)
+from meas import g2_iq, grid, modes, offset, op, out_leakage, pd_current, pm_load, rst, transition, wake  # noqa: E402
 from meas.startup import BAND, DESIGN_A  # noqa: E402
 from meas.rst import listing, wrap  # noqa: E402
 from meas.wrdata import MeasureError  # noqa: E402
@@ -66,6 +68,10 @@ PREFIXES = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: "", 3: "k", 6: "M"
 AGAINST = {"model.ugf_error_pct", "model.pm_error_deg"}
 CM_KNOTS = ["gm", "share", "itailn", "vos"]
 OUTPUT_KNOTS = ["abp", "abn", "gmp", "gmn", "go"]
+SAMPLE_WHERE = re.compile(r".*\bsample (\d+)")
+STEP = "midband_step_mv"
+CLEARANCE_TOLERANCE_V = 1e-4
+STEP_TOLERANCE_MV = 1e-3
 
 EXTRACTED = "extracted input stage"
 G2_EXTRACTED = "extracted input stage and divider"
@@ -455,9 +461,10 @@ def description(limits, config, state, runs):
              "to moderate inversion, at a gm/Id of about 20, where gm follows the drain current. The summed gm is "
              "held constant by steering one tail current between the pairs. A PMOS switch at the p pair's common "
              "source takes over the tail as the common mode rises, and a 1:1 NMOS mirror hands that current to the "
-             "n pair. A folded-cascode circuit sums the drain currents of both pairs, and a class-AB output stage "
-             "with a floating current source drives out from rail to rail. Miller compensation uses cap_mim_m3_1 "
-             "capacitors with res_high_po nulling resistors."),
+             "n pair. The handover is placed below mid-supply, where the ECG signal idles, and section 5.8 gives "
+             "its edges. A folded-cascode circuit sums the drain currents of both pairs, and a class-AB output "
+             "stage with a floating current source drives out from rail to rail. Miller compensation uses "
+             "cap_mim_m3_1 capacitors with res_high_po nulling resistors."),
         wrap("Driving en low powers the buffer down. The reference is then held at zero current and out is left at "
              "high impedance, as section 6 describes."),
         wrap("A gain-of-two version, drago_rail_g2, adds a resistive divider in the feedback path. It is described "
@@ -578,21 +585,68 @@ def single(values, row):
     return next(iter(found.items()))
 
 
+def per_sample(row):
+    """Whether the sign-off judges each mismatch sample of a row on its own, with no statistic over them."""
+    return bool(row.get("samples")) and not row.get("statistic")
+
+
+def worst(row, values):
+    """The worst of a row's values against its limit: the greatest for a max row, the least for a min row."""
+    if ("max" in row) == ("min" in row):
+        raise MeasureError(f"row {row['name']} has {'both a min and a max' if 'max' in row else 'no limit'}, "
+                           f"so no one worst figure")
+    return max(values) if "max" in row else min(values)
+
+
+def sample_values(row, corner, figures):
+    """The values of a per-sample row at one corner, which must hold every sample from 1 to the row's count once."""
+    numbers = []
+    for where, _ in figures:
+        found = SAMPLE_WHERE.fullmatch(where.strip())
+        if not found:
+            raise MeasureError(f"row {row['name']} is judged on each sample, but its figure at {where!r} names none")
+        numbers.append(int(found[1]))
+    if sorted(numbers) != list(range(1, row["samples"] + 1)):
+        raise MeasureError(f"row {row['name']} has {len(numbers)} figures at {corner}, not samples 1 to "
+                           f"{row['samples']} once each")
+    return [value for _, value in figures]
+
+
 def locked(values, row, corners=CORNERS):
-    """{corner: value} of a row at the locked corners, or those given, in the sign-off's values.csv."""
+    """{corner: value} of a row at the locked corners, or those given, in the sign-off's values.csv.
+
+    A row judged on each mismatch sample has a line a sample, and its figure
+    at a corner is the worst sample there, as the sign-off reports it.
+    """
     if row["name"] not in values:
         raise MeasureError(f"the sign-off has no figure for row {row['name']}")
     found = {}
     for where, value in values[row["name"]]:
         corner = corner_of(where)
         if corner in corners:
-            if corner in found:
-                raise MeasureError(f"row {row['name']} has two figures at {corner}")
-            found[corner] = value
+            found.setdefault(corner, []).append((where, value))
     wanted = row.get("corners", list(corners))
     if sorted(found) != sorted(wanted):
         raise MeasureError(f"row {row['name']} has figures at {', '.join(found) or 'no corner'}, not at {', '.join(wanted)}")
-    return found
+    if per_sample(row):
+        return {corner: worst(row, sample_values(row, corner, figures)) for corner, figures in found.items()}
+    if twice := [corner for corner, figures in found.items() if len(figures) > 1]:
+        raise MeasureError(f"row {row['name']} has {len(found[twice[0]])} figures at {twice[0]}, not one")
+    return {corner: figures[0][1] for corner, figures in found.items()}
+
+
+def sample_words(row, corners=CORNERS, suffix=""):
+    """The sentence that says how the sign-off takes a mismatch row's figure, or None for a row without samples."""
+    if not row.get("samples"):
+        return None
+    where = f"{row['samples']} mismatch samples at {listing(row.get('corners', list(corners)))}"
+    statistic = row.get("statistic")
+    if statistic == "mean":
+        return f"The {row['name']} row is the mean of a 0/1 figure over {where}{suffix}."
+    if statistic:
+        return f"The {row['name']} row is the {statistic} of its figure over {where}{suffix}."
+    return (f"The {row['name']} row judges each of its {where} on its own, and its figure is the worst sample, "
+            f"the {'greatest' if 'max' in row else 'least'}{suffix}.")
 
 
 def spread(found):
@@ -646,8 +700,7 @@ def signoff_rows(limits, config, values, verdict, pending, crossings):
             notes.append(f"The {row['name']} row runs at {at_words(row)} at every corner, as the specification "
                          f"sets it.")
         if row.get("samples"):
-            notes.append(f"The {row['name']} row is the mean of a 0/1 figure over {row['samples']} mismatch samples "
-                         f"at {', '.join(row.get('corners', CORNERS))}.")
+            notes.append(sample_words(row))
         if row["name"] in own and len(row.get("corners", CORNERS)) == 1:
             notes.append(f"The project holds {row['name']} at {row['corners'][0]} alone"
                          + (f", because {row['reason']}" if row.get("reason") else "") + ".")
@@ -682,33 +735,38 @@ def signoff_rows(limits, config, values, verdict, pending, crossings):
 
 def crossing_gaps(rows):
     """Sentences that say why the crossings record holds no figure for rows."""
-    causes = {}
+    kinds = {}
     for row in rows:
         bench = row["figure"].split(".")[0]
-        if row.get("samples"):
-            cause = f"the {bench} bench is a mismatch run"
-        elif bench in MODEL_BENCHES:
+        kind = "mismatch" if row.get("samples") else "model" if bench in MODEL_BENCHES else None
+        kinds.setdefault(kind, []).append(row)
+    others = kinds.pop(None, [])
+    if others:
+        kinds[None] = others
+    causes = {}
+    for kind, found in kinds.items():
+        benches = list(dict.fromkeys(row["figure"].split(".")[0] for row in found))
+        if kind == "mismatch":
+            cause = (f"the {listing(benches)} benches are mismatch runs" if len(benches) > 1 else
+                     f"the {benches[0]} bench is a mismatch run")
+        elif kind == "model":
             cause = "the model benches are not run at the crossings"
         else:
-            cause = None
-        causes.setdefault(cause, []).append(row)
-    others = causes.pop(None, [])
-    if others:
-        benches = list(dict.fromkeys(row["figure"].split(".")[0] for row in others))
-        causes[f"the record has no run of the {listing(benches)} bench" + "es" * (len(benches) > 1)] = others
+            cause = f"the record has no run of the {listing(benches)} bench" + "es" * (len(benches) > 1)
+        causes[cause] = found
     return [("The crossings record holds no figure for " if index == 0 else "It holds none for ")
             + f"{listing([row['name'] for row in found])}, because {cause}."
             for index, (cause, found) in enumerate(causes.items())]
 
 
-def corner_table(figures, rows):
-    """Rows of (label, bench, name, unit) against the locked corners."""
-    return table(["Parameter", *CORNERS, "Unit"],
-                 [[label, *(number(need(figures, bench, corner, name)) for corner in CORNERS), unit]
+def corner_table(figures, rows, corners=CORNERS):
+    """Rows of (label, bench, name, unit) against the locked corners, or those given."""
+    return table(["Parameter", *corners, "Unit"],
+                 [[label, *(number(need(figures, bench, corner, name)) for corner in corners), unit]
                   for label, bench, name, unit in rows])
 
 
-def more_figures(limits, figures, runs, crossings, crossing_config, bbox, stage):
+def more_figures(limits, figures, runs, crossings, crossing_config, bbox, stage, steering_part):
     _, tables = crossings
     levels = (("low", "CM 0.1 V"), ("mid", "CM VDD/2"), ("high", "CM VDD - 0.1 V"))
     rejection = []
@@ -802,7 +860,9 @@ def more_figures(limits, figures, runs, crossings, crossing_config, bbox, stage)
              f"{source_of(runs, 'offset', ['ss_cold'])}. Its histogram is in section 10."),
         table(["Parameter", "Least (mV)", "Greatest (mV)", "Sigma (mV)"], offsets),
 
-        heading("5.8 Area", "-"),
+        steering_part,
+
+        heading("5.9 Area", "-"),
         wrap(f"The drawn input stage has an area of {number(area)} um2, as ``signoff run "
              f"signoff/input_stage.toml`` reports it (that sign-off ended in {stage_verdict}). Its bounding box, "
              f"as ``make layout`` printed it from layout/input_stage.tcl, is {number(width)} um by "
@@ -828,7 +888,7 @@ def operating_point(figures, runs):
     verdict = ("The plain .op thus finds the true state with no hints at every level and corner, on both views."
                if not false else f"The plain .op does not find the true state everywhere, with {listing(false)}.")
     return "\n\n".join([
-        heading("5.9 Plain operating point", "-"),
+        heading("5.10 Plain operating point", "-"),
         wrap(f"An integrator's first simulation of the buffer is a plain .op, with no nodeset and no transient "
              f"fallback. The op bench solves exactly that, for a follower and for the open loop held at "
              f"mid-supply by a bench-only DC servo, at every level of the open-loop grid and at "
@@ -841,6 +901,71 @@ def operating_point(figures, runs):
              f"counts to 0 at every corner, in section 4 on the drawn stage and in {SCHEMATIC_CONFIG} on the "
              f"schematic views."),
         table(["Parameter", "View", *CORNERS], rows),
+    ])
+
+
+def steering(config, schematic_config, figures, runs, steps):
+    key = f"{TRANSITION}_schematic"
+    corners = {corner["name"]: corner["vdd"] for corner in schematic_config.get("corner", [])}
+    clearance_row = spec_row(schematic_config, "midband_clearance", SCHEMATIC_CONFIG)
+    yield_row = spec_row(config, "midband_yield", CONFIG)
+
+    # the clearance must be mid-supply - 0.15 V less the upper edge
+    for corner, vdd in corners.items():
+        low, high, clearance = (need(figures, key, corner, name)
+                                for name in ("transition_low_v", "transition_high_v", "midband_clearance_v"))
+        if not low < high or abs(vdd / 2 - transition.CLEARANCE_V - high - clearance) > CLEARANCE_TOLERANCE_V:
+            raise MeasureError(f"{key} at {corner} gives edges at {low:g} V and {high:g} V and a clearance of "
+                               f"{clearance:g} V, which do not agree at VDD = {vdd:g} V")
+    missed = [corner for corner in corners if not within(clearance_row, need(figures, key, corner,
+                                                                             "midband_clearance_v"))]
+
+    # the per-sample steps must span what the run printed
+    steps = np.asarray(steps, dtype=float)
+    if steps.size != OFFSET_SAMPLES:
+        raise MeasureError(f"{steps.size} mid-band offset steps, not {OFFSET_SAMPLES}")
+    for part, found in (("least", steps.min()), ("greatest", steps.max())):
+        printed = need(figures, "offset", "ss_cold", f"{STEP}.{part}")
+        if abs(found - printed) > STEP_TOLERANCE_MV + 1e-3 * abs(printed):
+            raise MeasureError(f"the {part} of the {OFFSET_SAMPLES} sample logs of {STEP} is {found:g} mV, but the "
+                               f"offset run printed {printed:g} mV")
+    inside = int(np.sum(np.abs(steps) <= offset.STEP_LIMIT_MV))
+    share = f"{100 * transition.LOW_SHARE:g}% and {100 * transition.HIGH_SHARE:g}%"
+    verdict = ("every corner of the table meets it" if not missed else
+               f"the table misses it at {listing(missed)}")
+    return "\n\n".join([
+        heading("5.8 Steering transition", "-"),
+        wrap(f"As the input common mode rises, the tail current is steered from the p pair to the n pair. The "
+             f"edges of that transition are taken where the n pair carries {share} of the tail, from plain "
+             f"operating points of the whole buffer with its own bias at common-mode steps of "
+             f"{transition.STEP_V * 1e3:g} mV from 0 V to VDD, with out held at mid-supply by a bench-only DC "
+             f"servo. The ECG signal idles at mid-supply, so the upper edge is held below mid-supply - "
+             f"{transition.CLEARANCE_V:g} V, and the n pair carries at least {100 * transition.HIGH_SHARE:g}% of "
+             f"the tail from there up. The clearance is mid-supply - {transition.CLEARANCE_V:g} V less the upper "
+             f"edge."),
+        wrap(f"The edges and the clearance at each corner of {SCHEMATIC_CONFIG} are given in the following table, "
+             f"from {sim_command(TRANSITION, config=SCHEMATIC_CONFIG)} on the "
+             f"{source_of(runs, key, list(corners))} of every block, because the bench reads device currents, "
+             f"which need the schematic views. The clearance is held by {row_words(clearance_row)} of "
+             f"{SCHEMATIC_CONFIG}, and {verdict}."),
+        corner_table(figures, [(f"Lower edge, n pair at {100 * transition.LOW_SHARE:g}% of the tail", key,
+                                "transition_low_v", "V"),
+                               (f"Upper edge, n pair at {100 * transition.HIGH_SHARE:g}% of the tail", key,
+                                "transition_high_v", "V"),
+                               (f"Clearance below mid-supply - {transition.CLEARANCE_V:g} V", key,
+                                "midband_clearance_v", "V")], tuple(corners)),
+        wrap(f"The offset bench also holds the input at mid-supply - {offset.MIDBAND_V:g} V and mid-supply + "
+             f"{offset.MIDBAND_V:g} V, and the mid-band offset step ({STEP}) is the offset at the upper level "
+             f"less that at the lower. Its spread over the {OFFSET_SAMPLES} mismatch samples at ss_cold is given "
+             f"in the following table, from the post.log of each sample of "
+             f"``signoff sim {CONFIG} offset --corner ss_cold --samples {OFFSET_SAMPLES}`` on the "
+             f"{source_of(runs, 'offset', ['ss_cold'])}."),
+        table(["Parameter", "Least (mV)", "Greatest (mV)", "Sigma (mV)"],
+              [[f"Offset step, mid-supply - {offset.MIDBAND_V:g} V to + {offset.MIDBAND_V:g} V",
+                number(steps.min()), number(steps.max()), number(np.std(steps, ddof=1))]]),
+        wrap(f"The greatest step in magnitude is {number(np.max(np.abs(steps)))} mV, and {inside} of the "
+             f"{OFFSET_SAMPLES} samples are within the {offset.STEP_LIMIT_MV:g} mV that "
+             f"{row_words(yield_row)} counts in section 4."),
     ])
 
 
@@ -982,8 +1107,7 @@ def g2_rows(config, values, verdict, pending):
         if row.get("at"):
             notes.append(f"The {row['name']} row runs at {at_words(row)} at every corner.")
         if row.get("samples"):
-            notes.append(f"The {row['name']} row is the mean of a 0/1 figure over {row['samples']} mismatch "
-                         f"samples at {', '.join(row.get('corners', corners))}, from the sign-off run alone.")
+            notes.append(sample_words(row, corners, ", from the sign-off run alone"))
         if len(row.get("corners", corners)) == 1 and row.get("reason"):
             notes.append(f"It is held at {row['corners'][0]} alone, because {row['reason']}.")
     if not rows:
@@ -1229,6 +1353,8 @@ def compose(folder=FOLDER, signoff=SIGNOFF, plot_folder=plots.PLOTS, g2_signoff=
     check_fresh([folder / FIGURES, folder / RUNS, Path(signoff) / "spec" / "values.csv"])
     crossings = read_crossings(CROSSINGS)
     _, ports = read_ports(ROOT / "cells" / "drago_rail.spice")
+    schematic_config = read_toml(ROOT / SCHEMATIC_CONFIG)
+    steps = plots.read_offset_samples(plots.out_folder(runs, "offset", "ss_cold"), names=(STEP,))[STEP]
 
     # gain-of-two sign-off and the divider's own
     g2_config = read_toml(ROOT / G2_CONFIG)
@@ -1250,7 +1376,7 @@ def compose(folder=FOLDER, signoff=SIGNOFF, plot_folder=plots.PLOTS, g2_signoff=
         block_diagram(read_diagram(README), config),
         signoff_rows(limits, config, values, verdict, pending, crossings),
         more_figures(limits, figures, runs, crossings, crossing_config, read_bbox(MAGIC_LOG),
-                     read_stage_area(STAGE_SIGNOFF)),
+                     read_stage_area(STAGE_SIGNOFF), steering(config, schematic_config, figures, runs, steps)),
         power_down(config, figures, runs),
         "\n\n".join([g2_design(g2_ports),
                       g2_divider(read_divider(ROOT / DIVIDER_CELL), read_bbox(MAGIC_LOG, "divider"),

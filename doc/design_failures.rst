@@ -407,3 +407,96 @@ The second line also read the gain-of-two bandwidth 7.6% low at tt (1.83
 against 1.98 MHz), because the tap of the divider sees the pairs' input
 capacitance, which the model lacked. With it the bandwidth error is 0.33 to
 0.74% at the four corners.
+
+16. Steering transition at the signal's idle level
+==================================================
+
+The ECG signal idles at mid-supply at the ADC, and the steering transition
+sat there. In the whole buffer with its own bias (plain operating points of
+the open-loop set-up, schematic views, CM in 10 mV steps) the n pair carried
+10% and 90% of the tail at the common modes in the following table, against
+an upper edge that must lie at mid-supply - 0.15 V or lower. Over the 200
+offset samples at ss_cold the offset at VDD - 0.1 V less that at 0.1 V had a
+sigma of 1.86 mV (finding AE), so every signal about mid-supply met the step
+between the two pairs' offsets.
+
+=========  ===================  ==========================
+Corner     10% to 90%, before   Mid-supply - 0.15 V
+=========  ===================  ==========================
+tt         0.779 to 0.973 V     0.75 V
+ss_cold    0.785 to 0.968 V     0.66 V
+ff_hot     0.794 to 1.015 V     0.84 V
+fs_cold    0.803 to 0.996 V     0.66 V
+=========  ===================  ==========================
+
+Cause. xmvs was a strong-inversion nfet_01v8_lvt (W 0.42 um, L 2 um) that
+put vsw near Vgs,n + 0.25 V, 0.85 to 0.88 V, and the split follows vsw. The
+n pair could not have taken the tail much lower, because it needed its Vgs
+at half the tail (0.51 V at ss_cold) plus the Vds at which Mb5 copies Mb4,
+and Mb5 (nfet_01v8, W 8 um, L 2 um, moderate inversion at 11 to 14 uA)
+copied only 0.81 of Mb4 at 0.1 V.
+
+Budget. The corners at 1.62 V and 0 C decide it, because mid-supply is
+lowest there and both Vgs are highest. The kit's fs corner slows the
+nfet_01v8_lvt (its Vgs reads 8 mV over ss at the same current) and speeds the
+pfet_01v8_lvt, so fs_cold is the worst of the two. The budget, worked per
+device with lone-device operating points at the corner, is given in the
+following table.
+
+=====================================================  ===============  ===============
+Term at ss_cold / fs_cold                              Before           After
+=====================================================  ===============  ===============
+n pair Vgs at half the tail (5.4 / 6.4 uA)             0.507 / 0.523 V  0.480 / 0.495 V
+Mb5's copy of Mb4 at 0.1 V of Vds                      0.81 / 0.79      0.95 / 0.94
+vsw                                                    0.854 / 0.873 V  0.464 / 0.479 V
+Split, 10% to 90%, about ln 81 / (gm/Id) at gm/Id 24   0.18 V           0.18 V
+Upper edge (90%)                                       0.968 / 0.996 V  0.591 / 0.616 V
+=====================================================  ===============  ===============
+
+The offset step over mid-supply +- 0.2 V sets the edge's margin. Inside one
+pair's region the step is that pair's CMRR alone, but wherever the p pair
+still carries a share of gm, the step carries that share of the two pairs'
+offset difference (1.9 mV sigma), and 99% of samples within 0.5 mV needs a
+sigma near 0.19 mV, so the p pair's share at mid-supply - 0.2 V must stay
+under about 10%, and under 6% for margin.
+
+Fix. The n pair moved from L 1.5 um to L 3 um at the same W/L (W 56 um),
+where the kit's lvt threshold is about 27 mV lower and gm/Id is unchanged
+(22.9 against 22.6 at ss_cold), so the n-region UGF stays near the p
+region's. xmvs is now the n pair's own device and length (W 42 um, L 3 um)
+at 3/8 of its current density, so vsw tracks the n pair's Vgs over the
+corners and sits about 20 mV under it. Mb4 and Mb5 are nfet_01v8 at L 4 um
+in weak inversion (W 64 and 66 um), and Mb5 is 3% wider, so the n pair
+carries the whole tail from about 0.1 V across Mb5.
+
+Trials. Each was an operating-point scan of the whole buffer for the edges
+and an openloop run for the UGF spread, both on the schematic views, at
+ss_cold and fs_cold. The ones that shaped the fix are given in the
+following table (clearance is mid-supply - 0.15 V less the upper edge).
+
+===============================================  ===============  ================  ===================================
+n pair, xmvs, Mb4/Mb5                            Clearance (V)    UGF spread        Left because
+===============================================  ===============  ================  ===================================
+W/L 4x (112/1.5), xmvs 56/1.5, Mb 32/2           0.053 / 0.027    -                 edge held up by Mb5's copy
+W/L 4x, Mb4 under an lvt device (Vds matched)    0.097 / 0.071    0.37 / 0.45       Mb5 copies 9% over at VDD
+W/L 1.5x (42/1.5), bulk at tn, Mb 32/2 +5%       0.073 / 0.048    0.21 / 0.24       UGF falls at CM = VDD at ff_hot
+W/L 1.5x (42/1.5), bulk at vss, Mb 32/2 +5%      0.065 / 0.040    0.27 / 0.27       spread near its 0.30 budget
+84/3 (W/L 28), xmvs 56/3, Mb 64/4 +3%            0.082 / 0.057    0.18 / 0.24       phase margin 66.6 deg at ff_hot
+56/3 (W/L 18.7), xmvs 42/3, Mb 64/4 +3%          0.069 / 0.044    0.15 / 0.17       kept
+===============================================  ===============  ================  ===================================
+
+Both rows at W/L 1.5x had xmvs 42/1.5. Deep n-well with the n pair's bulk
+at its source lowered the edge by only 6 to 9 mV (about 20 mV of body effect
+at the low end) and took gm at CM = VDD at ff_hot, where the pair's Vds then
+falls under 5 UT (finding C), so it is not used.
+
+Knock-on. With mid-supply now in the n pair's region, the output stage's
+idle current is the higher of its two values (finding AF), and the supply
+current at tt with the input at mid-supply read 125.7 uA against the 120 uA
+budget. Larger top sources (14% more current) gave 122.6 uA at a cost of
+3.3 dB of DC gain at ff_hot, so Mp and Mn were cut by 15% instead (W 34 and
+17 um), for 117.6 uA, 45.5 uA of idle current at mid-supply and 29.6 uA at
+CM 0.1 V. The least phase margin then fell to 66.7 degrees at ff_hot, and
+the nulling resistors went from 5.6 to 7.9 kohm (L 23 to 33 um), which
+gave 74.0 degrees there (schematic views). The drawn input stage grew from
+2336 to 4114 um2, 3% over its 4000 um2 budget, mostly the mirror at L 4 um.

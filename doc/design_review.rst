@@ -15,8 +15,9 @@ fixed in the plan. The table below gives each finding with its failing case,
 its severity, the fix or the reason for none, and the test or run that covers
 it. Findings L to N came from a review of the first circuit, O to S from
 a review of the work that drew the input stage, T to Y from a review of
-the drawn stage and the model, and Z to AD from a review of the work beyond
-the specification.
+the drawn stage and the model, Z to AD from a review of the work beyond
+the specification, and AE, AK and AN from a review of the lower-noise
+circuit and of the repair drafts.
 
 .. list-table::
    :header-rows: 1
@@ -385,6 +386,47 @@ the specification.
        77.8 from the break at inn.
      - g2_phase_margin row (bench g2_loopgain) at every corner of
        signoff/drago_rail_g2.toml.
+   * - AE
+     - The steering transition sat at mid-supply, where the ECG signal
+       idles at the ADC (the n pair's share of the tail from 10% to 90%
+       between 0.78 and 0.97 V at tt), so every signal about mid-supply
+       met the step between the two pairs' offsets (1.86 mV sigma over
+       200 samples at ss_cold).
+     - High
+     - The n pair at L 3 um with the same W/L, xmvs as the n pair's own
+       device at 3/8 of its current density, and Mb4/Mb5 in weak
+       inversion at L 4 um with Mb5 3% wider, so the transition's upper
+       edge sits 0.044 V or more under mid-supply - 0.15 V at every
+       corner (design failures, section 16).
+     - midband_clearance row at every corner of
+       signoff/drago_rail_schematic.toml (bench transition, which prints
+       transition_low_v and transition_high_v); midband_yield row (200
+       samples at ss_cold) in signoff/drago_rail.toml; stretch rows
+       thd_midband and cmrr_midband (20 samples at tt); tests of
+       meas/transition.py and meas/offset.py.
+   * - AK
+     - Both input-stage block benches fed ibt from a fixed 3 uA source,
+       so the split was read up to 88 mV low at ff_hot, and a clearance
+       could pass with the transition still in the band.
+     - Medium
+     - The edges are taken in the whole buffer with its own bias_ref
+       (transition bench, schematic views). The input_alone bench takes
+       ibt at the current that xmb1 carries in the whole buffer at each
+       corner (3.43, 2.67 and 4.74 uA) and prints it, because a row of
+       the input stage's configuration cannot simulate bias_ref until it
+       is drawn.
+     - midband_clearance row; gm_spread row of signoff/input_stage.toml
+       with ibt_ua printed.
+   * - AN
+     - The repair and drawing drafts held more work than their time, and
+       mismatch figures had no route, because signoff samples only rows
+       that ask for samples.
+     - Medium
+     - The crossover is repaired alone here. THD and CMRR under mismatch
+       are stretch rows with 20 fixed-seed samples at tt, each sample its
+       own run. The idle-current repair and the drawing of the other
+       blocks follow as separate pieces of work.
+     - thd_midband and cmrr_midband rows in signoff/drago_rail.toml.
 
 2. Block runs
 =============
@@ -408,16 +450,16 @@ Saturation in weak inversion needs about 4 UT, which is 123 mV at 85 C.
      - n pair Vds at CM = VDD
    * - tt (1.8 V, 27 C)
      - 346
-     - 397
+     - 383
    * - ss_cold (1.62 V, 0 C)
      - 444
-     - 432
+     - 416
    * - ff_hot (1.98 V, 85 C)
      - 196
-     - 331
+     - 322
    * - ff, 85 C, 1.62 V (``--at vdd=1.62``)
      - 156
-     - 296
+     - 284
 
 Over the crossings the p pair's least Vds at CM 0 V is 131 mV (4.3 UT), at fs,
 85 C and 1.98 V. The UGF at CM 0 V is the least of that crossing's sweep, and
@@ -435,13 +477,13 @@ the iab sink's Vds and the output quiescent current (finding F).
      - Quiescent current of Mp and Mn
    * - tt (1.8 V, 27 C)
      - 770
-     - 36.1
+     - 30.6
    * - ss_cold (1.62 V, 0 C)
      - 330
-     - 32.0
+     - 27.2
    * - ff_hot (1.98 V, 85 C)
      - 1306
-     - 40.2
+     - 34.2
 
 Over the crossings the sink keeps 228 mV or more, and the output quiescent
 current 29.0 uA or more, both at sf, 0 C and 1.62 V.

@@ -117,17 +117,17 @@ def read_post_figures(path):
     return found
 
 
-def read_offset_samples(out, corner="ss_cold", count=OFFSET_SAMPLES):
-    """{figure: array of count sample offsets in mV}, from the post.log of each sample of an offset run."""
+def read_offset_samples(out, corner="ss_cold", count=OFFSET_SAMPLES, names=tuple(OFFSET_LEVELS)):
+    """{figure: array of count samples in mV} of the named figures, from each sample's post.log of an offset run."""
     parent = run_folder(out, "offset", corner).parent
     folders = list(parent.glob(f"{corner}_sample_*"))
     if len(folders) != count:
         raise MeasureError(f"{parent}: {len(folders)} sample folders, not {count}")
-    found = {name: [] for name in OFFSET_LEVELS}
+    found = {name: [] for name in names}
     for sample in range(1, count + 1):
         log = run_folder(out, "offset", corner, sample) / "post.log"
         figures = read_post_figures(log)
-        for name in OFFSET_LEVELS:
+        for name in names:
             if name not in figures:
                 raise MeasureError(f"{log}: no {name}")
             found[name].append(figures[name])

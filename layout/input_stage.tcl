@@ -133,6 +133,13 @@ proc units {name pattern nets sources gate_ys drain_ys} {
     }
 }
 
+# Gate contacts of fingers 1 to nf - 2 joined in metal1 from y1 to y2
+proc plate {name y1 y2} {
+    set half [expr {[get $name l] / 2 - 0.02}]
+    set last [expr {[get $name nf] - 2}]
+    rect metal1 [expr {[gate_x $name 1] - $half}] $y1 [expr {[gate_x $name $last] + $half}] $y2
+}
+
 proc swap {pattern} {return [string map {A B B A} $pattern]}
 
 # ----------------------------------------------------------------------------
@@ -142,46 +149,63 @@ set p_nets  {A {inp dp1} B {inn dp2} S {vsw tsw}}
 set n_nets  {A {inp dn1} B {inn dn2}}
 set mirror  {1 {ibt ibt} 2 {ibt tp} 3 {ibt vsw}}
 set steer   {4 {tsw tsw} 5 {tsw tn}}
+set diode   {V {vsw vsw}}
 
 set p_row      SABSSBASSABSSABSSBASSABS
-set n_row      ABBABAAB
+set n_row      ABBA
 set tail_row   212232
-set steer_row  4554
 
-rect nwell -21.3 11.2 21.3 54.4
-ring nsd nsc -21.1 11.4 21.1 54.2
-ring psd psc -21.3 0 21.3 10.8
+rect nwell -21.3 47.6 21.3 90.8
+ring nsd nsc -21.1 47.8 21.1 90.6
+ring psd psc -22.5 0 22.5 47.2
 
 # ----------------------------------------------------------------------------
-# NMOS: steering mirror Mb4 Mb5, vsw diode, n pair
+# NMOS: n pair, vsw diode, steering mirror Mb4 Mb5
 # ----------------------------------------------------------------------------
-row steer nfet_01v8 2 2 10 0 1.1 0
-units steer $steer_row $steer {0.25 ring} {} {tsw 1.6 tn 2.6}
+# The n pair rows face each other across four gate buses (inp inn inn inp)
+# and read A B B A below and B A A B above, so both devices share one
+# centroid. Each row carries the buses dn1, tn and dn2 from its bottom up,
+# so each drain has one bus beside the gate buses.
+row n_low nfet_01v8_lvt 7 3 10 0 1.1 0
+units n_low $n_row $n_nets 4.6 {inp 8.94 inn 9.64} {dn1 2.3 dn2 6.9}
+row n_high nfet_01v8_lvt 7 3 10 0 11.88 1
+units n_high [swap $n_row] $n_nets 15.38 {inn 10.34 inp 11.04} {dn1 13.08 dn2 17.68}
 
-# gates of Mb4 and Mb5, with the drains of Mb4
-rect metal1 [expr {[gate_x steer 1] - 0.98}] [get steer pad_low] [expr {[gate_x steer 8] + 0.98}] [get steer pad_high]
-foreach j {2 8} {strip steer $j [get steer pad_low] 0}
-dummy_to_strip steer 0 0
-dummy_to_strip steer 9 10
-bus 1.6 -7.1 7.1
-bus 2.6 -3.0 2.5
+foreach name {n_low n_high} {
+    dummy_to_strip $name 0 0
+    dummy_to_strip $name 9 10
+}
+foreach y {2.3 6.9 13.08 17.68} {bus $y -10.2 10.2 0.5}
+foreach y {4.6 15.38} {bus $y -16.7 16.7 0.5}
+foreach y {8.94 9.64 10.34 11.04} {bus $y -11.9 11.9}
 
-# vsw diode, gate and drain to one strip
-row vsw_diode nfet_01v8_lvt 0.42 2 1 15 1.1 0
-strip vsw_diode 1 0.25 0
+# middle tap
+tap psd psc -22.5 27.48 22.5 27.98
+
+# vsw diode in the n pair's device and finger, sources on the middle tap
+row vsw_diode nfet_01v8_lvt 7 3 8 0 19.88 1
+units vsw_diode VVV $diode {27.73 ring} {} {vsw 23.38}
+plate vsw_diode [get vsw_diode pad_low] [get vsw_diode pad_high]
+foreach j {2 4 6} {strip vsw_diode $j [get vsw_diode pad_high] 0}
 dummy_to_strip vsw_diode 0 0
-gate vsw_diode 0 3.8
-bus 3.8 2.17 15.16
+dummy_to_strip vsw_diode 7 8
+bus 23.38 -6.8 6.8
 
-# n pair, drains dn1 tn dn2 over the diffusion, gates inp inn above it
-row n_pair nfet_01v8_lvt 3.5 1.5 18 0 4.6 0
-units n_pair $n_row $n_nets 6.35 {inp 8.95 inn 9.65} {dn1 5.2 dn2 7.5}
-dummy_to_strip n_pair 0 0
-dummy_to_strip n_pair 17 18
-foreach y {5.2 7.5} {bus $y -16.3 16.3 0.5}
-bus 6.35 -16.3 16.3 0.5
-bus 8.95 -13.7 13.7
-bus 9.65 -13.7 13.7
+# Mb5 sits on the middle tap and Mb4 under the top of the ring. They face
+# each other across one gate plate of tsw, which also takes the drains of
+# Mb4. Their fingers are 8.25 and 8 um wide, so each has a row of its own.
+row mb5 nfet_01v8 8.25 4 10 0 28.58 0
+units mb5 5555 $steer {27.73 ring} {} {tn 32.7}
+row mb4 nfet_01v8 8 4 10 0 38.1 1
+units mb4 4444 $steer {46.95 ring} {} {tsw 37.465}
+
+plate mb5 [get mb5 pad_low] [get mb4 pad_high]
+foreach name {mb5 mb4} {
+    dummy_to_strip $name 0 0
+    dummy_to_strip $name 9 10
+}
+bus 32.7 -13.1 13.1
+bus 37.465 -13.1 13.1
 
 # ----------------------------------------------------------------------------
 # PMOS: p pair with Msw, tail mirror Mb1 Mb2 Mb3
@@ -190,112 +214,112 @@ bus 9.65 -13.7 13.7
 # and each row reaches only its own half of them. The lower row carries
 # drains dp1 tsw dp2 and the upper one dp2 tsw dp1, so each drain has one
 # bus beside the gate buses.
-set p_gates      {inp 27.135 inn 27.835 vsw 28.535}
-set p_gates_flip {inp 29.935 inn 29.235 vsw 28.535}
+set p_gates      {inp 63.535 inn 64.235 vsw 64.935}
+set p_gates_flip {inp 66.335 inn 65.635 vsw 64.935}
 
-row p_low pfet_01v8_lvt 13.75 0.5 50 0 12.5 0
-units p_low $p_row $p_nets 13.875 $p_gates {dp1 16.625 tsw 19.375 dp2 22.125}
-strip p_low 0 24.875
-strip p_low 50 24.875
-for {set j 1} {$j < 50} {incr j 2} {strip p_low $j 24.875}
+row p_low pfet_01v8_lvt 13.75 0.5 50 0 48.9 0
+units p_low $p_row $p_nets 50.275 $p_gates {dp1 53.025 tsw 55.775 dp2 58.525}
+strip p_low 0 61.275
+strip p_low 50 61.275
+for {set j 1} {$j < 50} {incr j 2} {strip p_low $j 61.275}
 
-row p_high pfet_01v8_lvt 13.75 0.5 50 0 30.82 1
-units p_high [swap $p_row] $p_nets 32.195 $p_gates_flip {dp2 34.945 tsw 37.695 dp1 40.445}
-strip p_high 0 43.195
-strip p_high 50 43.195
-for {set j 1} {$j < 50} {incr j 2} {strip p_high $j 43.195}
+row p_high pfet_01v8_lvt 13.75 0.5 50 0 67.22 1
+units p_high [swap $p_row] $p_nets 68.595 $p_gates_flip {dp2 71.345 tsw 74.095 dp1 76.845}
+strip p_high 0 79.595
+strip p_high 50 79.595
+for {set j 1} {$j < 50} {incr j 2} {strip p_high $j 79.595}
 
 foreach name {p_low p_high} {
     dummy_to_strip $name 0 0
     dummy_to_strip $name 49 50
 }
-foreach y {13.875 16.625 19.375 22.125 24.875 32.195 34.945 37.695 40.445 43.195} {
+foreach y {50.275 53.025 55.775 58.525 61.275 68.595 71.345 74.095 76.845 79.595} {
     bus $y -20.0 20.0 1.0
 }
-foreach y {27.135 27.835 28.535 29.235 29.935} {bus $y -18.8 18.8}
+foreach y {63.535 64.235 64.935 65.635 66.335} {bus $y -18.8 18.8}
 
 # The tap between the p pair and the tail keeps every p diffusion within
 # 15 um of an n tap (LU.3).
-tap nsd nsc -21.1 44.95 21.1 45.45
+tap nsd nsc -21.1 81.35 21.1 81.85
 
 # tail mirror, sources to the taps, gates on one plate of ibt
-row tail_low pfet_01v8_lvt 1 2 14 0 47.85 0
-units tail_low $tail_row $mirror {45.2 ring} {} {ibt 45.95 tp 46.65 vsw 47.35}
-row tail_high pfet_01v8_lvt 1 2 14 0 50.15 1
-units tail_high [string reverse $tail_row] $mirror {53.95 ring} {} {ibt 51.65 tp 52.35 vsw 53.05}
+row tail_low pfet_01v8_lvt 1 2 14 0 84.25 0
+units tail_low $tail_row $mirror {81.6 ring} {} {ibt 82.35 tp 83.05 vsw 83.75}
+row tail_high pfet_01v8_lvt 1 2 14 0 86.55 1
+units tail_high [string reverse $tail_row] $mirror {90.35 ring} {} {ibt 88.05 tp 88.75 vsw 89.45}
 
 foreach name {tail_low tail_high} {
     dummy_to_strip $name 0 0
     dummy_to_strip $name 13 14
 }
 rect metal1 [expr {[gate_x tail_low 1] - 0.98}] [get tail_low pad_low] [expr {[gate_x tail_low 12] + 0.98}] [get tail_high pad_high]
-bus 45.95 -7.1 -5.7
-bus 46.65 -11.7 11.7
-bus 47.35 -2.6 7.1
-bus 51.65 -6.2 7.1
-bus 52.35 -11.7 11.7
-bus 53.05 -7.1 2.6
+bus 82.35 -7.1 -5.7
+bus 83.05 -11.7 11.7
+bus 83.75 -2.6 7.1
+bus 88.05 -6.2 7.1
+bus 88.75 -11.7 11.7
+bus 89.45 -7.1 2.6
 
 # ----------------------------------------------------------------------------
 # Vertical wiring in metal3
 # ----------------------------------------------------------------------------
 # tp
 foreach x {-0.395 0.395} {
-    spine $x 13.675 52.55
-    foreach y {13.875 24.875 32.195 43.195 46.65 52.35} {via2 $x $y}
+    spine $x 50.075 88.95
+    foreach y {50.275 61.275 68.595 79.595 83.05 88.75} {via2 $x $y}
 }
 # tsw
 foreach x {-1.185 1.185} {
-    spine $x 1.4 37.895
-    foreach y {1.6 19.375 37.695} {via2 $x $y}
+    spine $x 37.265 74.295
+    foreach y {37.465 55.775 74.095} {via2 $x $y}
 }
 # vsw, down to its diode on the right only
 foreach x {-2.37 2.37} {
-    spine $x 28.335 53.25
-    foreach y {28.535 47.35 53.05} {via2 $x $y}
+    spine $x 64.735 89.65
+    foreach y {64.935 83.75 89.45} {via2 $x $y}
 }
-spine 2.37 3.6 28.335
-via2 2.37 3.8
+spine 2.37 23.18 64.735
+via2 2.37 23.38
 
 # inp and inn
-spine -3.95 0 30.135
-foreach y {8.95 27.135 29.935} {via2 -3.95 $y}
-spine 3.95 0 30.135
-foreach y {9.65 27.835 29.235} {via2 3.95 $y}
+spine -3.95 0 66.535
+foreach y {8.94 11.04 63.535 66.335} {via2 -3.95 $y}
+spine 3.95 0 66.535
+foreach y {9.64 10.34 64.235 65.635} {via2 3.95 $y}
 
 # dp1 and dp2
-spine -5.135 0 40.645
-foreach y {16.625 40.445} {via2 -5.135 $y}
-spine 5.135 0 40.645
-foreach y {22.125 34.945} {via2 5.135 $y}
+spine -5.135 0 77.045
+foreach y {53.025 76.845} {via2 -5.135 $y}
+spine 5.135 0 77.045
+foreach y {58.525 71.345} {via2 5.135 $y}
 
 # dn1 and dn2
-spine -6.265 0 7.7
-via2 -6.265 5.2
-spine 6.265 0 7.7
-via2 6.265 7.5
+spine -6.265 0 13.28
+foreach y {2.3 13.08} {via2 -6.265 $y}
+spine 6.265 0 17.88
+foreach y {6.9 17.68} {via2 6.265 $y}
 
 # tn
-spine -2.765 2.4 6.55
-foreach y {2.6 6.35} {via2 -2.765 $y}
+spine -2.765 4.4 32.9
+foreach y {4.6 15.38 32.7} {via2 -2.765 $y}
 
 # ibt, with the gate plate of the tail
-spine -6.0 45.75 54.4
-foreach y {45.95 51.65} {via2 -6.0 $y}
-via1 -5.5 49.5
-rect metal2 -6.185 49.34 -5.34 49.66
-via2 -6.0 49.5
+spine -6.0 82.15 90.8
+foreach y {82.35 88.05} {via2 -6.0 $y}
+via1 -5.5 85.9
+rect metal2 -6.185 85.74 -5.34 86.06
+via2 -6.0 85.9
 
 # ----------------------------------------------------------------------------
 # Ports, in the order of the subcircuit
 # ----------------------------------------------------------------------------
 set index 1
 foreach {name layer x y} {
-    vdd metal1  0      53.72
+    vdd metal1  0      90.12
     vss metal1  0      0.04
     inp metal3  -3.95  0.3
     inn metal3  3.95   0.3
-    ibt metal3  -6.0   54.2
+    ibt metal3  -6.0   90.6
     dp1 metal3  -5.135 0.3
     dp2 metal3  5.135  0.3
     dn1 metal3  -6.265 0.3

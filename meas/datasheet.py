@@ -30,6 +30,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 BENCHES = ("openloop", "loopgain", "step", "swing", "iq", "noise", "rejection", "model",
            "op", "pd_current", "out_leakage", "wake", "modes", "pm_load")
 SCHEMATIC_BENCHES = ("op",)
+TRANSITION = "transition"
 MODEL_BENCHES = ("model", "thd")
 G2_BENCHES = ("g2_gain", "g2_bandwidth", "g2_loopgain", "g2_step", "g2_swing", "g2_noise", "g2_iq",
               "g2_pd_current", "g2_pm_load")
@@ -131,6 +132,20 @@ def g2_benches(config=G2_CONFIG):
     return G2_BENCHES + (G2_MODEL,) * (G2_MODEL in names)
 
 
+def transition_corners(config=SCHEMATIC_CONFIG):
+    """The corners of the schematic configuration, at each of which the transition bench is run."""
+    path = ROOT / config
+    if TRANSITION not in config_benches(config):
+        raise MeasureError(f"{config} has no bench {TRANSITION}")
+    try:
+        corners = tuple(corner["name"] for corner in tomllib.loads(path.read_text()).get("corner", []))
+    except (KeyError, TypeError) as error:
+        raise MeasureError(f"{config}: no corner names ({error})") from None
+    if not set(CORNERS) <= set(corners):
+        raise MeasureError(f"{config} lacks a locked corner: it has {', '.join(corners) or 'none'}")
+    return corners
+
+
 def jobs(folder=FOLDER, cores=CORES, g2_config=G2_CONFIG):
     """Every run that the datasheet needs, the widest first."""
     # --samples 0 keeps g2_gain's yield samples out, because that row's figure is the sign-off's
@@ -138,6 +153,8 @@ def jobs(folder=FOLDER, cores=CORES, g2_config=G2_CONFIG):
             + [Job(bench, corner, folder=folder) for bench in BENCHES for corner in CORNERS]
             + [Job(bench, corner, folder=folder, config=SCHEMATIC_CONFIG) for bench in SCHEMATIC_BENCHES
                for corner in CORNERS]
+            + [Job(TRANSITION, corner, folder=folder, config=SCHEMATIC_CONFIG)
+               for corner in transition_corners()]
             + [Job("thd", "tt", folder=folder), Job("thd_transistors", "tt", folder=folder)]
             + [Job(bench, corner, folder=folder, config=g2_config, no_samples=bench == "g2_gain")
                for bench in g2_benches(g2_config) for corner in CORNERS])
@@ -356,8 +373,9 @@ def run(job, cores):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the datasheet's benches and collect their figures.")
-    parser.add_argument("--only", help="benches to run, with commas between them, op_schematic for op on the "
-                                       "schematic configuration (a trial; the datasheet needs all)")
+    parser.add_argument("--only", help="benches to run, with commas between them, op_schematic and "
+                                       "transition_schematic for the benches of the schematic configuration "
+                                       "(a trial; the datasheet needs all)")
     parser.add_argument("--cores", type=int, default=CORES, help="ngspice processes at once")
     parser.add_argument("--out", type=Path, default=FOLDER)
     args = parser.parse_args(argv)

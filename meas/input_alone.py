@@ -13,18 +13,21 @@ PHASE_LIMIT_DEG = 45
 
 
 def step(block, path):
-    """(CM, VDD, summed gm in S, p pair Vsd, n pair Vds) of one .ac block."""
+    """(CM, VDD, summed gm in S, p pair Vsd, n pair Vds, ibt in A) of one .ac block."""
     gm = column(block, "gm.re", path) + 1j * column(block, "gm.im", path)
-    level, vdd, vsd_p, vds_n = (float(np.median(column(block, name, path))) for name in ("cm", "vdd_v", "vsd_p", "vds_n"))
+    names = ("cm", "vdd_v", "vsd_p", "vds_n", "ibt_dc")
+    level, vdd, vsd_p, vds_n, ibt = (float(np.median(column(block, name, path))) for name in names)
     if abs(math.degrees(np.angle(gm[0]))) > PHASE_LIMIT_DEG:
         raise MeasureError(f"{path}: at CM {level:.4g} V the summed gm is not positive ({gm[0]:.4g} S)")
-    return level, vdd, abs(gm[0]), vsd_p, vds_n
+    if ibt <= 0:
+        raise MeasureError(f"{path}: at CM {level:.4g} V the reference sinks no ibt ({ibt:.4g} A)")
+    return level, vdd, abs(gm[0]), vsd_p, vds_n, ibt
 
 
 def measure(folder):
     path = folder / DATA
     rows = [step(block, path) for block in read_blocks(path)]
-    levels, supplies, gms, vsd_p, vds_n = (np.array(values) for values in zip(*rows))
+    levels, supplies, gms, vsd_p, vds_n, ibt = (np.array(values) for values in zip(*rows))
     vdd = supplies[0]
     if np.ptp(supplies) > grid.TOLERANCE_V:
         raise MeasureError(f"{path}: the blocks disagree on VDD")
@@ -40,6 +43,7 @@ def measure(folder):
         "cm_gm_max_v": float(levels[high]),
         "vsd_p_cm0_mv": vsd_p[bottom] * 1e3,
         "vds_n_cmvdd_mv": vds_n[top] * 1e3,
+        "ibt_ua": float(np.median(ibt)) * 1e6,
     }
 
 

@@ -5,8 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from crossings.record import (OutputError, RecordError, Run, ViewError, bench_section, check_view, compose,
-                              find_part, parse, placeholder, sim_command)
+from crossings import record
+from crossings.record import (CONFIG, SCHEMATIC_CONFIG, OutputError, RecordError, Run, ViewError, bench_section,
+                              benches, check_view, compose, configuration, find_part, head, parse, part, placeholder,
+                              sim_command)
 
 CASES = Path(__file__).parent / "cases"
 BUFFER = ["bias_ref", "class_ab", "input_stage", "summing"]
@@ -118,6 +120,44 @@ def test_schematic_view_refuses_a_layout():
         check_view("schematic", [run])
 
 
+def transition_run():
+    run = parse("transition", "fs_0c_1v62", read("crossings_transition_good.txt"))
+    run.used = BUFFER
+    return run
+
+
+def extracted_run():
+    run = parse("input_block", "ss_0c_1v62", read("crossings_input_block_layout_error.txt"), code=1)
+    run.used = ["class_ab", "input_stage", "summing"]
+    return run
+
+
+def test_schematic_only_bench_is_taken_in_either_part():
+    run = transition_run()
+    assert run.figures["midband_clearance_v"] == "0.043785"
+    check_view("schematic", [run])
+    check_view("extracted", [run, extracted_run()])
+
+
+def test_other_bench_on_the_schematic_is_refused_beside_it():
+    openloop = parse("openloop", "ff_0c_1v98", read("crossings_openloop_good.txt"))
+    openloop.used = BUFFER
+    with pytest.raises(ViewError, match="openloop at ff_0c_1v98: ran on the schematic of input_stage"):
+        check_view("extracted", [transition_run(), openloop, extracted_run()])
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_schematic_only_bench_on_a_layout_is_refused(view):
+    run = Run("transition", "fs_0c_1v62", schematic=["bias_ref", "summing", "class_ab"], used=BUFFER)
+    with pytest.raises(ViewError, match="transition at fs_0c_1v62: ran on the layout of input_stage"):
+        check_view(view, [run, extracted_run()])
+
+
+def test_schematic_only_bench_alone_is_no_extracted_part():
+    with pytest.raises(ViewError, match="no run used the layout of input_stage"):
+        check_view("extracted", [transition_run()])
+
+
 def test_view_needs_the_netlists():
     run = parse("openloop", "ff_0c_1v98", read("crossings_openloop_good.txt"))
     with pytest.raises(ViewError):
@@ -151,7 +191,60 @@ def test_schematic_view_asks_for_the_schematics():
     assert "--schematic" not in sim_command("noise", "ss_0c_1v62", "extracted")
 
 
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_schematic_only_bench_asks_for_the_schematics(view):
+    command = sim_command("transition", "fs_0c_1v62", view)
+    assert command[2] == SCHEMATIC_CONFIG
+    assert command[-1] == "--schematic"
+    assert sim_command("noise", "fs_0c_1v62", view)[2] == CONFIG
+
+
 def test_section_names_the_command_of_its_view():
     run = parse("iq", "ff_85c_1v98", read("crossings_iq_missed.txt"), code=1)
     assert "--corner C --schematic``" in bench_section("2.7", "iq", [run], "schematic")
     assert "iq --corner C``" in bench_section("3.7", "iq", [run], "extracted")
+
+
+# ---- schematic-only benches in the record -------------------------------------
+@pytest.mark.parametrize("view, number", [("schematic", "2.19"), ("extracted", "3.19")])
+def test_schematic_only_section_says_so(view, number):
+    text = " ".join(bench_section(number, "transition", [transition_run()], view).split())
+    assert text.startswith(f"{number} transition ---")
+    assert ("The transition bench is run on the schematic views in both parts of this record, not on the "
+            "extracted input stage, because it reads device currents by name") in text
+    assert "simulated the schematic of bias_ref, input_stage, summing and class_ab" in text
+    assert f"``signoff sim {SCHEMATIC_CONFIG} transition --corner C --schematic``" in text
+    assert "0.043785" in text
+
+
+def test_extracted_part_names_its_schematic_runs():
+    results = {"input_block": [extracted_run()], "transition": [transition_run()]}
+    text = " ".join(part("extracted", results, "abc1234", 2, 1.0).split())
+    assert "Every run of the transition bench used the schematic views" in text
+    assert "3.2 transition" in text
+    assert "used the schematic views" not in " ".join(part("schematic", results, "abc1234", 2, 1.0).split())
+
+
+def test_head_names_the_schematic_configuration():
+    text = " ".join(head(configuration()["corner"]).split())
+    assert ("The transition bench runs on the schematic views in both parts of this record, "
+            f"from {SCHEMATIC_CONFIG}.") in text
+
+
+def test_schematic_configuration_holds_the_crossings():
+    assert configuration(SCHEMATIC_CONFIG)["include"] == "signoff/drago_rail_schematic.toml"
+    assert configuration(SCHEMATIC_CONFIG)["corner"] == configuration(CONFIG)["corner"]
+    assert len(configuration(CONFIG)["corner"]) == 11
+    assert benches()[-1] == "transition"
+
+
+def test_corners_apart_stop_the_run(monkeypatch):
+    corners = configuration()["corner"]
+
+    def moved(config=CONFIG):
+        return {"name": "x", "corner": corners[:-1] if config == SCHEMATIC_CONFIG else corners}
+
+    monkeypatch.setattr(record, "configuration", moved)
+    monkeypatch.setattr(record, "benches", lambda: pytest.fail("benches were read before the corners were checked"))
+    with pytest.raises(SystemExit, match="does not hold exactly the corners"):
+        record.main(["--view", "schematic"])

@@ -9,6 +9,7 @@ import threading
 import time
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from meas import datasheet as runs
@@ -98,8 +99,11 @@ def test_plain_figures_in_a_mismatch_run_fail():
 
 def test_every_run_is_planned_once_within_the_cores():
     planned = runs.jobs(cores=2)
-    assert len({(one.key, one.corner) for one in planned}) == len(planned) == 1 + 14 * 3 + 3 + 2 + 10 * 3
+    assert len({(one.key, one.corner) for one in planned}) == len(planned) == 1 + 14 * 3 + 3 + 4 + 2 + 10 * 3
     assert all(one.cores <= 2 for one in planned)
+    steering = [one for one in planned if one.key == "transition_schematic"]
+    assert [one.corner for one in steering] == ["tt", "ss_cold", "ff_hot", "fs_cold"]
+    assert all(one.command()[2] == "signoff/drago_rail_schematic.toml" and not one.samples for one in steering)
     for bench in ("op", "op_schematic", "pd_current", "out_leakage", "wake", "modes"):
         assert sorted(one.corner for one in planned if one.key == bench) == sorted(runs.CORNERS)
         assert all(not one.samples for one in planned if one.key == bench)
@@ -600,9 +604,148 @@ def test_broken_operating_point_fails(change, words):
         sheet.operating_point(figures, made)
 
 
+# ---- steering transition ----------------------------------------------------------------------
+SCHEMATIC_CONFIG = sheet.read_toml(ROOT / runs.SCHEMATIC_CONFIG)
+
+# edges of the four transition runs, and the clearance at each corner's VDD
+EDGES = {"tt": (0.38329, 0.57344, 1.8), "ss_cold": (0.41414, 0.59096, 1.62), "ff_hot": (0.33526, 0.55565, 1.98),
+         "fs_cold": (0.43051, 0.61621, 1.62)}
+
+
+def steering_figures(steps):
+    figures = {("transition_schematic", corner): {"transition_low_v": low, "transition_high_v": high,
+                                                  "midband_clearance_v": vdd / 2 - 0.15 - high}
+               for corner, (low, high, vdd) in EDGES.items()}
+    figures[("offset", "ss_cold")] = {"midband_step_mv.least": float(np.min(steps)),
+                                      "midband_step_mv.greatest": float(np.max(steps)), "midband_step_mv.sigma": 0.1}
+    return figures
+
+
+def steering_runs(figures):
+    return {(bench, corner): runs.Listed(0, *(SCHEMATIC if bench == "transition_schematic" else EXTRACTED), ROOT, "")
+            for bench, corner in figures}
+
+
+def steps(outlier=None):
+    """200 mid-band steps of +-0.25 mV, with one outlier in place of the 18th."""
+    found = np.array([0.25, -0.25] * 100)
+    if outlier is not None:
+        found[17] = outlier
+    return found
+
+
+def test_transition_run_is_read():
+    one = runs.Job("transition", "fs_cold", config=runs.SCHEMATIC_CONFIG)
+    assert one.key == "transition_schematic" and one.run_folder() == ROOT / \
+        "build/datasheet/transition_schematic_fs_cold/spec/transition/fs_cold"
+    found = runs.parse(one, read("datasheet_transition_fs_cold.txt"), 0)
+    assert (found.figures["transition_low_v"], found.figures["transition_high_v"]) == (0.43051, 0.61621)
+    assert found.figures["midband_clearance_v"] == 0.043785
+    assert found.schematic == ["bias_ref", "input_stage", "summing", "class_ab"]
+
+
+def test_transition_corners_of_the_schematic_configuration(tmp_path):
+    assert runs.transition_corners() == ("tt", "ss_cold", "ff_hot", "fs_cold")
+    text = (ROOT / runs.SCHEMATIC_CONFIG).read_text()
+    (tmp_path / "s.toml").write_text(text.replace('name = "transition"', 'name = "steer"'))
+    with pytest.raises(MeasureError, match="has no bench transition"):
+        runs.transition_corners(tmp_path / "s.toml")
+    (tmp_path / "s.toml").write_text(text.replace('name    = "ss_cold"', 'name    = "ss_hot"'))
+    with pytest.raises(MeasureError, match="lacks a locked corner"):
+        runs.transition_corners(tmp_path / "s.toml")
+    with pytest.raises(MeasureError, match="no such file"):
+        runs.transition_corners(tmp_path / "none.toml")
+
+
+def test_steering_edges_land_in_their_cells():
+    figures = steering_figures(steps())
+    text = sheet.steering(CONFIG, SCHEMATIC_CONFIG, figures, steering_runs(figures), steps())
+    edges, step = tables(text)
+    assert edges[0] == ["Parameter", "tt", "ss_cold", "ff_hot", "fs_cold", "Unit"]
+    assert [cell(edges, ["Lower edge, n pair at 10% of the tail"], corner) for corner in EDGES] == \
+        ["0.383", "0.414", "0.335", "0.431"]
+    assert [cell(edges, ["Upper edge, n pair at 90% of the tail"], corner) for corner in EDGES] == \
+        ["0.573", "0.591", "0.556", "0.616"]
+    assert [cell(edges, ["Clearance below mid-supply - 0.15 V"], corner) for corner in EDGES] == \
+        ["0.177", "0.0690", "0.284", "0.0438"]
+    assert step[1] == ["Offset step, mid-supply - 0.2 V to + 0.2 V", "-0.250", "0.250", "0.251"]
+
+    words = " ".join(text.split())
+    assert words.startswith("5.8 Steering transition")
+    assert "The ECG signal idles at mid-supply, so the upper edge is held below mid-supply - 0.15 V" in words
+    assert ("``signoff sim signoff/drago_rail_schematic.toml transition --corner C`` on the schematic of every "
+            "block") in words
+    assert ("held by the midband_clearance row (at least 0 V at every corner) of signoff/drago_rail_schematic.toml, "
+            "and every corner of the table meets it") in words
+    assert ("``signoff sim signoff/drago_rail.toml offset --corner ss_cold --samples 200`` on the extracted input "
+            "stage") in words
+    assert "The greatest step in magnitude is 0.250 mV, and 200 of the 200 samples are within the 0.5 mV" in words
+    assert "the midband_yield row (at least 0.99 at ss_cold alone) counts" in words
+
+
+@pytest.mark.parametrize("outlier, least, greatest", [(-0.75, "-0.750", "0.250"), (0.75, "-0.250", "0.750")])
+def test_greatest_step_in_magnitude_either_sign(outlier, least, greatest):
+    found = steps(outlier)
+    figures = steering_figures(found)
+    text = sheet.steering(CONFIG, SCHEMATIC_CONFIG, figures, steering_runs(figures), found)
+    _, step = tables(text)
+    assert step[1][1:3] == [least, greatest]
+    words = " ".join(text.split())
+    assert "The greatest step in magnitude is 0.750 mV, and 199 of the 200 samples are within the 0.5 mV" in words
+
+
+def test_missed_clearance_is_named():
+    figures = steering_figures(steps())
+    figures[("transition_schematic", "fs_cold")].update(transition_high_v=0.70, midband_clearance_v=0.81 - 0.15 - 0.70)
+    words = " ".join(sheet.steering(CONFIG, SCHEMATIC_CONFIG, figures, steering_runs(figures), steps()).split())
+    assert "and the table misses it at fs_cold." in words and "meets it" not in words
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda figures: figures.pop(("transition_schematic", "fs_cold")), "no run of transition_schematic at fs_cold"),
+    (lambda figures: figures[("transition_schematic", "ss_cold")].pop("transition_high_v"),
+     "transition_schematic at ss_cold printed no transition_high_v"),
+    (lambda figures: figures[("transition_schematic", "tt")].update(midband_clearance_v=0.81 - 0.15 - 0.57344),
+     "do not agree at VDD = 1.8 V"),
+    (lambda figures: figures[("transition_schematic", "ff_hot")].update(transition_low_v=0.55565,
+                                                                        transition_high_v=0.33526),
+     "transition_schematic at ff_hot gives edges"),
+    (lambda figures: figures[("offset", "ss_cold")].update({"midband_step_mv.greatest": 0.5}),
+     "the greatest of the 200 sample logs of midband_step_mv is 0.25 mV, but the offset run printed 0.5 mV"),
+    (lambda figures: figures[("offset", "ss_cold")].pop("midband_step_mv.least"),
+     "offset at ss_cold printed no midband_step_mv.least"),
+])
+def test_broken_steering_figures_fail(change, words):
+    figures = steering_figures(steps())
+    made = steering_runs(figures)
+    change(figures)
+    with pytest.raises(MeasureError, match=words):
+        sheet.steering(CONFIG, SCHEMATIC_CONFIG, figures, made, steps())
+
+
+def test_steering_needs_every_sample():
+    figures = steering_figures(steps())
+    with pytest.raises(MeasureError, match="199 mid-band offset steps, not 200"):
+        sheet.steering(CONFIG, SCHEMATIC_CONFIG, figures, steering_runs(figures), steps()[:199])
+
+
 # ---- sign-off rows of the project -----------------------------------------------------------
+# mismatch samples of the per-sample rows, the worst neither first nor last
+THD_SAMPLES = [-84.1, -80.6, -88.2, -79.9, -86.4, -83.3, -72.4, -85.0, -81.7, -87.5,
+               -82.2, -78.8, -89.1, -84.9, -80.2, -86.6, -83.9, -85.7, -79.4, -82.8]
+CMRR_SAMPLES = [88.1, 92.4, 79.5, 95.0, 84.3, 90.7, 86.2, 99.8, 81.6, 93.3,
+                87.9, 91.2, 68.9, 94.6, 83.7, 96.1, 85.4, 89.9, 82.5, 97.3]
+
+
+def samples(corner, figures):
+    return [(f"{corner} sample {number}", value) for number, value in enumerate(figures, 1)]
+
+
 def project_values():
-    return {"op": [(corner, 0.0) for corner in ("tt", "ss_cold", "ff_hot", "fs_cold")],
+    return {"midband_yield": [("ss_cold, mean of 200 samples", 1.0)],
+            "thd_midband": samples("tt", THD_SAMPLES),
+            "cmrr_midband": samples("tt", CMRR_SAMPLES),
+            "op": [(corner, 0.0) for corner in ("tt", "ss_cold", "ff_hot", "fs_cold")],
             "op_false": [(corner, 0.0) for corner in ("tt", "ss_cold", "ff_hot", "fs_cold")],
             "pd_current_tt": [("tt", 5.3947)],
             "pd_current": [("tt", 5.3947), ("ss_cold", 4.2134), ("ff_hot", 372.74), ("fs_cold", 14.771)],
@@ -631,8 +774,22 @@ def test_project_rows_are_listed_with_their_corners():
     assert cell(rows, ["model_pm_error (project)"], "Source") == "model against extracted input stage"
     assert [cell(rows, ["model_pm_error (project)"], column) for column in ("Min", "Max")] == \
         ["0.810 (ss_cold)", "0.900 (ff_hot)"]
+    assert [cell(rows, ["midband_yield (project)"], column) for column in ("Limit", "Min", "Typ", "Max", "Status")] == \
+        ["at least 0.99", "-", "1.00 at ss_cold", "-", "met"]
+    assert [cell(rows, ["thd_midband (project)"], column) for column in ("Limit", "Typ", "Source", "Status")] == \
+        ["at most -70 dBc", "-72.4", "extracted input stage", "stretch, met"]
+    assert [cell(rows, ["cmrr_midband (project)"], column) for column in ("Limit", "Typ", "Status")] == \
+        ["at least 60 dB", "68.9", "stretch, met"]
 
     words = " ".join(text.split())
+    assert "The midband_yield row is the mean of a 0/1 figure over 200 mismatch samples at ss_cold." in words
+    assert ("The thd_midband row judges each of its 20 mismatch samples at tt on its own, and its figure is the "
+            "worst sample, the greatest.") in words
+    assert ("The cmrr_midband row judges each of its 20 mismatch samples at tt on its own, and its figure is the "
+            "worst sample, the least.") in words
+    assert words.count("mean of a 0/1 figure") == 1
+    assert ("midband_yield, thd_midband and cmrr_midband, because the offset, thd_mid and cmrr_mid benches are "
+            "mismatch runs") in words
     assert "The project holds pd_current_tt at tt alone, because the power-down current" in words
     assert "The project holds out_leakage at tt alone, because the output" in words
     assert ("op, op_false, pd_current_tt, pd_current, out_leakage, out_leakage_corners and wake, because the record "
@@ -660,6 +817,86 @@ def test_broken_project_rows_fail(change, words):
     _, crossings = sheet.read_crossings(CASES / "datasheet_crossings.rst")
     with pytest.raises(MeasureError, match=words):
         sheet.signoff_rows({"spec": []}, CONFIG, values, "PASS", {}, ("5e18f39", crossings))
+
+
+# ---- rows judged on each mismatch sample ----------------------------------------------------
+THD_ROW = {"name": "thd_midband", "figure": "thd_mid.thd_dbc", "max": -70, "samples": 3, "corners": ["tt"]}
+CMRR_ROW = {"name": "cmrr_midband", "figure": "cmrr_mid.cmrr_db", "min": 60, "samples": 3, "corners": ["tt"]}
+
+
+@pytest.mark.parametrize("figures", [[-81.5, -72.25, -90.0], [-90.0, -81.5, -72.25], [-72.25, -90.0, -81.5]])
+def test_per_sample_max_row_is_its_greatest_sample(figures):
+    assert sheet.locked({"thd_midband": samples("tt", figures)}, THD_ROW) == {"tt": -72.25}
+
+
+@pytest.mark.parametrize("figures", [[97.2589, 77.3124, 91.7712], [77.3124, 91.7712, 97.2589],
+                                     [91.7712, 97.2589, 77.3124]])
+def test_per_sample_min_row_is_its_least_sample(figures):
+    assert sheet.locked({"cmrr_midband": samples("tt", figures)}, CMRR_ROW) == {"tt": 77.3124}
+
+
+def test_per_sample_row_as_the_sign_off_writes_it():
+    values = sheet.read_values(CASES / "datasheet_cmrr_mid_values.csv")
+    assert sheet.locked(values, CMRR_ROW) == {"tt": 77.3124}
+    swapped = {key: value for key, value in CMRR_ROW.items() if key != "min"} | {"max": 100}
+    assert sheet.locked(values, swapped) == {"tt": 97.2589}
+    assert sheet.status_of(CMRR_ROW, values, {}) == "met"
+    assert sheet.status_of({**CMRR_ROW, "min": 80}, values, {}) == "missed"
+
+
+def test_per_sample_row_at_several_corners():
+    row = {**THD_ROW, "samples": 2, "corners": ["tt", "ss_cold"]}
+    values = {"thd_midband": samples("tt", [-75.0, -80.0]) + samples("ss_cold", [-85.0, -71.5])}
+    assert sheet.locked(values, row) == {"tt": -75.0, "ss_cold": -71.5}
+
+
+def test_one_sample_beyond_the_limit_fails_a_stretch_row():
+    row = {**THD_ROW, "stretch": True}
+    values = {"thd_midband": samples("tt", [-81.5, -69.5, -90.0])}
+    assert sheet.locked(values, row) == {"tt": -69.5}
+    assert sheet.status_of(row, values, {}) == "stretch, unmet"
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda lines: [], "no figure for row thd_midband"),
+    (lambda lines: lines[:2], "has 2 figures at tt, not samples 1 to 3 once each"),
+    (lambda lines: lines + lines[:1], "has 4 figures at tt, not samples 1 to 3"),
+    (lambda lines: [lines[0], lines[0], lines[2]], "has 3 figures at tt, not samples 1 to 3 once each"),
+    (lambda lines: [("tt", -80.0)] + lines[1:], "figure at 'tt' names none"),
+    (lambda lines: [("ss_cold sample 1", -80.0)] + lines[1:], "has figures at ss_cold, tt, not at tt"),
+])
+def test_broken_per_sample_row_fails(change, words):
+    lines = change(samples("tt", [-81.5, -72.25, -90.0]))
+    values = {"thd_midband": lines} if lines else {}
+    with pytest.raises(MeasureError, match=words):
+        sheet.locked(values, THD_ROW)
+
+
+def test_per_sample_row_with_two_limits_has_no_worst():
+    with pytest.raises(MeasureError, match="both a min and a max"):
+        sheet.locked({"thd_midband": samples("tt", [-81.5, -72.25, -90.0])}, {**THD_ROW, "min": -100})
+
+
+def test_statistic_row_has_one_figure_a_corner():
+    row = {"name": "midband_yield", "min": 0.99, "samples": 200, "statistic": "mean", "corners": ["ss_cold"]}
+    assert sheet.locked({"midband_yield": [("ss_cold, mean of 200 samples", 0.995)]}, row) == {"ss_cold": 0.995}
+    with pytest.raises(MeasureError, match="2 figures at ss_cold, not one"):
+        sheet.locked({"midband_yield": [("ss_cold, mean of 200 samples", 0.995)] * 2}, row)
+
+
+@pytest.mark.parametrize("row, words", [
+    ({"name": "y", "min": 0.99, "samples": 200, "statistic": "mean", "corners": ["ss_cold"]},
+     "The y row is the mean of a 0/1 figure over 200 mismatch samples at ss_cold."),
+    ({"name": "s", "max": 2, "samples": 30, "statistic": "sigma"},
+     "The s row is the sigma of its figure over 30 mismatch samples at tt, ss_cold and ff_hot."),
+    ({**THD_ROW, "samples": 20}, "The thd_midband row judges each of its 20 mismatch samples at tt on its own, and "
+                                 "its figure is the worst sample, the greatest."),
+    ({**CMRR_ROW, "samples": 20}, "The cmrr_midband row judges each of its 20 mismatch samples at tt on its own, "
+                                  "and its figure is the worst sample, the least."),
+    ({"name": "plain", "max": 1}, None),
+])
+def test_sample_words_follow_the_statistic(row, words):
+    assert sheet.sample_words(row) == words
 
 
 @pytest.mark.parametrize("values, least, greatest", [

@@ -127,6 +127,19 @@ def test_missing_sample_fails(tmp_path):
         plots.read_offset_samples(tmp_path, count=4)
 
 
+def test_mid_band_steps_are_read_by_name(tmp_path):
+    samples(tmp_path, [(1, 1, 1)] * 3)
+    for number, step in enumerate((0.031, -0.42, 0.18), 1):
+        log = run_folder(tmp_path, "offset", "ss_cold", number) / "post.log"
+        log.write_text(log.read_text() + f"offset_midlow_mv = 0.5\nmidband_step_mv = {step}\nmidband_held = 1\n")
+    found = plots.read_offset_samples(tmp_path, count=3, names=("midband_step_mv",))
+    assert list(found) == ["midband_step_mv"] and np.allclose(found["midband_step_mv"], [0.031, -0.42, 0.18])
+    log = run_folder(tmp_path, "offset", "ss_cold", 2) / "post.log"
+    log.write_text(log.read_text().replace("midband_step_mv", "midband_jump_mv"))
+    with pytest.raises(MeasureError, match="no midband_step_mv"):
+        plots.read_offset_samples(tmp_path, count=3, names=("midband_step_mv",))
+
+
 @pytest.mark.parametrize("text, words", [
     ("offset_01_mv = 1\noffset_mid_mv = 2\n", "no offset_top_mv"),
     ("offset_01_mv = 1\noffset_mid_mv = abc\noffset_top_mv = 2\n", "not a number"),

@@ -10,7 +10,8 @@
 * Supply and bias
 vsup  vdd  0    {vdd}
 vgnd  vss  0    0
-ibt   ibt  vss  3u
+ibt   sink vss  {ibt_bias}
+vibt  ibt  sink 0
 
 * Fold nodes
 vdp1  dp1  0    0.19
@@ -60,13 +61,16 @@ while index < length(grid)
   set vsd_p_op = $&probe
   let probe = v(dn1) - v(xdut.tn)
   set vds_n_op = $&probe
+  let probe = i(vibt)
+  set ibt_op = $&probe
   ac lin 1 1k 1k
   let gm = (i(vdn2) - i(vdn1) + i(vdp2) - i(vdp1)) / (v(inp) - v(inn))
   let cm = 0*real(frequency) + grid[index]
   let vsd_p = 0*real(frequency) + $vsd_p_op
   let vds_n = 0*real(frequency) + $vds_n_op
+  let ibt_dc = 0*real(frequency) + $ibt_op
   let vdd_v = 0*real(frequency) + supply
-  wrdata input_alone.txt gm cm vsd_p vds_n vdd_v
+  wrdata input_alone.txt gm cm vsd_p vds_n ibt_dc vdd_v
   set appendwrite
   let index = index + 1
 end

@@ -149,6 +149,24 @@ def op(path, vdd, levels=None, **columns):
     write(path, [[("level", levels)] + [(name, np.array([make(level) for level in levels])) for name, make in makers.items()]])
 
 
+def transition_levels(vdd):
+    """0 V to VDD in 10 mV steps, VDD the last."""
+    return np.append(0.01 * np.arange(int(round(vdd / 0.01))), vdd)
+
+
+def transition(path, vdd, share_of, levels=None, tail_of=None, out_of=None):
+    """transition.txt: the n pair carries share_of(level) of a 12 uA tail, out sits at mid-supply.
+
+    tail_of and out_of replace the tail current and out as functions of the level.
+    """
+    levels = transition_levels(vdd) if levels is None else np.asarray(levels, dtype=float)
+    tail = np.array([12e-6 if tail_of is None else tail_of(level) for level in levels])
+    output = np.array([vdd / 2 if out_of is None else out_of(level) for level in levels])
+    share = np.array([share_of(level) for level in levels])
+    write(path, [[("cm", levels), ("out", output), ("i_n", share * tail), ("i_tail", tail),
+                  ("vdd_v", np.full_like(levels, vdd))]])
+
+
 # ----------------------------------------------------------------------------
 # Transients
 # ----------------------------------------------------------------------------
@@ -280,8 +298,16 @@ def held(path, vdd, levels, offsets, changes, stop, constant=100e-9, step_s=20e-
     write(path, [{"time": time, "src": source, "out": output, "vdd": ramp_supply(time, vdd)}])
 
 
-def offset(path, vdd, offsets, **options):
-    held(path, vdd, [0.1, vdd / 2, vdd - 0.1], offsets, (30e-6, 40e-6), 50e-6, **options)
+def offset_levels(vdd):
+    """0.1 V, mid-supply - 0.2 V, mid-supply, mid-supply + 0.2 V and VDD - 0.1 V, as offset.sp holds them."""
+    return [0.1, vdd / 2 - 0.2, vdd / 2, vdd / 2 + 0.2, vdd - 0.1]
+
+
+def offset(path, vdd, offsets, levels=None, **options):
+    """offset.txt with one offset for each level, the first held to 30 us and each later one for 10 us."""
+    levels = offset_levels(vdd) if levels is None else levels
+    changes = tuple(30e-6 + 10e-6 * index for index in range(len(levels) - 1))
+    held(path, vdd, levels, offsets, changes, changes[-1] + 10e-6, **options)
 
 
 def swing(path, vdd, gap_low, gap_high, **options):

@@ -6,7 +6,9 @@ frequency stays within 0.40 of its least value as the input common mode moves fr
 complementary lvt pairs in weak-to-moderate inversion keep the summed gm constant by steering one
 tail current between them. A PMOS switch at the p pair's common source takes over the tail as the
 common mode rises, and a 1:1 NMOS mirror hands its current to the n pair. A folded-cascode summing
-circuit and a class-AB output stage with a floating current source follow.
+circuit and a class-AB output stage with a floating current source follow. The ECG signal idles at
+mid-supply at the ADC, so the handover from the p pair to the n pair is placed below mid-supply -
+0.15 V at every corner, and a signal about mid-supply sees the n pair alone.
 
 ## 1. Block diagram
 
@@ -63,7 +65,7 @@ through 1 kohm from a source with a 10 ns edge.
 
 ## 2. Results
 
-The input stage is drawn in Magic (layout/input_stage.tcl, 42.6 um by 54.4 um, 2336 um2) and every
+The input stage is drawn in Magic (layout/input_stage.tcl, 45.0 um by 90.8 um, 4114 um2) and every
 row below simulates its capacitance-only extraction, with the other three blocks on their schematics
 (junction areas and estimated wire loads). Each figure comes from one run of `signoff run
 signoff/drago_rail.toml`, and `make` prints them again. The model rows compare the Verilog-A model
@@ -183,16 +185,18 @@ row held there: phase margin 76.5 to 83.5 degrees, bandwidth 1.29 to 2.94 MHz, s
 reads 1094 nA at fs, 85 C, 1.98 V, as the buffer's does.
 
 The input stage has a sign-off of its own, `signoff run signoff/input_stage.toml`, which ends in
-SIGNOFF PASS. Its DRC (KLayout and Magic) is clean, its LVS matches, its extraction adds 722 fF of
+SIGNOFF PASS. Its DRC (KLayout and Magic) is clean, its LVS matches, its extraction adds 805 fF of
 wiring, and its row holds the summed gm of the two pairs, with the stage alone, to a spread of at
-most 0.40 over CM 0 V to VDD. Its bench feeds ibt with 3 uA, as bias_ref does, so the stage runs
-at its 12 uA tail.
+most 0.40 over CM 0 V to VDD. Its bench feeds ibt with the current that xmb1 carries in the whole
+buffer at each corner (3.43, 2.67 and 4.74 uA at tt, ss_cold and ff_hot), so the pairs split where
+they do in the buffer. A row of that configuration cannot simulate bias_ref itself until bias_ref
+is drawn.
 
 The following table gives that row at each corner, on the extracted input stage.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| gm_spread | at most 0.40 | 0.097 | 0.105 | 0.090 | input_alone |
+| gm_spread | at most 0.40 | 0.140 | 0.135 | 0.143 | input_alone |
 
 Every bench also ran once at 11 crossings of the supply, temperature and process ranges, on the
 schematic and on the extracted input stage (`make crossings`, both on commit 8f8fcf6). Every run
