@@ -47,7 +47,7 @@ sim: check-tools layout
 	signoff sim signoff/drago_rail.toml $(BENCH) --corner $(CORNER)
 
 # every bench at every range crossing, into doc/crossings.rst
-crossings: check-tools
+crossings: check-tools layout
 	$(PYTHON) crossings/record.py --view $(or $(VIEW),schematic) $(if $(JOBS),-j $(JOBS))
 
 # sign-off of both versions and their drawn blocks, the datasheet's bench runs,

@@ -68,6 +68,7 @@ PREFIXES = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: "", 3: "k", 6: "M"
 AGAINST = {"model.ugf_error_pct", "model.pm_error_deg"}
 CM_KNOTS = ["gm", "share", "itailn", "vos"]
 OUTPUT_KNOTS = ["abp", "abn", "gmp", "gmn", "go"]
+OUTPUT_CM_KNOTS = [f"{family}_cm" for family in OUTPUT_KNOTS]
 SAMPLE_WHERE = re.compile(r".*\bsample (\d+)")
 STEP = "midband_step_mv"
 CLEARANCE_TOLERANCE_V = 1e-4
@@ -1219,7 +1220,7 @@ def model_section(figures, runs):
     params = model_params(runs)
     knots, scalars = {}, []
     for name in params["tt"]:
-        knot = re.fullmatch(r"([a-z]+)_(\d+)", name)
+        knot = re.fullmatch(r"([a-z]+(?:_cm)?)_(\d+)", name)
         if knot:
             knots.setdefault(knot[1], []).append(int(knot[2]))
         else:
@@ -1228,7 +1229,7 @@ def model_section(figures, runs):
     count = {len(found) for found in knots.values()}
     if len(count) > 1 or any(found != list(range(len(found))) for found in knots.values()):
         raise MeasureError("the model's knot parameters do not share one grid of knots from 0")
-    unknown = [family for family in knots if family not in CM_KNOTS + OUTPUT_KNOTS]
+    unknown = [family for family in knots if family not in CM_KNOTS + OUTPUT_KNOTS + OUTPUT_CM_KNOTS]
     if unknown:
         raise MeasureError(f"the model's knot families {', '.join(unknown)} are neither common-mode nor output-level knots")
     last = max(count, default=1) - 1
@@ -1285,6 +1286,11 @@ def model_section(figures, runs):
              f"from 0.1 V to VDD - 0.1 V. Knot k sits at 0.1 V + k/{last} of (VDD - 0.2 V), whose share is given "
              f"in the second column of the following table."),
         knot_table([family for family in knots if family in OUTPUT_KNOTS], "Share of the output span"),
+        wrap("The same five figures with out held at mid-supply are also taken at the common-mode knots, and the "
+             "model scales each output-level figure by their ratio at the input level against that at the output "
+             "level, so the output stage follows the input level as the class-AB control current does. They are "
+             "given in the following table."),
+        knot_table([family for family in knots if family in OUTPUT_CM_KNOTS], "CM / VDD"),
         wrap(f"The follower THD of the model for a {number(2 * thd[1])} Vpp sine at 1 kHz and 1.8 V is "
              f"{number(thd[0])} dBc, from {sim_command('thd', 'tt')}, whose model takes its parameters from block "
              f"runs on the {source_of(runs, 'thd', ['tt'])}. The same record on transistors, "

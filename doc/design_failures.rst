@@ -370,6 +370,8 @@ W 40 um, L 1 um     421 nA         297 mV            179 mV
 The change moves the class-AB loop that the idle-current repair (finding AF)
 and the drawing of class_ab (finding V) rebuild next, so it is left to that
 work, and the crossing stays on signoff/pending until it reads 1 uA or less.
+After the change of section 16 it reads 1078 nA there on the extracted input
+stage.
 
 15. Model phase margin 14 degrees off the transistors'
 ======================================================
@@ -500,3 +502,17 @@ CM 0.1 V. The least phase margin then fell to 66.7 degrees at ff_hot, and
 the nulling resistors went from 5.6 to 7.9 kohm (L 23 to 33 um), which
 gave 74.0 degrees there (schematic views). The drawn input stage grew from
 2336 to 4114 um2, 3% over its 4000 um2 budget, mostly the mirror at L 4 um.
+
+Model. With the p pair's region now wholly away from mid-supply, the
+model's UGF read 9.6 to 10.3% high there against the transistors (the
+model_agreement row allows 10%), while it stayed within 0.3% in the n pair's
+region. The model took the class-AB control and output stage from follower
+runs, where the input level is out's level, so in the openloop set-up (out
+at mid-supply, CM stepped) it kept the n region's output stage, whose idle
+current is 45.5 uA at tt against 29.6 uA in the p region (finding AF). The
+model now also takes those five figures with out held at mid-supply at each
+common-mode knot and scales each output-level figure by their ratio at the
+input level against that at the output level (doc/model.rst). The error
+fell to 0.38 to 0.79% at the four corners, with the phase margin error
+unchanged (1.2 to 1.8 degrees). One ratio for all five figures left 1.8 to
+3.9% at tt, because abp and abn rise where gmp, gmn and go fall.

@@ -463,7 +463,7 @@ Saturation in weak inversion needs about 4 UT, which is 123 mV at 85 C.
 
 Over the crossings the p pair's least Vds at CM 0 V is 131 mV (4.3 UT), at fs,
 85 C and 1.98 V. The UGF at CM 0 V is the least of that crossing's sweep, and
-its spread of 0.138 and gain of 71.8 dB at CM 0.1 V are well inside their
+its spread of 0.179 and gain of 70.6 dB at CM 0.1 V are well inside their
 limits.
 
 The class_ab_block run drives the fold nodes with bench currents and prints
@@ -486,7 +486,7 @@ the iab sink's Vds and the output quiescent current (finding F).
      - 34.2
 
 Over the crossings the sink keeps 228 mV or more, and the output quiescent
-current 29.0 uA or more, both at sf, 0 C and 1.62 V.
+current 24.7 uA or more, both at sf, 0 C and 1.62 V.
 
 The summing_block run prints the Vds (or Vsd) of each summing device at its
 quiescent point and the mirror's pole, taken where the mirror gate fn falls

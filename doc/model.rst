@@ -19,7 +19,7 @@ The model is the buffer's own two-stage structure: an input stage that
 follows the common mode, the summing circuit's paths into the two output
 gates gp and gn, a Miller branch from each gate to out, the class-AB control
 between the gates, and an output stage whose figures follow the output
-level. All voltages are referred to vss.
+level and the input common mode. All voltages are referred to vss.
 
 1.1 Input stage
 ---------------
@@ -73,18 +73,37 @@ class-AB control carries the current
 
 The output stage draws
 
-    i(out) = gmp (V(gp) - VDD / 2) + gmn (V(gn) - VDD / 2) + go (V(out) - V(level))
+    i(out) = gmp (V(gp) - VDD / 2) + gmn (V(gn) - VDD / 2) + go (V(out) - V(level_out))
 
 from out. The load on out (10 pF and 10 kohm in every bench) closes the
-output pole. abp, abn, gmp, gmn and go are interpolated linearly between 21
-knots at out = 0.1 V + k (VDD - 0.2 V) / 20, the span of the loopgain
-bench's levels, and held at the end knots beyond it. The position is taken
-from the internal node level, which follows out with a time constant of
-1000 s (parameter hold). An operating point therefore sets the stage at its
-own output level, and an AC analysis sees the stage's figures at that level
-and not their slope against out. At DC the go term vanishes, so an
-operating point sees no output resistance of the stage. From 1 Hz up go is
-in place.
+output pole.
+
+Each of abp, abn, gmp, gmn and go (X below) is taken from two families of 21
+knots. X_out is measured with the buffer as a follower, at out = 0.1 V + k
+(VDD - 0.2 V) / 20, the span of the loopgain bench's levels, and is held at
+the end knots beyond it. X_cm is measured with out held at mid-supply, at
+the input stage's knots CM = k VDD / 20. Both are interpolated linearly, and
+the stage uses
+
+    X = X_out(V(out)) X_cm(CM) / X_cm(V(out))
+
+where X_cm(V(out)) is X_cm read at a common mode equal to out's level. On
+the follower, where CM equals out, X is X_out. With out at mid-supply X is
+X_cm(CM), because the two families meet at out = CM = VDD / 2. The second
+family is needed because the class-AB control current is the top source's
+current less the n pair's drain current. The output stage's idle current
+therefore falls where the p pair carries the tail, to 29.6 uA at CM = 0.1 V
+against 45.5 uA at mid-supply (tt, out at mid-supply). Each figure keeps its
+own ratio, because abp and abn rise there (1.97 and 1.54 times their values
+at mid-supply, tt) while gmp, gmn and go fall (0.75 times).
+
+The out level and the common mode are taken from the internal nodes
+level_out and level_cm, which follow them with a time constant of 1000 s
+(parameter hold). An operating point therefore sets the stage at its own
+output level and common mode, and an AC analysis sees the stage's figures
+there and not their slope against out or CM. At DC the go term vanishes, so
+an operating point sees no output resistance of the stage. From 1 Hz up go
+is in place.
 
 Soft clamps keep both gates within the rails and out within swing_low of
 vss and swing_high of vdd.
@@ -116,10 +135,14 @@ model is judged. The block runs are given in the following table.
    * - levels.sp
      - The buffer as a DC follower at each of the 21 output-level knots. It
        gives the pin levels of class_ab there (fp, fn, gp, gn, iab, out).
+   * - cm_levels.sp
+     - The buffer open loop with the openloop bench's servo, which holds out
+       at mid-supply, at each of the 21 CM knots. It gives the pin levels of
+       class_ab there.
    * - miller.sp
-     - class_ab alone with every pin held at one knot's levels. Three sweeps
-       drive out, gp and gn in turn, with the other two held, and read the
-       currents into all three.
+     - class_ab alone with every pin held at one knot's levels, from
+       levels.sp or cm_levels.sp. Three sweeps drive out, gp and gn in turn,
+       with the other two held, and read the currents into all three.
    * - swing.sp
      - The whole buffer open loop, driven 50 mV high and then low.
 
@@ -184,13 +207,19 @@ The parameters and their sources are given in the following table.
      - Output stage at each output knot
      - miller.sp at that knot: the current into out per volt on gp, gn and
        out, at 1 kHz.
+   * - abp_cm_00 to go_cm_20
+     - The same five figures at each CM knot, out at mid-supply
+     - miller.sp at the levels that cm_levels.sp gives at that knot, read as
+       above.
    * - swing_low, swing_high
      - Distance of out from each rail under the 10 kohm load
      - swing.sp.
 
 The delays are those of the paths as a whole. At VDD - 0.1 V the current
 into gn is within 5% of that into gp, and at 0.1 V the current into gp is
-below 2% of the total, or the bench refuses the run.
+below 2% of the total, or the bench refuses the run. The bench also refuses
+the run if the middle knots of the two output-stage families, which share
+out = CM = VDD / 2, differ by more than 1% in any figure.
 
 3. Agreement with the transistors
 =================================
@@ -201,6 +230,9 @@ VDD), and the whole buffer on transistors in benches/openloop.sp. It then
 runs the model in the loopgain bench's set-up (benches/model/loopgain.sp,
 the same sources, load and loop break, at the follower levels 0.1 V to
 VDD - 0.1 V in 0.1 V steps), and the whole buffer in benches/loopgain.sp.
+Each operating point of the model there starts from out at the level
+(.nodeset), because from out = 0 V the pairs saturate and Newton iteration
+can fail near 1 V.
 The rows are given in the following table.
 
 .. list-table::
@@ -229,9 +261,10 @@ The model's own least UGF and spread are held to the specification's limits,
 so that a slip in a circuit that moves the model is caught on the model.
 The model carries the summing paths, both Miller branches and the output
 stage against the output level, so model_pm_error checks each of them
-against the transistors' loop. The bench also prints the level where the PM
-error falls (level_pm_error_v) and the least PM of the model and of the
-transistors (pm_min_deg, transistors_pm_min_deg).
+against the transistors' loop. model_agreement checks the stage against
+common mode, with out at mid-supply. The bench also prints the level where
+the PM error falls (level_pm_error_v) and the least PM of the model and of
+the transistors (pm_min_deg, transistors_pm_min_deg).
 
 The figures at each corner are given in the following table. They come from
 the model with the extracted input stage, ``signoff sim
@@ -247,50 +280,52 @@ signoff/drago_rail.toml model --corner tt,ss_cold,ff_hot,fs_cold -j 2``.
      - ff_hot
      - fs_cold
    * - UGF error (%)
-     - 4.65
-     - 3.94
-     - 6.02
-     - 3.82
-   * - CM of the UGF error (V)
-     - 0.68
-     - 1.62
      - 0.64
-     - 0.94
+     - 0.38
+     - 0.79
+     - 0.57
+   * - CM of the UGF error (V)
+     - 0.50
+     - 0.56
+     - 0.46
+     - 0.56
    * - Model least UGF (MHz)
-     - 3.12
-     - 2.14
-     - 4.41
-     - 2.91
+     - 3.10
+     - 2.21
+     - 4.26
+     - 2.88
    * - Model UGF spread
-     - 0.109
-     - 0.102
-     - 0.116
-     - 0.088
+     - 0.172
+     - 0.171
+     - 0.170
+     - 0.200
    * - PM error (deg)
-     - 0.84
-     - 0.81
-     - 0.90
-     - 0.78
+     - 1.21
+     - 1.69
+     - 1.18
+     - 1.77
    * - Level of the PM error (V)
-     - 0.8
-     - 0.7
-     - 1.0
-     - 0.7
+     - 0.3
+     - 0.4
+     - 0.3
+     - 0.4
    * - Model least PM (deg)
+     - 79.7
+     - 83.1
+     - 73.2
      - 78.2
-     - 81.9
-     - 72.2
-     - 77.5
    * - Transistors' least PM (deg)
-     - 77.8
-     - 81.1
-     - 71.6
-     - 77.0
+     - 79.9
+     - 83.3
+     - 73.3
+     - 78.5
 
-The model's UGF sits 1.0% to 5.9% above the transistors' where the p pair
-carries the tail and 0.2% to 3.9% below where the n pair does, over the four
-corners. The cause of that difference was not traced. The model's PM is
-above the transistors' at every level and corner, by 0.02 to 0.9 degrees.
+Over the four corners the model's UGF is within 0.7% of the transistors'
+where one pair carries the tail, and within 0.8% in the steering transition
+(CM 0.4 V to 0.6 V), where the tail moves between the pairs across one or
+two knots. The model's PM is between 0.6 degrees below and 1.8 degrees above
+the transistors', the largest errors falling at the follower levels 0.3 V
+and 0.4 V.
 
 The g2_model bench (meas/g2_model.py) serves the gain-of-two version. It
 makes the same block runs at its corner, runs the model with the kit divider
@@ -303,9 +338,10 @@ it to 10%. There the input capacitance at inn and the divider's 10 kohm
 place a pole in the loop, and the tail steering is in play at mid-supply, so
 the figure depends on cin_dm, cin_cm and itailn. The figures at each corner
 are given in the following table. They come from the model with the
-extracted input stage, from ``signoff sim`` of the g2_model bench at tt,
-ss_cold, ff_hot and fs_cold with a copy of signoff/drago_rail_g2.toml that
-holds the bench and the row.
+extracted input stage, ``signoff sim signoff/drago_rail_g2.toml g2_model
+--corner tt,ss_cold,ff_hot,fs_cold``. Out and CM both sit at mid-supply
+there, so the output stage's ratio X_cm(CM) / X_cm(V(out)) is 1 and the
+figure does not test the X_cm family.
 
 .. list-table::
    :header-rows: 1
@@ -317,20 +353,20 @@ holds the bench and the row.
      - ff_hot
      - fs_cold
    * - Bandwidth error (%)
-     - 0.74
-     - 0.54
      - 0.63
-     - 0.33
+     - 0.39
+     - 0.97
+     - 0.77
    * - Model bandwidth (MHz)
-     - 1.964
-     - 1.282
-     - 2.926
-     - 1.711
+     - 1.965
+     - 1.314
+     - 3.062
+     - 1.907
    * - Transistors' bandwidth (MHz)
-     - 1.978
-     - 1.289
-     - 2.945
-     - 1.717
+     - 1.953
+     - 1.309
+     - 3.033
+     - 1.892
 
 4. Limits
 =========
@@ -338,11 +374,11 @@ holds the bench and the row.
 The model has no noise, no supply current and no supply or common-mode
 rejection. Its input capacitances are those at mid-supply, and the p pair's
 part of the tail steering is left out (section 1.2). A transient sees the
-output stage at its starting level, since the node level holds it, so the
-stage is linear about that level up to the clamps. Its distortion comes from
-gm(CM), vos(CM), the tail steering and its finite gain. The thd row is taken
-on the model, as the specification sets it. The same follower record is also
-run on transistors by the bench thd_transistors, which has no row, as a
-check of the model. ``signoff sim signoff/drago_rail.toml thd
-thd_transistors --corner tt`` gave -102.0 dBc on the model and -93.4 dBc on
-transistors (extracted input stage).
+output stage at its starting level and common mode, since the nodes
+level_out and level_cm hold them, so the stage is linear about that point up
+to the clamps. Its distortion comes from gm(CM), vos(CM), the tail steering
+and its finite gain. The thd row is taken on the model, as the specification
+sets it. The same follower record is also run on transistors by the bench
+thd_transistors, which has no row, as a check of the model. ``signoff sim
+signoff/drago_rail.toml thd thd_transistors --corner tt`` gave -100.8 dBc on
+the model and -89.0 dBc on transistors (extracted input stage).

@@ -35,6 +35,7 @@ LOW_WINDOW_S = (75e-6, 79e-6)
 SETTLED_V = 1e-3
 ALONE_SHARE = 0.02
 EVEN_SPLIT = 0.05
+MEET_TOLERANCE = 0.01
 UNITS = {"gm": "S", "share": "", "itailn": "A", "vos": "V", "itail": "A", "cin": "F", "delay": "s", "r1": "Ohm", "cgp": "F", "cgn": "F",
          "ccp": "F", "rzp": "Ohm", "ccn": "F", "rzn": "Ohm", "abp": "S", "abn": "S", "gmp": "S", "gmn": "S",
          "go": "S", "swing": "V"}
@@ -51,6 +52,11 @@ def unit(name):
 def output_knots(vdd, count=KNOTS):
     """Out levels of the output-stage knots, from 0.1 V to VDD - 0.1 V."""
     return np.linspace(grid.EDGE_V, vdd - grid.EDGE_V, count)
+
+
+def common_knots(vdd, count=KNOTS):
+    """Common-mode levels of the input-stage knots, from 0 V to VDD."""
+    return np.linspace(0, vdd, count)
 
 
 # ----------------------------------------------------------------------------
@@ -157,7 +163,7 @@ def knots(levels, values, vdd, count=KNOTS):
     levels = np.asarray(levels, dtype=float)
     if levels[0] > grid.TOLERANCE_V or levels[-1] < vdd - grid.TOLERANCE_V:
         raise MeasureError(f"the grid runs from {levels[0]:.4g} V to {levels[-1]:.4g} V, not 0 V to VDD")
-    return list(np.interp(np.linspace(0, vdd, count), levels, values))
+    return list(np.interp(common_knots(vdd, count), levels, values))
 
 
 def input_parameters(rows, held, common):
@@ -200,24 +206,39 @@ def input_parameters(rows, held, common):
     return parameters, rows[middle]
 
 
-def level_rows(path, vdd=None):
-    """Pin levels of the follower at each output-level knot, one dict a knot."""
+def _pin_rows(path, vdd, expected, span):
+    """Pin levels of class_ab at each knot of a levels run, checked against the knots expected(VDD)."""
     rows = []
     for table in read_blocks(path):
         row = {name: _scalar(table, name, path) for name in
                ("knot", "out_dc", "fp_dc", "fn_dc", "gp_dc", "gn_dc", "iab_dc", "iref", "vdd_v")}
-        where = f"{path} at {row['knot']:.4g} V"
-        check_band(row["iref"], where)
-        if abs(row["out_dc"] - row["knot"]) > FOLLOWER_TOLERANCE_V:
-            raise MeasureError(f"{where}: the follower's out sits at {row['out_dc']:.4g} V")
+        check_band(row["iref"], f"{path} at {row['knot']:.4g} V")
         rows.append(row)
     supplies = np.array([row["vdd_v"] for row in rows])
     if np.ptp(supplies) > grid.TOLERANCE_V or (vdd is not None and abs(supplies[0] - vdd) > grid.TOLERANCE_V):
         raise MeasureError(f"{path}: the knots disagree on VDD")
-    expected = output_knots(supplies[0])
+    wanted = expected(supplies[0])
     found = np.array([row["knot"] for row in rows])
-    if found.shape != expected.shape or np.any(np.abs(found - expected) > grid.TOLERANCE_V):
-        raise MeasureError(f"{path}: the knots are not the {KNOTS} levels from {grid.EDGE_V:g} V to VDD - {grid.EDGE_V:g} V")
+    if found.shape != wanted.shape or np.any(np.abs(found - wanted) > grid.TOLERANCE_V):
+        raise MeasureError(f"{path}: the knots are not the {KNOTS} levels from {span}")
+    return rows
+
+
+def level_rows(path, vdd=None):
+    """Pin levels of the follower at each output-level knot, one dict a knot."""
+    rows = _pin_rows(path, vdd, output_knots, f"{grid.EDGE_V:g} V to VDD - {grid.EDGE_V:g} V")
+    for row in rows:
+        if abs(row["out_dc"] - row["knot"]) > FOLLOWER_TOLERANCE_V:
+            raise MeasureError(f"{path} at {row['knot']:.4g} V: the follower's out sits at {row['out_dc']:.4g} V")
+    return rows
+
+
+def cm_level_rows(path, vdd=None):
+    """Pin levels of the open-loop buffer, out servoed at mid-supply, at each common-mode knot."""
+    rows = _pin_rows(path, vdd, common_knots, "0 V to VDD")
+    for row in rows:
+        if abs(row["out_dc"] - row["vdd_v"] / 2) > SERVO_TOLERANCE_V:
+            raise MeasureError(f"{path} at CM {row['knot']:.4g} V: the servo left out at {row['out_dc']:.4g} V")
     return rows
 
 
@@ -251,6 +272,28 @@ def stage_parameters(folder):
         if not math.isfinite(value) or value <= 0:
             raise MeasureError(f"{folder}: {name} comes out as {value:.4g}, not a positive value")
     return found
+
+
+def stage_knots(follower, servoed):
+    """Knot parameters of the stage: X_00 to X_20 from the follower, X_cm_00 to X_cm_20 with out at mid-supply.
+
+    The two families meet at out = CM = VDD / 2, where they must agree
+    within MEET_TOLERANCE, since the model takes one through the other.
+    """
+    for found, what in ((follower, "output-level"), (servoed, "common-mode")):
+        if len(found) != KNOTS:
+            raise MeasureError(f"{len(found)} Miller runs at the {what} knots, not {KNOTS}")
+    parameters = {}
+    for family in follower[MIDDLE]:
+        here, there = follower[MIDDLE][family], servoed[MIDDLE][family]
+        if abs(there / here - 1) > MEET_TOLERANCE:
+            raise MeasureError(f"at mid-supply the follower gives {family} = {here:.4g} S and the servoed buffer "
+                               f"{there:.4g} S, more than {MEET_TOLERANCE:.0%} apart")
+        for k, values in enumerate(follower):
+            parameters[f"{family}_{k:02d}"] = values[family]
+        for k, values in enumerate(servoed):
+            parameters[f"{family}_cm_{k:02d}"] = values[family]
+    return parameters
 
 
 def miller_parameters(folder):
@@ -358,6 +401,18 @@ def write_levels(path, row):
     Path(path).write_text("".join(f".param level_{key} = {row[name]:.9g}\n" for key, name in names.items()))
 
 
+def miller_runs(rows, folder, header, netlist):
+    """stage_parameters of miller.sp at the pin levels of each knot, each run in folder/knot_NN."""
+    stage = []
+    for k, row in enumerate(rows):
+        run = folder / f"knot_{k:02d}"
+        run.mkdir(parents=True, exist_ok=True)
+        write_levels(run / "levels.inc", row)
+        run_deck(DECKS / "miller.sp", run, header=header, netlist=netlist)
+        stage.append(stage_parameters(run))
+    return stage
+
+
 def characterise(folder, header, netlist):
     """Block runs at this corner, the model's parameters from them, and the compiled model."""
     osdi = spice.compile_model(SOURCE, folder)
@@ -369,19 +424,15 @@ def characterise(folder, header, netlist):
     common = common_rows(folder / "block" / "held_cm.txt", levels)
     parameters, _ = input_parameters(rows, held, common)
 
+    # class_ab at the follower's levels, then with out servoed at mid-supply
+    vdd = rows[0]["vdd_v"]
     run_deck(DECKS / "levels.sp", folder / "levels", header=header, netlist=netlist)
-    stage = []
-    for k, row in enumerate(level_rows(folder / "levels" / "levels.txt", rows[0]["vdd_v"])):
-        run = folder / "miller" / f"knot_{k:02d}"
-        run.mkdir(parents=True, exist_ok=True)
-        write_levels(run / "levels.inc", row)
-        run_deck(DECKS / "miller.sp", run, header=header, netlist=netlist)
-        stage.append(stage_parameters(run))
-        if k == MIDDLE:
-            parameters.update(miller_parameters(run))
-    for family in stage[0]:
-        for k, found in enumerate(stage):
-            parameters[f"{family}_{k:02d}"] = found[family]
+    follower = miller_runs(level_rows(folder / "levels" / "levels.txt", vdd), folder / "miller", header, netlist)
+    parameters.update(miller_parameters(folder / "miller" / f"knot_{MIDDLE:02d}"))
+    run_deck(DECKS / "cm_levels.sp", folder / "cm_levels", header=header, netlist=netlist)
+    servoed = miller_runs(cm_level_rows(folder / "cm_levels" / "cm_levels.txt", vdd), folder / "miller_cm", header,
+                          netlist)
+    parameters.update(stage_knots(follower, servoed))
 
     run_deck(DECKS / "swing.sp", folder / "swing", header=header, netlist=netlist)
     parameters.update(swing_parameters(folder / "swing" / "swing.txt"))

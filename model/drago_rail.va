@@ -6,8 +6,9 @@
 // gp, the n pair's tail current and the offset at 21 common-mode knots, the
 // input capacitances, the delays of the summing paths, the tail current, the
 // gate nodes, both Miller branches, the class-AB control and output stage at
-// 21 output-level knots, and the output swing under load. The defaults only
-// let the file compile.
+// 21 output-level knots of the follower and at 21 common-mode knots with out
+// at mid-supply, and the output swing under load. The defaults only let the
+// file compile.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -21,7 +22,7 @@
 module drago_rail(inp, inn, out, vdd, vss);
   inout inp, inn, out, vdd, vss;
   electrical inp, inn, out, vdd, vss;
-  electrical gp, gn, zp, zn, level;
+  electrical gp, gn, zp, zn, level_out, level_cm;
   electrical direct, direct_rate, folded, folded_rate, ppair, ppair_rate;
 
   // input stage, knots at CM = k VDD / 20
@@ -106,10 +107,49 @@ module drago_rail(inp, inn, out, vdd, vss);
   parameter real go_12 = 10e-6, go_13 = 10e-6, go_14 = 10e-6;
   parameter real go_15 = 10e-6, go_16 = 10e-6, go_17 = 10e-6;
   parameter real go_18 = 10e-6, go_19 = 10e-6, go_20 = 10e-6;
+
+  // the same with out at mid-supply, knots at CM = k VDD / 20
+  parameter real abp_cm_00 = 100e-6, abp_cm_01 = 100e-6, abp_cm_02 = 100e-6;
+  parameter real abp_cm_03 = 100e-6, abp_cm_04 = 100e-6, abp_cm_05 = 100e-6;
+  parameter real abp_cm_06 = 100e-6, abp_cm_07 = 100e-6, abp_cm_08 = 100e-6;
+  parameter real abp_cm_09 = 100e-6, abp_cm_10 = 100e-6, abp_cm_11 = 100e-6;
+  parameter real abp_cm_12 = 100e-6, abp_cm_13 = 100e-6, abp_cm_14 = 100e-6;
+  parameter real abp_cm_15 = 100e-6, abp_cm_16 = 100e-6, abp_cm_17 = 100e-6;
+  parameter real abp_cm_18 = 100e-6, abp_cm_19 = 100e-6, abp_cm_20 = 100e-6;
+  parameter real abn_cm_00 = 100e-6, abn_cm_01 = 100e-6, abn_cm_02 = 100e-6;
+  parameter real abn_cm_03 = 100e-6, abn_cm_04 = 100e-6, abn_cm_05 = 100e-6;
+  parameter real abn_cm_06 = 100e-6, abn_cm_07 = 100e-6, abn_cm_08 = 100e-6;
+  parameter real abn_cm_09 = 100e-6, abn_cm_10 = 100e-6, abn_cm_11 = 100e-6;
+  parameter real abn_cm_12 = 100e-6, abn_cm_13 = 100e-6, abn_cm_14 = 100e-6;
+  parameter real abn_cm_15 = 100e-6, abn_cm_16 = 100e-6, abn_cm_17 = 100e-6;
+  parameter real abn_cm_18 = 100e-6, abn_cm_19 = 100e-6, abn_cm_20 = 100e-6;
+  parameter real gmp_cm_00 = 500e-6, gmp_cm_01 = 500e-6, gmp_cm_02 = 500e-6;
+  parameter real gmp_cm_03 = 500e-6, gmp_cm_04 = 500e-6, gmp_cm_05 = 500e-6;
+  parameter real gmp_cm_06 = 500e-6, gmp_cm_07 = 500e-6, gmp_cm_08 = 500e-6;
+  parameter real gmp_cm_09 = 500e-6, gmp_cm_10 = 500e-6, gmp_cm_11 = 500e-6;
+  parameter real gmp_cm_12 = 500e-6, gmp_cm_13 = 500e-6, gmp_cm_14 = 500e-6;
+  parameter real gmp_cm_15 = 500e-6, gmp_cm_16 = 500e-6, gmp_cm_17 = 500e-6;
+  parameter real gmp_cm_18 = 500e-6, gmp_cm_19 = 500e-6, gmp_cm_20 = 500e-6;
+  parameter real gmn_cm_00 = 500e-6, gmn_cm_01 = 500e-6, gmn_cm_02 = 500e-6;
+  parameter real gmn_cm_03 = 500e-6, gmn_cm_04 = 500e-6, gmn_cm_05 = 500e-6;
+  parameter real gmn_cm_06 = 500e-6, gmn_cm_07 = 500e-6, gmn_cm_08 = 500e-6;
+  parameter real gmn_cm_09 = 500e-6, gmn_cm_10 = 500e-6, gmn_cm_11 = 500e-6;
+  parameter real gmn_cm_12 = 500e-6, gmn_cm_13 = 500e-6, gmn_cm_14 = 500e-6;
+  parameter real gmn_cm_15 = 500e-6, gmn_cm_16 = 500e-6, gmn_cm_17 = 500e-6;
+  parameter real gmn_cm_18 = 500e-6, gmn_cm_19 = 500e-6, gmn_cm_20 = 500e-6;
+  parameter real go_cm_00 = 10e-6, go_cm_01 = 10e-6, go_cm_02 = 10e-6;
+  parameter real go_cm_03 = 10e-6, go_cm_04 = 10e-6, go_cm_05 = 10e-6;
+  parameter real go_cm_06 = 10e-6, go_cm_07 = 10e-6, go_cm_08 = 10e-6;
+  parameter real go_cm_09 = 10e-6, go_cm_10 = 10e-6, go_cm_11 = 10e-6;
+  parameter real go_cm_12 = 10e-6, go_cm_13 = 10e-6, go_cm_14 = 10e-6;
+  parameter real go_cm_15 = 10e-6, go_cm_16 = 10e-6, go_cm_17 = 10e-6;
+  parameter real go_cm_18 = 10e-6, go_cm_19 = 10e-6, go_cm_20 = 10e-6;
+
+  // output swing under load
   parameter real swing_low  = 0.02 from [0:inf);
   parameter real swing_high = 0.02 from [0:inf);
 
-  // out level seen by the output stage follows out at 1 / (2 pi hold)
+  // out level and common mode seen by the output stage follow at 1 / (2 pi hold)
   parameter real hold = 1e3 from (0:inf);
 
   // volts on the path nodes per ampere
@@ -142,8 +182,22 @@ module drago_rail(inp, inn, out, vdd, vss);
     end
   endfunction
 
+  // value at position over that at reference, both from the same 21 knots
+  analog function real ratio;
+    input position, reference, k00, k01, k02, k03, k04, k05, k06, k07, k08, k09, k10;
+    input k11, k12, k13, k14, k15, k16, k17, k18, k19, k20;
+    real position, reference, k00, k01, k02, k03, k04, k05, k06, k07, k08, k09, k10;
+    real k11, k12, k13, k14, k15, k16, k17, k18, k19, k20;
+    begin
+      ratio = knots(position, k00, k01, k02, k03, k04, k05, k06, k07, k08, k09, k10,
+                    k11, k12, k13, k14, k15, k16, k17, k18, k19, k20)
+            / knots(reference, k00, k01, k02, k03, k04, k05, k06, k07, k08, k09, k10,
+                    k11, k12, k13, k14, k15, k16, k17, k18, k19, k20);
+    end
+  endfunction
+
   real supply, centre, common, at_cm, at_out, gm, share, tail_n, vos, vid, drive;
-  real abp, abn, gmp, gmn, go, high;
+  real at_cm_held, at_cm_out, abp, abn, gmp, gmn, go, high;
 
   analog begin
     supply = V(vdd, vss);
@@ -196,33 +250,51 @@ module drago_rail(inp, inn, out, vdd, vss);
     I(gn, zn) <+ ccn * ddt(V(gn, zn));
     I(zn, out) <+ V(zn, out) / rzn;
 
-    // The stage's figures follow the operating point's out level, which the
-    // node level holds, so an AC analysis or a transient sees them fixed at
-    // that level and not their slope against out. The span stays positive
-    // for supplies ramped from zero.
-    I(level) <+ V(level) - V(out, vss) + hold * ddt(V(level));
-    at_out = min(max(20 * (V(level) - inset) / max(supply - 2 * inset, inset), 0.0), 20.0);
-    abp = knots(at_out, abp_00, abp_01, abp_02, abp_03, abp_04, abp_05, abp_06, abp_07, abp_08,
-                abp_09, abp_10, abp_11, abp_12, abp_13, abp_14, abp_15, abp_16, abp_17, abp_18,
-                abp_19, abp_20);
-    abn = knots(at_out, abn_00, abn_01, abn_02, abn_03, abn_04, abn_05, abn_06, abn_07, abn_08,
-                abn_09, abn_10, abn_11, abn_12, abn_13, abn_14, abn_15, abn_16, abn_17, abn_18,
-                abn_19, abn_20);
-    gmp = knots(at_out, gmp_00, gmp_01, gmp_02, gmp_03, gmp_04, gmp_05, gmp_06, gmp_07, gmp_08,
-                gmp_09, gmp_10, gmp_11, gmp_12, gmp_13, gmp_14, gmp_15, gmp_16, gmp_17, gmp_18,
-                gmp_19, gmp_20);
-    gmn = knots(at_out, gmn_00, gmn_01, gmn_02, gmn_03, gmn_04, gmn_05, gmn_06, gmn_07, gmn_08,
-                gmn_09, gmn_10, gmn_11, gmn_12, gmn_13, gmn_14, gmn_15, gmn_16, gmn_17, gmn_18,
-                gmn_19, gmn_20);
-    go = knots(at_out, go_00, go_01, go_02, go_03, go_04, go_05, go_06, go_07, go_08, go_09,
-               go_10, go_11, go_12, go_13, go_14, go_15, go_16, go_17, go_18, go_19, go_20);
+    // The stage's figures follow the operating point's out level and common
+    // mode, which the nodes level_out and level_cm hold, so an AC analysis or
+    // a transient sees them fixed there and not their slope. Each figure X is
+    //   X = X_out(out) X_cm(CM) / X_cm(out)
+    // with X_out the follower's family and X_cm the family with out at
+    // mid-supply. It is exact on the follower (CM = out) and with out at
+    // mid-supply, where the two families meet. The spans stay positive for
+    // supplies ramped from zero.
+    I(level_out) <+ V(level_out) - V(out, vss) + hold * ddt(V(level_out));
+    I(level_cm) <+ V(level_cm) - common + hold * ddt(V(level_cm));
+    at_out = min(max(20 * (V(level_out) - inset) / max(supply - 2 * inset, inset), 0.0), 20.0);
+    at_cm_held = min(max(20 * V(level_cm) / max(supply, inset), 0.0), 20.0);
+    at_cm_out = min(max(20 * V(level_out) / max(supply, inset), 0.0), 20.0);
+    abp = knots(at_out, abp_00, abp_01, abp_02, abp_03, abp_04, abp_05, abp_06, abp_07, abp_08, abp_09,
+                abp_10, abp_11, abp_12, abp_13, abp_14, abp_15, abp_16, abp_17, abp_18, abp_19, abp_20)
+        * ratio(at_cm_held, at_cm_out, abp_cm_00, abp_cm_01, abp_cm_02, abp_cm_03, abp_cm_04, abp_cm_05,
+                abp_cm_06, abp_cm_07, abp_cm_08, abp_cm_09, abp_cm_10, abp_cm_11, abp_cm_12, abp_cm_13,
+                abp_cm_14, abp_cm_15, abp_cm_16, abp_cm_17, abp_cm_18, abp_cm_19, abp_cm_20);
+    abn = knots(at_out, abn_00, abn_01, abn_02, abn_03, abn_04, abn_05, abn_06, abn_07, abn_08, abn_09,
+                abn_10, abn_11, abn_12, abn_13, abn_14, abn_15, abn_16, abn_17, abn_18, abn_19, abn_20)
+        * ratio(at_cm_held, at_cm_out, abn_cm_00, abn_cm_01, abn_cm_02, abn_cm_03, abn_cm_04, abn_cm_05,
+                abn_cm_06, abn_cm_07, abn_cm_08, abn_cm_09, abn_cm_10, abn_cm_11, abn_cm_12, abn_cm_13,
+                abn_cm_14, abn_cm_15, abn_cm_16, abn_cm_17, abn_cm_18, abn_cm_19, abn_cm_20);
+    gmp = knots(at_out, gmp_00, gmp_01, gmp_02, gmp_03, gmp_04, gmp_05, gmp_06, gmp_07, gmp_08, gmp_09,
+                gmp_10, gmp_11, gmp_12, gmp_13, gmp_14, gmp_15, gmp_16, gmp_17, gmp_18, gmp_19, gmp_20)
+        * ratio(at_cm_held, at_cm_out, gmp_cm_00, gmp_cm_01, gmp_cm_02, gmp_cm_03, gmp_cm_04, gmp_cm_05,
+                gmp_cm_06, gmp_cm_07, gmp_cm_08, gmp_cm_09, gmp_cm_10, gmp_cm_11, gmp_cm_12, gmp_cm_13,
+                gmp_cm_14, gmp_cm_15, gmp_cm_16, gmp_cm_17, gmp_cm_18, gmp_cm_19, gmp_cm_20);
+    gmn = knots(at_out, gmn_00, gmn_01, gmn_02, gmn_03, gmn_04, gmn_05, gmn_06, gmn_07, gmn_08, gmn_09,
+                gmn_10, gmn_11, gmn_12, gmn_13, gmn_14, gmn_15, gmn_16, gmn_17, gmn_18, gmn_19, gmn_20)
+        * ratio(at_cm_held, at_cm_out, gmn_cm_00, gmn_cm_01, gmn_cm_02, gmn_cm_03, gmn_cm_04, gmn_cm_05,
+                gmn_cm_06, gmn_cm_07, gmn_cm_08, gmn_cm_09, gmn_cm_10, gmn_cm_11, gmn_cm_12, gmn_cm_13,
+                gmn_cm_14, gmn_cm_15, gmn_cm_16, gmn_cm_17, gmn_cm_18, gmn_cm_19, gmn_cm_20);
+    go = knots(at_out, go_00, go_01, go_02, go_03, go_04, go_05, go_06, go_07, go_08, go_09, go_10, go_11,
+               go_12, go_13, go_14, go_15, go_16, go_17, go_18, go_19, go_20)
+       * ratio(at_cm_held, at_cm_out, go_cm_00, go_cm_01, go_cm_02, go_cm_03, go_cm_04, go_cm_05, go_cm_06,
+               go_cm_07, go_cm_08, go_cm_09, go_cm_10, go_cm_11, go_cm_12, go_cm_13, go_cm_14, go_cm_15,
+               go_cm_16, go_cm_17, go_cm_18, go_cm_19, go_cm_20);
 
     // class-AB control, a current from gp to gn
     I(gp, gn) <+ abp * (V(gp, vss) - centre) - abn * (V(gn, vss) - centre);
 
     // inverting output stage; the load makes the output pole
     I(out, vss) <+ gmp * (V(gp, vss) - centre) + gmn * (V(gn, vss) - centre)
-                 + go * (V(out, vss) - V(level));
+                 + go * (V(out, vss) - V(level_out));
 
     // gates within the rails, out within the measured swing
     I(gp, vss) <+ gclamp_gate * vclamp * (ln(1 + limexp(V(gp, vdd) / vclamp))

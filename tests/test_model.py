@@ -300,6 +300,110 @@ def test_miller_run_missing_is_refused(tmp_path):
         model.miller_parameters(tmp_path)
 
 
+def test_common_mode_knots_span_the_input_stage_knots():
+    knots = model.common_knots(VDD)
+    assert knots.size == model.KNOTS
+    assert knots[0] == pytest.approx(0) and knots[-1] == pytest.approx(VDD)
+    assert knots[model.MIDDLE] == pytest.approx(VDD / 2)
+
+
+def test_cm_levels_at_each_knot(tmp_path):
+    # gp falls and gn rises with CM, so a reversed or shifted run shows
+    def pins(knot):
+        return 1.2, 0.55, 1.17 - 0.05 * knot, 0.57 + 0.03 * knot, 1.13
+
+    model_cases.cm_levels(tmp_path / "cm_levels.txt", VDD, pins_of=pins, out_of=lambda knot: VDD / 2 + 3e-3)
+    rows = model.cm_level_rows(tmp_path / "cm_levels.txt", VDD)
+    assert [row["knot"] for row in rows] == pytest.approx(list(model.common_knots(VDD)))
+    assert rows[2]["knot"] == pytest.approx(0.18)
+    assert rows[2]["gp_dc"] == pytest.approx(1.161) and rows[2]["gn_dc"] == pytest.approx(0.5754)
+    assert rows[20]["gp_dc"] == pytest.approx(1.08) and rows[20]["gn_dc"] == pytest.approx(0.624)
+    assert all(row["out_dc"] == pytest.approx(0.903) for row in rows)
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"out_of": lambda knot: VDD / 2 + 0.02}, "servo left out"),
+    ({"out_of": lambda knot: knot}, "servo left out"),
+    ({"knots": model.output_knots(VDD)}, "not the 21 levels from 0 V to VDD"),
+    ({"knots": model.common_knots(VDD)[:-1]}, "not the 21 levels"),
+    ({"knots": model.common_knots(VDD, 41)}, "not the 21 levels"),
+    ({"iref": 6e-6}, "outside"),
+])
+def test_cm_levels_run_refused(tmp_path, change, reason):
+    model_cases.cm_levels(tmp_path / "cm_levels.txt", VDD, **change)
+    with pytest.raises(MeasureError, match=reason):
+        model.cm_level_rows(tmp_path / "cm_levels.txt", VDD)
+
+
+def test_cm_levels_run_at_another_supply_is_refused(tmp_path):
+    model_cases.cm_levels(tmp_path / "cm_levels.txt", 1.62)
+    with pytest.raises(MeasureError, match="VDD"):
+        model.cm_level_rows(tmp_path / "cm_levels.txt", VDD)
+
+
+def test_follower_levels_are_not_taken_for_common_mode_levels(tmp_path):
+    model_cases.levels(tmp_path / "levels.txt", VDD)
+    with pytest.raises(MeasureError, match="0 V to VDD"):
+        model.cm_level_rows(tmp_path / "levels.txt", VDD)
+
+
+def test_missing_or_garbled_cm_levels_run_is_refused(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        model.cm_level_rows(tmp_path / "cm_levels.txt")
+    with pytest.raises(MeasureError, match="values under"):
+        model.cm_level_rows(CASES / "model_cm_levels_garbled.txt")
+
+
+def stage(abp=60e-6, abn=130e-6, gmp=400e-6, gmn=600e-6, go=11e-6):
+    return {"abp": abp, "abn": abn, "gmp": gmp, "gmn": gmn, "go": go}
+
+
+def test_stage_knots_of_both_families():
+    # the follower's stage rises with out, the servoed one with CM, at unequal rates
+    follower = [stage(gmp=400e-6 * (1 + k / 40), gmn=600e-6 * (1 - k / 60)) for k in range(model.KNOTS)]
+    servoed = [stage(gmp=400e-6 * (1 + (k - 10) / 25) * 1.5, gmn=600e-6 * (1 + (k - 10) / 80) / 1.2,
+                     go=11e-6 * (1 + (k - 10) / 100)) for k in range(model.KNOTS)]
+    for values in (follower[model.MIDDLE], servoed[model.MIDDLE]):
+        values.update(gmp=600e-6, gmn=500e-6)
+    parameters = model.stage_knots(follower, servoed)
+    assert len(parameters) == 2 * 5 * model.KNOTS
+    assert parameters["gmp_00"] == pytest.approx(400e-6)
+    assert parameters["gmp_cm_00"] == pytest.approx(360e-6)
+    assert parameters["gmn_20"] == pytest.approx(400e-6)
+    assert parameters["gmn_cm_20"] == pytest.approx(562.5e-6)
+    assert parameters["go_cm_00"] == pytest.approx(9.9e-6)
+    assert parameters["go_cm_20"] == pytest.approx(12.1e-6)
+    assert parameters["abp_cm_07"] == pytest.approx(60e-6) and parameters["abn_07"] == pytest.approx(130e-6)
+    assert model.unit("gmp_cm_04") == "S"
+
+
+def test_stage_knots_take_families_that_meet_at_mid_supply():
+    follower = [stage() for _ in range(model.KNOTS)]
+    servoed = [stage() for _ in range(model.KNOTS)]
+    servoed[model.MIDDLE]["go"] *= 1.005
+    assert model.stage_knots(follower, servoed)["go_cm_10"] == pytest.approx(11.055e-6)
+
+
+@pytest.mark.parametrize("scale", [1.03, 1 / 1.03])
+def test_stage_knots_refuse_families_apart_at_mid_supply(scale):
+    follower = [stage() for _ in range(model.KNOTS)]
+    servoed = [stage() for _ in range(model.KNOTS)]
+    servoed[model.MIDDLE]["abn"] *= scale
+    with pytest.raises(MeasureError, match="abn"):
+        model.stage_knots(follower, servoed)
+    with pytest.raises(MeasureError, match="abn"):
+        model.stage_knots(servoed, follower)
+
+
+@pytest.mark.parametrize("follower_count, servoed_count, reason", [
+    (21, 20, "common-mode knots"),
+    (22, 21, "output-level knots"),
+])
+def test_stage_knots_refuse_a_run_short_or_over(follower_count, servoed_count, reason):
+    with pytest.raises(MeasureError, match=reason):
+        model.stage_knots([stage()] * follower_count, [stage()] * servoed_count)
+
+
 # ----------------------------------------------------------------------------
 # Follower loop gain
 # ----------------------------------------------------------------------------

@@ -23,6 +23,11 @@ lbrk  out  inn  1t
 cbrk  inn  test 1t
 vtest test 0    dc 0 ac 1
 
+* Initial guess, bench only
+* From out = 0 V Newton finds the pair saturated and can fail near 1 V, so
+* each op starts with out at the level.
+.nodeset v(out)={level}
+
 ndut  inp inn out vdd vss drago_model
 
 .control

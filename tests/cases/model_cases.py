@@ -68,16 +68,22 @@ def steered(vdd, total=150e-6, low=0.7, high=0.9):
 # ----------------------------------------------------------------------------
 # Levels run and Miller run
 # ----------------------------------------------------------------------------
-def levels(path, vdd, pins=(1.2, 0.55, 1.1, 0.6, 1.13), knots=None, out_of=None, iref=2e-6):
-    """levels.txt: one op a block, out at each knot (or out_of(knot)), the pins (fp, fn, gp, gn, iab) fixed."""
+def levels(path, vdd, pins=(1.2, 0.55, 1.1, 0.6, 1.13), knots=None, out_of=None, iref=2e-6, pins_of=None):
+    """levels.txt: one op a block, out at each knot (or out_of(knot)), the pins (fp, fn, gp, gn, iab) fixed or pins_of(knot)."""
     knots = model.output_knots(vdd) if knots is None else knots
     blocks = []
     for knot in knots:
         output = knot if out_of is None else out_of(knot)
-        values = [vdd, knot, output, *pins, iref, vdd]
+        values = [vdd, knot, output, *(pins if pins_of is None else pins_of(knot)), iref, vdd]
         blocks.append([(name, np.array([value])) for name, value in
                        zip(("vdd", "knot", "out_dc", "fp_dc", "fn_dc", "gp_dc", "gn_dc", "iab_dc", "iref", "vdd_v"), values)])
     generate.write(path, blocks)
+
+
+def cm_levels(path, vdd, knots=None, out_of=None, **options):
+    """cm_levels.txt: as levels.txt, at the common-mode knots with out at mid-supply (or out_of(knot))."""
+    knots = model.common_knots(vdd) if knots is None else knots
+    levels(path, vdd, knots=knots, out_of=(lambda knot: vdd / 2) if out_of is None else out_of, **options)
 
 
 def miller(folder, abp=60e-6, abn=130e-6, gmp=400e-6, gmn=600e-6, go=11e-6, ccp=3.2e-12, rzp=5.6e3, ccn=3.1e-12,
@@ -144,6 +150,12 @@ if __name__ == "__main__":
     lines = (HERE / "model_levels_garbled.txt").read_text().splitlines()
     lines[5] = lines[5].replace(lines[5].split()[4], "nan", 1)
     (HERE / "model_levels_garbled.txt").write_text("\n".join(lines) + "\n")
+
+    # a common-mode levels run whose last knot lost its reference current
+    cm_levels(HERE / "model_cm_levels_garbled.txt", 1.8)
+    lines = (HERE / "model_cm_levels_garbled.txt").read_text().splitlines()
+    lines[-1] = " ".join(lines[-1].split()[:-2] + lines[-1].split()[-1:])
+    (HERE / "model_cm_levels_garbled.txt").write_text("\n".join(lines) + "\n")
 
     # a gain-of-two response with a value missing in one line
     bandwidth(HERE / "g2_model_garbled.txt", 1.8, 1.5e6, frequency=np.logspace(0, 9, 91))

@@ -75,34 +75,39 @@ operating point.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 65 dB | 79.2 | 79.1 | 74.6 | 78.6 | openloop | met |
-| ugf | at least 1.5 MHz | 3.16 | 2.22 | 4.37 | 2.88 | openloop | met |
-| ugf_spread | at most 0.40 | 0.092 | 0.084 | 0.112 | 0.129 | openloop | met |
-| phase_margin | at least 55 deg | 77.8 | 81.1 | 71.5 | 77.0 | loopgain | met |
-| settling | at most 4 us | 0.63 | 0.94 | 0.41 | 0.69 | step | met |
+| dc_gain | at least 65 dB | 77.9 | 77.8 | 73.3 | 77.3 | openloop | met |
+| ugf | at least 1.5 MHz | 3.09 | 2.21 | 4.24 | 2.87 | openloop | met |
+| ugf_spread | at most 0.40 | 0.173 | 0.170 | 0.171 | 0.202 | openloop | met |
+| phase_margin | at least 55 deg | 79.9 | 83.3 | 73.3 | 78.5 | loopgain | met |
+| settling | at most 4 us | 0.65 | 0.97 | 0.37 | 0.72 | step | met |
 | offset_yield | at least 0.99 | | 1.00 (200 of 200) | | | offset, 200 mismatch samples | met |
-| swing at 1.62 V | at most 80 mV | 24.4 | 25.2 | 25.6 | 20.1 | swing | met |
+| swing at 1.62 V | at most 80 mV | 28.3 | 29.3 | 29.7 | 23.5 | swing | met |
 | startup | at most 20 us | 9.42 | 11.0 | 8.53 | 10.9 | startup | met |
-| supply_current | at most 130 uA | 116.3 | | | | iq | met |
-| function_tt | at most 10 mV | 0.46 | | | | follow | met |
-| function | at most 10 mV | 0.46 | 0.44 | 0.55 | 0.46 | follow | met |
+| supply_current | at most 130 uA | 117.6 | | | | iq | met |
+| function_tt | at most 10 mV | 0.45 | | | | follow | met |
+| function | at most 10 mV | 0.45 | 0.44 | 0.61 | 0.38 | follow | met |
 | noise (stretch) | at most 60 nV/rtHz | 40.5 | 41.7 | 40.8 | 41.2 | noise | met |
-| model_agreement | at most 10% | 4.65 | 3.94 | 6.02 | 3.82 | model | met |
-| thd (stretch) | at most -60 dBc | -102.0 | | | | thd (model) | met |
-| model_ugf (project) | at least 1.5 MHz | 3.12 | 2.14 | 4.41 | 2.91 | model (model's own) | met |
-| model_ugf_spread (project) | at most 0.40 | 0.109 | 0.102 | 0.116 | 0.088 | model (model's own) | met |
-| model_pm_error (project) | at most 5 deg | 0.84 | 0.81 | 0.90 | 0.78 | model | met |
+| model_agreement | at most 10% | 0.64 | 0.38 | 0.79 | 0.57 | model | met |
+| thd (stretch) | at most -60 dBc | -100.8 | | | | thd (model) | met |
+| midband_yield (project) | at least 0.99 | | 1.00 (200 of 200) | | | offset, 200 mismatch samples | met |
+| thd_midband (project, stretch) | at most -70 dBc | -94.1 (worst of 20) | | | | thd_mid, 20 mismatch samples | met |
+| cmrr_midband (project, stretch) | at least 60 dB | 76.2 (least of 20) | | | | cmrr_mid, 20 mismatch samples | met |
+| model_ugf (project) | at least 1.5 MHz | 3.10 | 2.21 | 4.26 | 2.88 | model (model's own) | met |
+| model_ugf_spread (project) | at most 0.40 | 0.172 | 0.171 | 0.170 | 0.200 | model (model's own) | met |
+| model_pm_error (project) | at most 5 deg | 1.21 | 1.69 | 1.18 | 1.77 | model | met |
 | op (project) | at most 0 levels | 0 | 0 | 0 | 0 | op | met |
 | op_false (project) | at most 0 levels | 0 | 0 | 0 | 0 | op | met |
-| pd_current_tt (project) | at most 10 nA | 5.39 | | | | pd_current | met |
-| pd_current (project) | at most 1000 nA | 5.39 | 4.21 | 373 | 14.8 | pd_current | met |
-| out_leakage (project) | at most 10 nA | 0.078 | | | | out_leakage | met |
-| out_leakage_corners (project, stretch) | at most 10 nA | 0.078 | 0.056 | 48.7 | 1.44 | out_leakage | missed at ff_hot, printed |
-| wake (project) | at most 20 us | 3.60 | 5.27 | 2.47 | 4.35 | wake | met |
+| pd_current_tt (project) | at most 10 nA | 7.69 | | | | pd_current | met |
+| pd_current (project) | at most 1000 nA | 7.69 | 6.23 | 369 | 16.7 | pd_current | met |
+| out_leakage (project) | at most 10 nA | 0.88 | | | | out_leakage | met |
+| out_leakage_corners (project, stretch) | at most 10 nA | 0.88 | 0.034 | 41.4 | 1.22 | out_leakage | missed at ff_hot, printed |
+| wake (project) | at most 20 us | 3.61 | 5.27 | 2.48 | 4.36 | wake | met |
 
-The offset sigma at ss_cold over the 200 samples is 1.80, 1.57 and 1.47 mV at 0.1 V, mid-supply and
-VDD - 0.1 V, and the worst sample is 6.01 mV (`signoff sim signoff/drago_rail.toml offset --corner
-ss_cold --samples 200` in `make datasheet` on commit 2734402, extracted input stage). The noise row takes the worst of three input levels
+The offset sigma at ss_cold over the 200 samples is 1.76, 0.93 and 0.89 mV at 0.1 V, mid-supply and
+VDD - 0.1 V, and the worst sample is 5.10 mV. The offset step between mid-supply - 0.2 V and
+mid-supply + 0.2 V has a sigma of 0.100 mV and reaches 0.297 mV, so all 200 samples are within the
+0.5 mV of the midband_yield row (the offset run of `signoff run signoff/drago_rail.toml` on the
+circuit of commit 2756728, extracted input stage). The noise row takes the worst of three input levels
 (0.1 V, mid-supply and VDD - 0.1 V), which is 0.1 V at every corner, where the p pair's current adds
 to the top sources' in the summing block's bottom mirror. That mirror is nfet_01v8_lvt and the tail
 is 12 uA, which brought the worst level from 113.6 to 125.4 nV/rtHz down to 40.5 to 41.7 nV/rtHz
@@ -120,17 +125,18 @@ bench modes, with no row, toggles en with the input at 0.1 V and at VDD - 0.1 V,
 through the supply ramp and raises it during the ramp, and every case ends following its input with
 the reference in its band (doc/datasheet.rst).
 
-The model's UGF lies at most 6.0% from the transistors' over the whole common-mode grid at the four
-corners, most where the p pair carries the tail. The model also answers for the loop: it carries
-both output gates with their own Miller branches, the summing paths' lag and the output stage over
-the output level, each measured by block runs at the corner, and its follower phase margin lies
-within 0.9 degrees of the transistors' at every level of the four corners (project row
+The model's UGF lies at most 0.79% from the transistors' over the whole common-mode grid at the four
+corners, most in the steering transition. The model also answers for the loop: it carries both
+output gates with their own Miller branches, the summing paths' lag and the output stage over the
+output level and over the input level (the class-AB control current follows the pair that is on),
+each measured by block runs at the corner, and its follower phase margin lies within 1.8 degrees of
+the transistors' at every level of the four corners (project row
 model_pm_error, at most 5 degrees). The project's rows model_ugf and model_ugf_spread hold the model itself to the specification's UGF
 and spread limits, so that a circuit slip that moves the model fails on the model. The planted fault
 miller_cap_doubled (each class_ab Miller branch drawn with four units, the whole compensation) is
 caught by model_ugf. startup_stuck (the start-up device's gate on vdd) is caught by pd_current, and
 startup_ungated (the start-up pull-up left on with en low) by pd_current_tt. As a check of the model,
-the thd record on transistors (bench thd_transistors, no row) gives -93.4 dBc at tt
+the thd record on transistors (bench thd_transistors, no row) gives -89.0 dBc at tt
 (`signoff sim signoff/drago_rail.toml thd_transistors --corner tt`). The model's equations, the block
 runs that give its parameters and its limits are in doc/model.rst.
 
@@ -147,18 +153,18 @@ from one run of `signoff run signoff/drago_rail_g2.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| g2_gain_error | at most 0.5% | 0.031 | 0.033 | 0.036 | 0.037 | g2_gain | met |
+| g2_gain_error | at most 0.5% | 0.029 | 0.028 | 0.034 | 0.030 | g2_gain | met |
 | g2_gain_yield | at least 0.99 | | 1.00 (200 of 200) | | | g2_gain, 200 mismatch samples | met |
-| g2_bandwidth | at least 0.75 MHz | 1.98 | 1.29 | 2.94 | 1.72 | g2_bandwidth | met |
-| g2_phase_margin | at least 55 deg | 81.0 | 83.1 | 77.7 | 80.8 | g2_loopgain | met |
-| g2_settling | at most 4 us | 0.87 | 1.27 | 0.56 | 0.96 | g2_step | met |
-| g2_swing at 1.62 V | at most 80 mV | 29.2 | 29.8 | 30.9 | 24.2 | g2_swing | met |
-| g2_model_bandwidth | at most 10% | 0.74 | 0.54 | 0.63 | 0.33 | g2_model | met |
+| g2_bandwidth | at least 0.75 MHz | 1.95 | 1.31 | 3.03 | 1.89 | g2_bandwidth | met |
+| g2_phase_margin | at least 55 deg | 80.3 | 82.7 | 76.3 | 79.7 | g2_loopgain | met |
+| g2_settling | at most 4 us | 0.82 | 1.24 | 0.52 | 0.89 | g2_step | met |
+| g2_swing at 1.62 V | at most 80 mV | 34.0 | 34.8 | 36.1 | 28.3 | g2_swing | met |
+| g2_model_bandwidth | at most 10% | 0.63 | 0.39 | 0.97 | 0.77 | g2_model | met |
 
 The gain is taken from ref stepped 0.1 V each way about mid-supply with inp held there, so the
 input stage stays at one level and its offset drops out. Over the 200 mismatch samples at ss_cold
-the gain error reaches 0.26% and out - ref 10.1 mV, and the input offset changes by up
-to 5.57 mV (sigma 1.06 mV) over the input levels of a full output swing, because
+the gain error reaches 0.29% and out - ref 5.1 mV, and the input offset changes by up
+to 3.95 mV (sigma 0.67 mV) over the input levels of a full output swing, because
 that swing crosses the steering transition. The loop gain is taken by double injection of a voltage
 and a current between out and the divider's top, so the tap's pole stays in the loop. The input
 noise at 10 kHz, divider included, is 42.0 nV/rtHz at tt with out at 0.1 V (36.1 at mid-supply),
@@ -199,12 +205,14 @@ The following table gives that row at each corner, on the extracted input stage.
 | gm_spread | at most 0.40 | 0.140 | 0.135 | 0.143 | input_alone |
 
 Every bench also ran once at 11 crossings of the supply, temperature and process ranges, on the
-schematic and on the extracted input stage (`make crossings`, both on commit 8f8fcf6). Every run
+schematic and on the extracted input stage (`make crossings`, both on commit 2756728). Every run
 found its operating point and every binding row held, and the plain operating point of the op bench
 was true at every level of every crossing on both views. On the extracted input stage the least
-phase margin there is 70.2 degrees, the largest UGF spread 0.144 and the worst noise at 10 kHz
-46.2 nV/rtHz (ss, 85 C, 1.62 V). One project row misses at a crossing: the power-down current is
-1094 nA at fs, 85 C, 1.98 V against 1 uA, because the lvt class-AB control device xmabp leaks with
+phase margin there is 71.9 degrees (ff, 85 C, 1.62 V), the largest UGF spread 0.214 and the worst
+noise at 10 kHz 46.2 nV/rtHz (ss, 85 C, 1.62 V). The steering transition's upper edge lies 0.044 V
+or more under mid-supply - 0.15 V at every crossing, least at fs, 0 C, 1.62 V (transition bench, on
+the schematic views). One project row misses at a crossing: the power-down current is
+1078 nA at fs, 85 C, 1.98 V against 1 uA, because the lvt class-AB control device xmabp leaks with
 the whole supply across it (doc/design_failures.rst, section 14). It stands on signoff/pending. The
 figures are in doc/crossings.rst.
 
