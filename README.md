@@ -167,12 +167,13 @@ the gain error reaches 0.29% and out - ref 5.1 mV, and the input offset changes 
 to 3.95 mV (sigma 0.67 mV) over the input levels of a full output swing, because
 that swing crosses the steering transition. The loop gain is taken by double injection of a voltage
 and a current between out and the divider's top, so the tap's pole stays in the loop. The input
-noise at 10 kHz, divider included, is 42.0 nV/rtHz at tt with out at 0.1 V (36.1 at mid-supply),
+noise at 10 kHz, divider included, is 38.1 nV/rtHz at tt with out at 0.1 V (34.6 at mid-supply),
 of which the divider's eight units give 12.7 nV/rtHz. With out at ref the supply current at tt is
-116.3 uA, and 88.6 and 212.2 uA with out 0.1 V from vss and from vdd, where out also carries the
-load and divider currents (`signoff sim signoff/drago_rail_g2.toml g2_iq --corner tt`). The
-power-down current is that of the buffer. The phase margin at mid-supply falls with the load on out
-from 81.1 degrees at 10 pF to 17.1 at 1 nF at tt (77.8 to 12.8 for the follower), so the
+118 uA, and 90.6 and 206 uA with out 0.1 V from vss and from vdd, where out also carries the
+load and divider currents (`signoff sim signoff/drago_rail_g2.toml g2_iq --corner tt`, in `make
+datasheet` on commit 8ee4aed). The power-down current is that of the buffer. The phase margin at
+mid-supply falls with the load on out from 80.3 degrees at 10 pF to 16.8 at 1 nF at tt (79.9 to
+13.2 for the follower), so the
 driven-right-leg electrode is driven through its series resistor, which is outside the IP.
 
 The divider is drawn in Magic (layout/divider.tcl, 35.0 um by 51.9 um, 1838 um2): the two strings'
@@ -183,12 +184,12 @@ ss_cold and ff_hot, to 0.25% (worst 0.19%). The planted fault divider_tap_mispla
 from the strap between the second and third units of string A, so the gain is 1 + 2/6) is caught
 by LVS, because the merged strings then differ from the schematic's.
 
-The benches of the gain-of-two version ran once at the 11 range crossings on the extracted input
-stage and divider (`signoff sim crossings/crossings_g2.toml BENCH --corner C`, outside CI, on
-commit 2571a95, and g2_gain at the five 1.98 V crossings again on d31d14a). Every
-row held there: phase margin 76.5 to 83.5 degrees, bandwidth 1.29 to 2.94 MHz, settling 0.56 to
-1.27 us, swing at 1.62 V 24.2 to 37.3 mV and gain error 0.051% at most. The power-down current
-reads 1094 nA at fs, 85 C, 1.98 V, as the buffer's does.
+The row benches of the gain-of-two version and g2_pd_current ran once at the 11 range crossings on
+the extracted input stage and divider (`signoff sim crossings/crossings_g2.toml BENCH --corner C
+--samples 0`, outside CI, on commit 2756728). Every row held there: phase margin 75.8 to 83.4
+degrees, bandwidth 1.31 to 3.03 MHz, settling 0.52 to 1.24 us, swing at 1.62 V 28.3 to 43.5 mV and
+gain error 0.036% at most. The power-down current reads 1078 nA at fs, 85 C, 1.98 V, as the
+buffer's does.
 
 The input stage has a sign-off of its own, `signoff run signoff/input_stage.toml`, which ends in
 SIGNOFF PASS. Its DRC (KLayout and Magic) is clean, its LVS matches, its extraction adds 805 fF of
