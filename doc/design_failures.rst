@@ -466,7 +466,7 @@ Fix. The n pair moved from L 1.5 um to L 3 um at the same W/L (W 56 um),
 where the kit's lvt threshold is about 27 mV lower and gm/Id is unchanged
 (22.9 against 22.6 at ss_cold), so the n-region UGF stays near the p
 region's. xmvs is now the n pair's own device and length (W 42 um, L 3 um)
-at 3/8 of its current density, so vsw tracks the n pair's Vgs over the
+at 2/3 of its current density, so vsw tracks the n pair's Vgs over the
 corners and sits about 20 mV under it. Mb4 and Mb5 are nfet_01v8 at L 4 um
 in weak inversion (W 64 and 66 um), and Mb5 is 3% wider, so the n pair
 carries the whole tail from about 0.1 V across Mb5.

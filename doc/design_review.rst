@@ -394,7 +394,7 @@ circuit and of the repair drafts.
        200 samples at ss_cold).
      - High
      - The n pair at L 3 um with the same W/L, xmvs as the n pair's own
-       device at 3/8 of its current density, and Mb4/Mb5 in weak
+       device at 2/3 of its current density, and Mb4/Mb5 in weak
        inversion at L 4 um with Mb5 3% wider, so the transition's upper
        edge sits 0.044 V or more under mid-supply - 0.15 V at every
        corner (design failures, section 16).
