@@ -40,9 +40,9 @@ let grid[1] = 0.1
 let grid[2] = supply - 0.1
 
 * op then the spectrum at each level, each a plain op
-* 10 per decade from 10 Hz puts 1 kHz and 10 kHz exactly on points. A swept
-* .noise leaves its integrated plot current, and the spectrum is the plot
-* made just before it.
+* 10 per decade from 0.1 Hz puts 1 kHz and 10 kHz exactly on points and
+* covers the 0.5 Hz to 150 Hz band. A swept .noise leaves its integrated plot
+* current, and the spectrum is the plot made just before it.
 unset appendwrite
 setplot const
 let index = 0
@@ -55,7 +55,7 @@ while index < length(grid)
   let value = @m.xdut.xbias.xmr2.msky130_fd_pr__nfet_01v8[id]
   set iref_op = $&value
   reset
-  noise v(out) vin dec 10 10 10meg 1
+  noise v(out) vin dec 10 0.1 10meg 1
   setplot previous
   let cm = 0*real(frequency) + $level
   let iref = 0*real(frequency) + $iref_op

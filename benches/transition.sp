@@ -1,6 +1,6 @@
 drago-rail steering transition of the input stage against common mode
 * ----------------------------------------------------------------------------
-* transition.sp  n pair share of the tail over the common mode
+* transition.sp  n pair share of the tail and fold currents over CM
 * ----------------------------------------------------------------------------
 .include ../cells/drago_rail.spice
 .csparam supply = {vdd}
@@ -54,6 +54,11 @@ let found_cm   = vector(total)
 let found_out  = vector(total)
 let found_in   = vector(total)
 let found_tail = vector(total)
+let found_bias = vector(total)
+let found_top1 = vector(total)
+let found_top2 = vector(total)
+let found_sink1 = vector(total)
+let found_sink2 = vector(total)
 let index = 0
 while index < total
   let value = grid[index]
@@ -65,6 +70,11 @@ while index < total
   let found_out[index]  = v(out)
   let found_in[index]   = @m.xdut.xin.xm1n.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xin.xm2n.msky130_fd_pr__nfet_01v8_lvt[id]
   let found_tail[index] = abs(@m.xdut.xin.xmb2.msky130_fd_pr__pfet_01v8_lvt[id])
+  let found_bias[index] = abs(@m.xdut.xin.xmb1.msky130_fd_pr__pfet_01v8_lvt[id])
+  let found_top1[index] = abs(@m.xdut.xsum.xmsp1.msky130_fd_pr__pfet_01v8[id])
+  let found_top2[index] = abs(@m.xdut.xsum.xmsp2.msky130_fd_pr__pfet_01v8[id])
+  let found_sink1[index] = @m.xdut.xsum.xmq1.msky130_fd_pr__nfet_01v8_lvt[id]
+  let found_sink2[index] = @m.xdut.xsum.xmq2.msky130_fd_pr__nfet_01v8_lvt[id]
   let index = index + 1
 end
 
@@ -73,8 +83,13 @@ let cm     = found_cm
 let out    = found_out
 let i_n    = found_in
 let i_tail = found_tail
+let i_bias = found_bias
+let i_top1 = found_top1
+let i_top2 = found_top2
+let i_sink1 = found_sink1
+let i_sink2 = found_sink2
 let vdd_v  = 0*cm + supply
 setscale cm
-wrdata transition.txt out i_n i_tail vdd_v
+wrdata transition.txt out i_n i_tail i_bias i_top1 i_top2 i_sink1 i_sink2 vdd_v
 .endc
 .end

@@ -15,7 +15,7 @@ xmp1  vgn vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20   l=4  nf=2  as=5.8    ad
 xmp2  vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20   l=4  nf=2  as=5.8    ad=2.9    ps=41.16 pd=20.58  $ diode, Vsg 0.58 V at tt and 0.69 V at ss_cold, leaves xmr2 0.88 V at ss_cold
 
 * ---- output sinks ------------------------------------------------------------
-xmot  ibt vgn vss vss sky130_fd_pr__nfet_01v8   w=60   l=4  nf=6  as=11.6   ad=8.7    ps=82.32 pd=61.74  $ 1.5 x xmr1, 3.43 uA at tt sets the 13.6 uA tail
+xmot  ibt vgn vss vss sky130_fd_pr__nfet_01v8   w=52   l=4  nf=4  as=11.31  ad=7.54   ps=79.74 pd=53.16  $ 1.3 x xmr1, 2.99 uA at tt sets the 12.1 uA tail
 xmos  ibs vgn vss vss sky130_fd_pr__nfet_01v8   w=40   l=4  nf=4  as=8.7    ad=5.8    ps=61.74 pd=41.16  $ copy of xmr1, long L for bias accuracy, 2.19 uA at tt
 xmoa  iab vgn vss vss sky130_fd_pr__nfet_01v8   w=40   l=4  nf=4  as=8.7    ad=5.8    ps=61.74 pd=41.16  $ copy of xmr1, long L for bias accuracy, 2.29 uA at tt
 

@@ -6,7 +6,7 @@
 
 .subckt drago_rail inp inn out vdd vss en
 xbias vdd vss ibt ibs iab en                             bias_ref
-xin   vdd vss inp inn ibt dp1 dp2 dn1 dn2                input_stage
-xsum  vdd vss dn1 dn2 dp1 dp2 ibs fp fn gp gn            summing
+xin   vdd vss inp inn ibt dp1 dp2 dn1 dn2 ips            input_stage
+xsum  vdd vss dn1 dn2 dp1 dp2 ibs ips fp fn gp gn        summing
 xab   vdd vss fp fn gp gn out iab en                     class_ab
 .ends drago_rail

@@ -26,7 +26,7 @@ SCHEMATIC_BUFFER_CONFIG = "signoff/drago_rail_schematic.toml"
 RECORD = ROOT / "doc" / "crossings.rst"
 SAVED = ROOT / "build" / "crossings"
 
-BUFFER_BENCHES = ["openloop", "loopgain", "step", "swing", "follow", "startup", "iq", "noise", "op",
+BUFFER_BENCHES = ["openloop", "loopgain", "step", "swing", "follow", "startup", "iq", "iq_cm", "noise", "op",
                   "pd_current", "out_leakage", "wake", "modes"]
 DRAWN = "input_stage"
 VIEWS = {"schematic": "Schematic", "extracted": "Extracted input stage"}
@@ -34,6 +34,7 @@ VIEWS = {"schematic": "Schematic", "extracted": "Extracted input stage"}
 # benches run on the schematic views in both parts, with the reason
 SCHEMATIC_ONLY = {
     "transition": "it reads device currents by name, and extraction renumbers the devices",
+    "headroom": "it reads every signal-path device's operating point by name, and extraction renumbers the devices",
 }
 
 HEAD = re.compile(r"(?P<bench>\S+) (?P<crossing>[^\s:]+)(?P<conditions>(?: \w+=\S+)*): (?P<summary>.+)")

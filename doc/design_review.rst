@@ -16,8 +16,9 @@ its severity, the fix or the reason for none, and the test or run that covers
 it. Findings L to N came from a review of the first circuit, O to S from
 a review of the work that drew the input stage, T to Y from a review of
 the drawn stage and the model, Z to AD from a review of the work beyond
-the specification, and AE, AK and AN from a review of the lower-noise
-circuit and of the repair drafts.
+the specification, AE, AK and AN from a review of the lower-noise
+circuit and of the repair drafts, and AF to AI, AL and AM from an
+operating-point survey of every device over the input range.
 
 .. list-table::
    :header-rows: 1
@@ -427,6 +428,83 @@ circuit and of the repair drafts.
        own run. The idle-current repair and the drawing of the other
        blocks follow as separate pieces of work.
      - thd_midband and cmrr_midband rows in signoff/drago_rail.toml.
+   * - AF
+     - The class-AB control current was the top source's current less the
+       n pair's drain current, so it fell from 13.2 to 6.8 uA at tt as the
+       input rose, the output idle current rose from 32.5 to 49.9 uA and
+       the supply current from 102 to 119 uA (ratio 1.17). The P and N
+       halves of the control carried 5.3 and 9.1 uA at CM 0 V.
+     - High
+     - Sinks xmq1 and xmq2 at the top fold nodes take the p pair's share
+       of the tail (an eighth of it leaves the input stage at the new port
+       ips and is mirrored four times), so the n pair and the sinks
+       together always take half the tail from each top node and the
+       control current is 15.8 to 15.9 uA at every CM at tt. The
+       sinks draw from the top sources, so the supply current does not
+       move with the input. The control halves are balanced by xmabn at
+       W 3.2 um (design failures, section 17).
+     - iq_cm_ratio row at every corner of signoff/drago_rail.toml (bench
+       iq_cm, supply current at CM 0 V, mid-supply and VDD printed); the
+       headroom bench of signoff/drago_rail_schematic.toml prints the idle
+       current at the same levels, idle_ratio and control_split; tests of
+       meas/iq_cm.py and meas/headroom.py.
+   * - AG
+     - The top sources were designed as 14 uA against a 12 uA tail but
+       measured 13.16 against 13.07 uA at tt in the p region, 0.7% over,
+       so a 1% ratio error between the two bias chains could starve a
+       cascode in a full slew.
+     - High
+     - Top sources at W 145 um (21.9 uA at tt), which less their sinks
+       leave 15.9 uA, and the tail brought to 12.1 uA by xmot at 1.3 times
+       xmr1. fold_margin reads 0.24 to 0.32 at the four corners.
+     - fold_margin row (at least 0.15) at every corner of
+       signoff/drago_rail_schematic.toml (transition bench, which prints
+       ibt, the tail at both ends, both top sources and the sinks' current);
+       tests of meas/transition.py.
+   * - AH
+     - The 10 kHz noise row said nothing of the band the patch uses; from
+       0.5 to 150 Hz the input noise was 10.1 uVrms at CM 0.1 V at tt,
+       mostly the bottom mirror's flicker.
+     - Medium
+     - The noise bench sweeps .noise from 0.1 Hz and prints the integrated
+       input noise from 0.5 to 150 Hz at each level (en_band_low_uv,
+       en_band_mid_uv, en_band_high_uv and the worst, en_band_uv). No row.
+     - noise bench figures at every corner; tests of meas/noise.py.
+   * - AI
+     - The summing block bench printed xmcp1's Vsd alone, with no Vdsat, at
+       ideal bias; in the buffer at ff_hot, CM 0 V, xmcp2 kept 21 mV over
+       its Vdsat, and six comments stated what devices were meant to do.
+     - Medium
+     - Bench headroom on the whole buffer: Vds - Vdsat of every signal-path
+       device at CM 0 V, mid-supply and VDD with out servoed at mid-supply.
+       xmfp was made twice xmabp, so fp sits near gp (xmcp2 99 mV at
+       ff_hot), and xmncd at L 6 um holds the mirror at 102 mV over its
+       Vdsat. Every comment in cells/ gives the figure measured in the
+       whole buffer.
+     - headroom row (at least 0 V) at every corner of
+       signoff/drago_rail_schematic.toml and at the crossings (make
+       crossings); tests of meas/headroom.py.
+   * - AL
+     - A headroom row over every device at every level fails on a device
+       that is off by design (Mb5 at CM 0 V carries 4 pA).
+     - Medium
+     - A device is judged at a level only where it carries at least 10% of
+       its largest current over the three levels, and the devices skipped
+       at each level are printed.
+     - headroom row; tests of meas/headroom.py (a device under a tenth
+       skipped, the same device above it judged).
+   * - AM
+     - A copy of the n pair's tail into the fold nodes would draw 12.5 uA
+       more where the n pair runs (supply ratio 1.13), and its mismatch
+       would add to the offset.
+     - Medium
+     - The sinks take current from the top fold nodes rather than add it,
+       so the current they carry comes from the same top sources at every
+       CM, and the supply current moves only with the copy's residue in
+       the transition (iq_cm_ratio 1.02 to 1.03). The sinks are nfet_01v8_lvt at
+       W 4 um, L 16 um, 64 um2 each, in strong inversion.
+     - iq_cm_ratio row; offset_yield and midband_yield rows (200 samples
+       at ss_cold).
 
 2. Block runs
 =============

@@ -147,20 +147,21 @@ proc swap {pattern} {return [string map {A B B A} $pattern]}
 # ----------------------------------------------------------------------------
 set p_nets  {A {inp dp1} B {inn dp2} S {vsw tsw}}
 set n_nets  {A {inp dn1} B {inn dn2}}
-set mirror  {1 {ibt ibt} 2 {ibt tp} 3 {ibt vsw}}
-set steer   {4 {tsw tsw} 5 {tsw tn}}
+set mirror  {1 {ibt ibt} 2 {ibt tp} 3 {ibt vsw} 6 {ibt ips}}
+set steer   {4 {tsw tsw} 5 {tsw tn} 7 {tsw ips}}
 set diode   {V {vsw vsw}}
 
-set p_row      SABSSBASSABSSABSSBASSABS
-set n_row      ABBA
-set tail_row   212232
+set p_row        SABSSBASSABSSABSSBASSABS
+set n_row        ABBA
+set tail_row     212232
+set tail_low_row 2126232
 
 rect nwell -21.3 47.6 21.3 90.8
 ring nsd nsc -21.1 47.8 21.1 90.6
 ring psd psc -22.5 0 22.5 47.2
 
 # ----------------------------------------------------------------------------
-# NMOS: n pair, vsw diode, steering mirror Mb4 Mb5
+# NMOS: n pair, vsw diode, steering mirror Mb4 Mb5 and its copy Mb7
 # ----------------------------------------------------------------------------
 # The n pair rows face each other across four gate buses (inp inn inn inp)
 # and read A B B A below and B A A B above, so both devices share one
@@ -205,10 +206,23 @@ foreach name {mb5 mb4} {
     dummy_to_strip $name 9 10
 }
 bus 32.7 -13.1 13.1
-bus 37.465 -13.1 13.1
+bus 37.465 -13.1 19.5
+
+# Mb7 is two single fingers of 5 um in the strip between the n pair and the
+# right side of the ring, with their gate contacts on one plate between them.
+# The sources are tied sideways to the ring and the drains face the n pair.
+# tsw comes down to the plate in metal3 from its bus above Mb5.
+row mb7_low nfet_01v8 5 4 1 19.3 15.61 0
+row mb7_high nfet_01v8 5 4 1 19.3 21.88 1
+foreach {name y} {mb7_low 18.11 mb7_high 24.38} {
+    strip $name 0 $y
+    rect metal1 21.33 [expr {[get $name bottom] + 0.1}] 22.0 [expr {[get $name top] - 0.1}]
+}
+rect metal1 [expr {19.3 - 1.98}] [get mb7_low pad_low] [expr {19.3 + 1.98}] [get mb7_high pad_high]
+via1 19.3 21.245
 
 # ----------------------------------------------------------------------------
-# PMOS: p pair with Msw, tail mirror Mb1 Mb2 Mb3
+# PMOS: p pair with Msw, tail mirror Mb1 Mb2 Mb3 Mb6
 # ----------------------------------------------------------------------------
 # The two rows face each other across five gate buses (inp inn vsw inn inp),
 # and each row reaches only its own half of them. The lower row carries
@@ -242,20 +256,26 @@ foreach y {63.535 64.235 64.935 65.635 66.335} {bus $y -18.8 18.8}
 # 15 um of an n tap (LU.3).
 tap nsd nsc -21.1 81.35 21.1 81.85
 
-# tail mirror, sources to the taps, gates on one plate of ibt
-row tail_low pfet_01v8_lvt 1 2 14 0 84.25 0
-units tail_low $tail_row $mirror {81.6 ring} {} {ibt 82.35 tp 83.05 vsw 83.75}
+# Tail mirror, sources to the taps, gates on one plate of ibt. Mb6 is the
+# middle unit of the lower row, which is one unit longer than the upper row.
+# The plate is stepped, because the upper row's dummy gates lie above the
+# outermost active fingers of the lower row.
+row tail_low pfet_01v8_lvt 1 2 16 0 84.25 0
+units tail_low $tail_low_row $mirror {81.6 ring} {} {ibt 82.35 ips 82.35 tp 83.05 vsw 83.75}
 row tail_high pfet_01v8_lvt 1 2 14 0 86.55 1
 units tail_high [string reverse $tail_row] $mirror {90.35 ring} {} {ibt 88.05 tp 88.75 vsw 89.45}
 
 foreach name {tail_low tail_high} {
+    set nf [get $name nf]
     dummy_to_strip $name 0 0
-    dummy_to_strip $name 13 14
+    dummy_to_strip $name [expr {$nf - 1}] $nf
 }
-rect metal1 [expr {[gate_x tail_low 1] - 0.98}] [get tail_low pad_low] [expr {[gate_x tail_low 12] + 0.98}] [get tail_high pad_high]
-bus 82.35 -7.1 -5.7
-bus 83.05 -11.7 11.7
-bus 83.75 -2.6 7.1
+rect metal1 [expr {[gate_x tail_low 1] - 0.98}] [get tail_low pad_low] [expr {[gate_x tail_low 14] + 0.98}] [get tail_low pad_high]
+rect metal1 [expr {[gate_x tail_high 1] - 0.98}] [get tail_low pad_low] [expr {[gate_x tail_high 12] + 0.98}] [get tail_high pad_high]
+bus 82.35 -9.32 -5.7
+bus 82.35 -0.16 17.34
+bus 83.05 -13.9 13.9
+bus 83.75 -2.6 9.32
 bus 88.05 -6.2 7.1
 bus 88.75 -11.7 11.7
 bus 89.45 -7.1 2.6
@@ -268,11 +288,13 @@ foreach x {-0.395 0.395} {
     spine $x 50.075 88.95
     foreach y {50.275 61.275 68.595 79.595 83.05 88.75} {via2 $x $y}
 }
-# tsw
+# tsw, with a branch down to Mb7
 foreach x {-1.185 1.185} {
     spine $x 37.265 74.295
     foreach y {37.465 55.775 74.095} {via2 $x $y}
 }
+spine 19.3 21.045 37.665
+foreach y {21.245 37.465} {via2 19.3 $y}
 # vsw, down to its diode on the right only
 foreach x {-2.37 2.37} {
     spine $x 64.735 89.65
@@ -303,6 +325,10 @@ foreach y {6.9 17.68} {via2 6.265 $y}
 spine -2.765 4.4 32.9
 foreach y {4.6 15.38 32.7} {via2 -2.765 $y}
 
+# ips, from Mb7 up to Mb6
+spine 17.155 0 82.55
+foreach y {18.11 24.38 82.35} {via2 17.155 $y}
+
 # ibt, with the gate plate of the tail
 spine -6.0 82.15 90.8
 foreach y {82.35 88.05} {via2 -6.0 $y}
@@ -324,6 +350,7 @@ foreach {name layer x y} {
     dp2 metal3  5.135  0.3
     dn1 metal3  -6.265 0.3
     dn2 metal3  6.265  0.3
+    ips metal3  17.155 0.3
 } {
     box values [i $x] [i $y] [i $x] [i $y]
     label $name c $layer

@@ -11,6 +11,7 @@ DATA = "noise.txt"
 PLOT = "noise_spectrum.csv"
 LISTING_HZ = 1e4
 FIGURES = {"en_10k": 1e4, "en_1k": 1e3}
+BAND_HZ = (0.5, 150.0)
 LEVELS = ("low", "mid", "high")
 FREQUENCY_TOLERANCE = 1e-6
 LISTED = 10
@@ -32,6 +33,33 @@ def point(frequency, target, path):
     if hits.size != 1:
         raise MeasureError(f"{path}: the noise sweep has no single point at {target:g} Hz")
     return int(hits[0])
+
+
+def band_power(frequency, density, low, high):
+    """Integral of density squared from low to high, in V^2.
+
+    The power between two points is taken as a power law of frequency, a
+    straight line in log-log, which integrates in closed form. A band edge
+    between two points lies on that line.
+    """
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise MeasureError(f"the sweep from {frequency[0]:g} Hz to {frequency[-1]:g} Hz does not cover "
+                           f"{low:g} Hz to {high:g} Hz")
+    power = np.square(density)
+    total = 0.0
+    for index in range(frequency.size - 1):
+        start, stop = max(frequency[index], low), min(frequency[index + 1], high)
+        if start >= stop:
+            continue
+        base = frequency[index]
+        slope = np.log(power[index + 1] / power[index]) / np.log(frequency[index + 1] / base)
+
+        # ((stop/base)^u - (start/base)^u) / u with u = slope + 1, written to stay exact near 1/f
+        exponent = slope + 1
+        span = np.log(stop / start)
+        growth = span if exponent == 0 else np.expm1(exponent * span) / exponent
+        total += power[index] * base * np.exp(exponent * np.log(start / base)) * growth
+    return float(total)
 
 
 def spectrum(block, path):
@@ -86,6 +114,16 @@ def measure(folder):
         figures[f"{stem}_nv"] = density[worst]
         figures.update({f"{stem}_{name}_nv": density[name] for name in LEVELS})
         figures[f"cm_{stem}_worst_v"] = runs[named[worst]][0]
+
+    # integrated over the ECG band at each level, and the worst level
+    band = {}
+    for name, index in named.items():
+        try:
+            band[name] = 1e6 * np.sqrt(band_power(runs[index][2], runs[index][3], *BAND_HZ))
+        except MeasureError as error:
+            raise MeasureError(f"{path} at {runs[index][0]:.4g} V: {error}") from None
+    figures.update({f"en_band_{name}_uv": band[name] for name in LEVELS})
+    figures["en_band_uv"] = max(band.values())
 
     # largest sources at the worst level, referred to the input
     worst = max(named.values(), key=lambda index: runs[index][3][point(runs[index][2], LISTING_HZ, path)])

@@ -227,7 +227,7 @@ def test_extracted_part_names_its_schematic_runs():
 
 def test_head_names_the_schematic_configuration():
     text = " ".join(head(configuration()["corner"]).split())
-    assert ("The transition bench runs on the schematic views in both parts of this record, "
+    assert ("The transition and headroom benches run on the schematic views in both parts of this record, "
             f"from {SCHEMATIC_CONFIG}.") in text
 
 
@@ -235,7 +235,7 @@ def test_schematic_configuration_holds_the_crossings():
     assert configuration(SCHEMATIC_CONFIG)["include"] == "signoff/drago_rail_schematic.toml"
     assert configuration(SCHEMATIC_CONFIG)["corner"] == configuration(CONFIG)["corner"]
     assert len(configuration(CONFIG)["corner"]) == 11
-    assert benches()[-1] == "transition"
+    assert benches()[-2:] == ["transition", "headroom"]
 
 
 def test_corners_apart_stop_the_run(monkeypatch):

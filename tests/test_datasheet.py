@@ -747,6 +747,7 @@ def project_values():
             "cmrr_midband": samples("tt", CMRR_SAMPLES),
             "op": [(corner, 0.0) for corner in ("tt", "ss_cold", "ff_hot", "fs_cold")],
             "op_false": [(corner, 0.0) for corner in ("tt", "ss_cold", "ff_hot", "fs_cold")],
+            "iq_cm_ratio": [("tt", 1.1678), ("ss_cold", 1.16998), ("ff_hot", 1.15434), ("fs_cold", 1.17332)],
             "pd_current_tt": [("tt", 5.3947)],
             "pd_current": [("tt", 5.3947), ("ss_cold", 4.2134), ("ff_hot", 372.74), ("fs_cold", 14.771)],
             "out_leakage": [("tt", 0.077502)],
@@ -792,8 +793,8 @@ def test_project_rows_are_listed_with_their_corners():
             "mismatch runs") in words
     assert "The project holds pd_current_tt at tt alone, because the power-down current" in words
     assert "The project holds out_leakage at tt alone, because the output" in words
-    assert ("op, op_false, pd_current_tt, pd_current, out_leakage, out_leakage_corners and wake, because the record "
-            "has no run of the op, pd_current, out_leakage and wake benches") in words
+    assert ("iq_cm_ratio, op, op_false, pd_current_tt, pd_current, out_leakage, out_leakage_corners and wake, because "
+            "the record has no run of the iq_cm, op, pd_current, out_leakage and wake benches") in words
     assert "model_ugf, model_ugf_spread and model_pm_error, because the model benches are not run at the crossings" in words
 
 

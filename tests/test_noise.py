@@ -27,6 +27,11 @@ def corner(white):
     return lambda frequency: white * np.sqrt(1 + 2e4 / frequency)
 
 
+def power_law(density, slope):
+    """A density of the given value at 1 Hz whose power goes as f to the slope."""
+    return lambda frequency: density * frequency ** (slope / 2)
+
+
 SOURCES = {
     "m.xdut.xsum.xm7.msky130_fd_pr__nfet_01v8": {"id": 30e-9, "1overf": flicker(20e-9)},
     "r.xdut.xab.rzp": {"thermal": 4e-9, "1overf": 0.0},
@@ -67,7 +72,8 @@ def test_known_densities_at_each_level(tmp_path, order):
     for stem, factor in (("en_10k", np.sqrt(3)), ("en_1k", np.sqrt(21))):
         expected.update({f"{stem}_nv": 60 * factor, f"{stem}_low_nv": 60 * factor, f"{stem}_mid_nv": 40 * factor,
                          f"{stem}_high_nv": 50 * factor, f"cm_{stem}_worst_v": LOW})
-    assert noise.measure(tmp_path) == pytest.approx(expected, rel=1e-6)
+    found = noise.measure(tmp_path)
+    assert {name: found[name] for name in expected} == pytest.approx(expected, rel=1e-6)
 
 
 @pytest.mark.parametrize("worst", [LOW, MID, HIGH])
@@ -98,8 +104,87 @@ def test_spectrum_table_is_mid_supply_when_another_level_is_worse(tmp_path, orde
     noise.measure(tmp_path)
     table = np.genfromtxt(tmp_path / noise.PLOT, delimiter=",", names=True)
     assert list(table.dtype.names) == ["frequency_hz", "en_nv"]
-    assert np.allclose(table["frequency_hz"], np.logspace(1, 7, 61), rtol=1e-5)
+    assert np.allclose(table["frequency_hz"], np.logspace(-1, 7, 81), rtol=1e-5)
     assert np.allclose(table["en_nv"], 1e9 * corner(40e-9)(table["frequency_hz"]), rtol=1e-5)
+
+
+# ----------------------------------------------------------------------------
+# ECG band
+# ----------------------------------------------------------------------------
+BAND_NAMES = {LOW: "en_band_low_uv", MID: "en_band_mid_uv", HIGH: "en_band_high_uv"}
+
+
+@pytest.mark.parametrize("order", [BENCH_ORDER, OTHER_ORDER])
+def test_flat_density_integrates_over_the_band_width(tmp_path, order):
+    write_levels(tmp_path, {LOW: 40e-9, MID: 30e-9, HIGH: 50e-9}, order=order)
+    found = noise.measure(tmp_path)
+    for level, density in ((LOW, 40e-3), (MID, 30e-3), (HIGH, 50e-3)):
+        assert found[BAND_NAMES[level]] == pytest.approx(density * np.sqrt(149.5), rel=1e-9)
+    assert found["en_band_uv"] == pytest.approx(50e-3 * np.sqrt(149.5), rel=1e-9)
+
+
+def test_flicker_power_integrates_to_the_log_of_the_band(tmp_path):
+    # 1 uV/rtHz at 1 Hz falling as 1/f in power; 0.5 Hz and 150 Hz lie between points
+    write_levels(tmp_path, {LOW: power_law(1e-6, -1), MID: power_law(0.5e-6, -1), HIGH: power_law(0.7e-6, -1)})
+    found = noise.measure(tmp_path)
+    assert found["en_band_low_uv"] == pytest.approx(np.sqrt(np.log(300)), rel=1e-9)
+    assert found["en_band_mid_uv"] == pytest.approx(0.5 * np.sqrt(np.log(300)), rel=1e-9)
+    assert found["en_band_uv"] == pytest.approx(np.sqrt(np.log(300)), rel=1e-9)
+
+
+@pytest.mark.parametrize("slope", [-2.0, -1.0 + 1e-9, -0.5, 1.0])
+def test_power_laws_between_points_integrate_exactly(slope):
+    frequency = np.logspace(-1, 7, 81)
+    found = noise.band_power(frequency, power_law(1e-6, slope)(frequency), 0.5, 150.0)
+    exponent = slope + 1
+    assert found == pytest.approx(1e-12 * (150.0 ** exponent - 0.5 ** exponent) / exponent, rel=1e-6)
+
+
+def test_density_doubled_in_the_band_doubles_its_level_alone(tmp_path):
+    def raised(frequency):
+        return np.where((frequency > 0.3) & (frequency < 200), 2.0, 1.0) * 40e-9
+
+    write_levels(tmp_path, {LOW: 40e-9, MID: raised, HIGH: 45e-9})
+    found = noise.measure(tmp_path)
+    assert found["en_band_mid_uv"] == pytest.approx(2 * 40e-3 * np.sqrt(149.5), rel=1e-9)
+    assert found["en_band_low_uv"] == pytest.approx(40e-3 * np.sqrt(149.5), rel=1e-9)
+    assert found["en_band_high_uv"] == pytest.approx(45e-3 * np.sqrt(149.5), rel=1e-9)
+    assert found["en_band_uv"] == pytest.approx(found["en_band_mid_uv"], rel=1e-12)
+
+
+def test_noise_outside_the_band_is_left_out(tmp_path):
+    def outside(frequency):
+        return np.where((frequency < 0.35) | (frequency > 170), 1e-6, 40e-9)
+
+    write_levels(tmp_path, {LOW: 45e-9, MID: outside, HIGH: 50e-9})
+    assert noise.measure(tmp_path)["en_band_mid_uv"] == pytest.approx(40e-3 * np.sqrt(149.5), rel=1e-9)
+
+
+@pytest.mark.parametrize("worst", [LOW, MID, HIGH])
+@pytest.mark.parametrize("others", [(30e-9, 45e-9), (45e-9, 30e-9)])
+@pytest.mark.parametrize("order", [BENCH_ORDER, OTHER_ORDER])
+def test_worst_band_level_is_picked(tmp_path, worst, others, order):
+    rest = [level for level in (LOW, MID, HIGH) if level != worst]
+    write_levels(tmp_path, {worst: power_law(70e-9, -1), **{level: power_law(density, -1)
+                                                            for level, density in zip(rest, others)}}, order=order)
+    found = noise.measure(tmp_path)
+    assert found["en_band_uv"] == pytest.approx(70e-3 * np.sqrt(np.log(300)), rel=1e-9)
+    assert found[BAND_NAMES[worst]] == found["en_band_uv"]
+    for level, density in zip(rest, others):
+        assert found[BAND_NAMES[level]] == pytest.approx(density * 1e6 * np.sqrt(np.log(300)), rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency", [np.logspace(1, 7, 61), np.logspace(-0.2, 7, 73)],
+                         ids=["from 10 Hz", "from 0.63 Hz"])
+def test_sweep_above_the_band_start_fails(tmp_path, run_post, frequency):
+    generate.noise(tmp_path / noise.DATA, 40e-9, SOURCES, VDD, frequency=frequency)
+    assert_fails(run_post, tmp_path, "does not cover 0.5 Hz to 150 Hz", "at 0.1 V")
+
+
+@pytest.mark.parametrize("frequency", [np.logspace(-1, 2, 31), np.logspace(0, 7, 71)])
+def test_band_beyond_the_sweep_is_refused(frequency):
+    with pytest.raises(MeasureError, match="does not cover"):
+        noise.band_power(frequency, np.full(frequency.size, 40e-9), 0.5, 150.0)
 
 
 # ----------------------------------------------------------------------------
@@ -109,7 +194,7 @@ def test_sources_listed_largest_first_at_the_worst_level(tmp_path, run_post):
     write_levels(tmp_path, {LOW: 40e-9, MID: 50e-9, HIGH: 60e-9}, {HIGH: WORST_SOURCES}, gain=2.0)
     code, found, out, _ = run_post(noise, tmp_path)
     lines = out.splitlines()
-    assert code == 0 and len(found) == 10
+    assert code == 0 and len(found) == 14
     assert "at 10 kHz and 1.52 V" in lines[0]
     listed = [line.split() for line in lines if line.startswith("  ")]
     assert [line[0] for line in listed] == ["rinp", "m.xdut.xin.xm1.msky130_fd_pr__pfet_01v8_lvt",
@@ -159,10 +244,10 @@ def test_density_that_is_not_positive_fails(tmp_path, run_post):
     assert_fails(run_post, tmp_path, "not positive", "at 1.52 V")
 
 
-@pytest.mark.parametrize("frequency, missing", [(np.logspace(1.05, 7.05, 61), "10000"),
+@pytest.mark.parametrize("frequency, missing", [(np.logspace(-0.95, 7.05, 81), "10000"),
                                                 (np.logspace(3.5, 7, 36), "1000"),
                                                 ([1e4], "1000"),
-                                                (np.sort(np.append(np.logspace(1, 7, 61), 1e4 * (1 + 5e-7))), "10000")])
+                                                (np.sort(np.append(np.logspace(-1, 7, 81), 1e4 * (1 + 5e-7))), "10000")])
 def test_sweep_without_a_figure_frequency_fails(tmp_path, run_post, frequency, missing):
     generate.noise(tmp_path / noise.DATA, 40e-9, SOURCES, VDD, frequency=frequency)
     assert_fails(run_post, tmp_path, f"no single point at {missing} Hz")
@@ -211,6 +296,7 @@ def test_gain_of_two_names_the_output_level(tmp_path):
     found = g2_noise.measure(tmp_path)
     assert found["en_10k_nv"] == pytest.approx(60 * np.sqrt(3), rel=1e-6)
     assert found["out_en_10k_worst_v"] == pytest.approx(MID)
+    assert found["en_band_uv"] == found["en_band_mid_uv"] > found["en_band_high_uv"] > found["en_band_low_uv"]
     assert not any(name.startswith("cm_") for name in found)
 
 

@@ -11,11 +11,15 @@ from meas import transition
 from meas.wrdata import MeasureError
 
 VDD = 1.62
-NAMES = {"transition_low_v", "transition_high_v", "midband_clearance_v", "share_mid_low", "share_at_vdd"}
+NAMES = {"transition_low_v", "transition_high_v", "midband_clearance_v", "share_mid_low", "share_at_vdd",
+         "fold_margin", "ibt_ua", "tail_low_ua", "tail_high_ua", "top1_ua", "top2_ua", "sink_low_ua"}
 
 
 def logistic(center, width):
     return lambda level: 1 / (1 + math.exp(-(level - center) / width))
+
+
+GOOD = logistic(0.48, 0.04)
 
 
 def ramp(points):
@@ -72,9 +76,46 @@ def test_share_is_taken_against_the_tail(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Fold currents
+# ----------------------------------------------------------------------------
+def test_fold_margin_with_sinks_taking_the_p_share(tmp_path):
+    # 21 uA top sources, sinks at half the p share: 21 - 6 = 15 uA left against the 12 uA tail
+    generate.transition(tmp_path / transition.DATA, VDD, GOOD)
+    found = transition.measure(tmp_path)
+    assert found["fold_margin"] == pytest.approx(0.25, abs=1e-5)
+    assert found["tail_low_ua"] == pytest.approx(12.0)
+    assert found["top1_ua"] == pytest.approx(21.0)
+    assert found["sink_low_ua"] == pytest.approx(12.0, abs=0.1)
+    assert found["ibt_ua"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("tops, side", [((13.8e-6, 14.4e-6), 1), ((14.4e-6, 13.8e-6), 2)])
+def test_fold_margin_takes_the_weaker_side(tmp_path, tops, side, capsys):
+    generate.transition(tmp_path / transition.DATA, VDD, GOOD, tops=tops, sink_of=lambda level, which: 0.0)
+    found = transition.measure(tmp_path)
+    assert found["fold_margin"] == pytest.approx(0.15, abs=1e-6)
+    assert f"on side {side}" in capsys.readouterr().out
+
+
+def test_fold_margin_is_least_where_the_sink_overtakes(tmp_path, capsys):
+    # a sink that takes 2 uA more than half the p share at CM 0.3 V alone
+    def sink(level, side):
+        return (1 - GOOD(level)) * 6e-6 + (2e-6 if abs(level - 0.3) < 1e-6 else 0.0)
+    generate.transition(tmp_path / transition.DATA, VDD, GOOD, sink_of=sink)
+    found = transition.measure(tmp_path)
+    assert found["fold_margin"] == pytest.approx((21 - (1 - GOOD(0.3)) * 6 - 2 - 12) / 12, abs=1e-6)
+    assert "at CM 0.3 V" in capsys.readouterr().out
+
+
+def test_negative_sink_is_refused(tmp_path):
+    generate.transition(tmp_path / transition.DATA, VDD, GOOD, sink_of=lambda level, side: -1e-6 if side == 2 else 0.0)
+    with pytest.raises(MeasureError, match="side 2"):
+        transition.measure(tmp_path)
+
+
+# ----------------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------------
-GOOD = logistic(0.48, 0.04)
 
 
 @pytest.mark.parametrize("levels", [

@@ -10,6 +10,10 @@ indn1 dn1 vss 3u
 indn2 dn2 vss 3u
 ipdp1 vdd dp1 3u
 ipdp2 vdd dp2 3u
+
+* p share copy into the summing block's diode, an eighth of the p pair's 6 uA
+iips  vdd ips 0.75u
+
 eserv err  0 mid out 1
 rserv err  hold 1meg
 cserv hold 0 1k

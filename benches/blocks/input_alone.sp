@@ -19,6 +19,9 @@ vdp2  dp2  0    0.19
 vdn1  dn1  0    {vdd - 0.24}
 vdn2  dn2  0    {vdd - 0.24}
 
+* p share output, held at the level of the summing block's diode
+vips  ips  0    0.6
+
 * Input drive, 1 V differential in .ac
 vcm   cm   0    0
 vacp  srcp cm   dc 0 ac 0.5
@@ -26,7 +29,7 @@ vacn  srcn cm   dc 0 ac 0.5 180
 rinp  srcp inp  1k
 rinn  srcn inn  1k
 
-xdut  vdd vss inp inn ibt dp1 dp2 dn1 dn2 input_stage
+xdut  vdd vss inp inn ibt dp1 dp2 dn1 dn2 ips input_stage
 
 .control
 set wr_singlescale

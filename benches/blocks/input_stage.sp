@@ -12,7 +12,7 @@ vmid  mid 0 {vdd/2}
 ibt   ibt vss 3u
 .csparam vdd={vdd}
 
-xin   vdd vss inp inn ibt pd1 dp2 nd1 dn2 input_stage
+xin   vdd vss inp inn ibt pd1 dp2 nd1 dn2 ips input_stage
 .include output_path.inc
 
 * ---- probes on the inp-side drains --------------------------------------------

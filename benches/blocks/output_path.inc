@@ -10,7 +10,8 @@ ren   enr  en   1k
 
 ibs   ibs  vss 2u
 iab   iab  vss 2u
-xsum  vdd vss dn1 dn2 dp1 dp2 ibs fp fn gp gn  summing
+
+xsum  vdd vss dn1 dn2 dp1 dp2 ibs ips fp fn gp gn  summing
 xab   vdd vss fp fn gp gn out iab en           class_ab
 
 * ---- load -----------------------------------------------------------------------

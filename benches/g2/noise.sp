@@ -45,9 +45,9 @@ let grid[1] = 0.1
 let grid[2] = supply - 0.1
 
 * op then the spectrum at each level, each a plain op
-* 10 per decade from 10 Hz puts 1 kHz and 10 kHz exactly on points. A swept
-* .noise leaves its integrated plot current, and the spectrum is the plot
-* made just before it.
+* 10 per decade from 0.1 Hz puts 1 kHz and 10 kHz exactly on points and
+* covers the 0.5 Hz to 150 Hz band. A swept .noise leaves its integrated plot
+* current, and the spectrum is the plot made just before it.
 unset appendwrite
 setplot const
 let index = 0
@@ -62,7 +62,7 @@ while index < length(grid)
   let value = v(out)
   set out_op = $&value
   reset
-  noise v(out) vin dec 10 10 10meg 1
+  noise v(out) vin dec 10 0.1 10meg 1
   setplot previous
   * cm holds the output level, as meas/g2_noise.py reads it
   let cm = 0*real(frequency) + $level

@@ -7,8 +7,8 @@
 
 .subckt drago_probed inp inn out vdd vss en gp gn
 xbias vdd vss ibt ibs iab en                             bias_ref
-xin   vdd vss inp inn ibt pd1 pd2 nd1 nd2                input_stage
-xsum  vdd vss dn1 dn2 dp1 dp2 ibs fp fn gp gn            summing
+xin   vdd vss inp inn ibt pd1 pd2 nd1 nd2 ips            input_stage
+xsum  vdd vss dn1 dn2 dp1 dp2 ibs ips fp fn gp gn        summing
 xab   vdd vss fp fn gp gn out iab en                     class_ab
 
 * n pair drains sink from the fold, p pair drains source into the mirror

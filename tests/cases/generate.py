@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from meas import grid  # noqa: E402
+from meas.iq_cm import levels as iq_cm_levels  # noqa: E402
 
 
 def write(path, blocks):
@@ -154,17 +155,54 @@ def transition_levels(vdd):
     return np.append(0.01 * np.arange(int(round(vdd / 0.01))), vdd)
 
 
-def transition(path, vdd, share_of, levels=None, tail_of=None, out_of=None):
+def transition(path, vdd, share_of, levels=None, tail_of=None, out_of=None, tops=(21e-6, 21e-6), sink_of=None):
     """transition.txt: the n pair carries share_of(level) of a 12 uA tail, out sits at mid-supply.
 
-    tail_of and out_of replace the tail current and out as functions of the level.
+    tail_of and out_of replace the tail current and out as functions of the level. Each top source
+    carries its entry of tops, and each sink half the p pair's share unless sink_of(level, side) says.
     """
     levels = transition_levels(vdd) if levels is None else np.asarray(levels, dtype=float)
     tail = np.array([12e-6 if tail_of is None else tail_of(level) for level in levels])
     output = np.array([vdd / 2 if out_of is None else out_of(level) for level in levels])
     share = np.array([share_of(level) for level in levels])
+    sinks = [np.array([(1 - min(shared, 1.0)) * current / 2 if sink_of is None else sink_of(level, side)
+                       for level, shared, current in zip(levels, share, tail)]) for side in (1, 2)]
     write(path, [[("cm", levels), ("out", output), ("i_n", share * tail), ("i_tail", tail),
+                  ("i_bias", tail / 4), ("i_top1", np.full_like(levels, tops[0])),
+                  ("i_top2", np.full_like(levels, tops[1])), ("i_sink1", sinks[0]), ("i_sink2", sinks[1]),
                   ("vdd_v", np.full_like(levels, vdd))]])
+
+
+def headroom(path, vdd, devices, order=(0, 1, 2), levels=None, out_of=None, iref_of=None, loop=(2.3e-6, 2.2e-6)):
+    """headroom.txt, one block a level, at 0 V, VDD / 2 and VDD unless levels are given.
+
+    devices is {name: (type, [(id, vds, vdsat) at each level])}, type +1 for NMOS and -1 for PMOS,
+    values in the netlist's frame. The blocks are written in the given order of the levels.
+    """
+    levels = (0.0, vdd / 2, vdd) if levels is None else levels
+    blocks = []
+    for index in order:
+        level = levels[index]
+        block = [("cm", [level]), ("out", [vdd / 2 if out_of is None else out_of(level)]),
+                 ("iref", [2e-6 if iref_of is None else iref_of(level)]), ("loop_p", [loop[0]]),
+                 ("loop_n", [loop[1]]), ("vdd_v", [vdd])]
+        for name, (kind, points) in devices.items():
+            current, vds, vdsat = points[index]
+            block += [(f"{name}_id", [current]), (f"{name}_vds", [vds]), (f"{name}_vdsat", [vdsat]),
+                      (f"{name}_type", [kind])]
+        blocks.append(block)
+    write(path, blocks)
+
+
+def iq_cm(path, vdd, supply_of, levels=None, out_of=None, iref_of=None):
+    """iq_cm.txt: supply current supply_of(level) with out at mid-supply and a 2 uA reference, in the deck's order.
+
+    out_of and iref_of replace out and the reference current as functions of the level.
+    """
+    levels = iq_cm_levels(vdd) if levels is None else np.asarray(levels, dtype=float)
+    columns = {"idd": supply_of, "out": out_of or (lambda level: vdd / 2), "iref": iref_of or (lambda level: 2e-6),
+               "vdd_v": lambda level: vdd}
+    write(path, [[("cm", levels)] + [(name, np.array([make(level) for level in levels])) for name, make in columns.items()]])
 
 
 # ----------------------------------------------------------------------------
@@ -334,7 +372,7 @@ def noise_block(level, referred, sources, vdd=1.8, gain=1.0, frequency=None, ire
     referred and each part's density are numbers or functions of frequency. As in ngspice, a MOSFET (m.) is named
     onoise.M with parts onoise.M.PART, others onoise_R with onoise_R_PART.
     """
-    frequency = np.logspace(1, 7, 61) if frequency is None else np.asarray(frequency, dtype=float)
+    frequency = np.logspace(-1, 7, 81) if frequency is None else np.asarray(frequency, dtype=float)
 
     def spread(value):
         return value(frequency) if callable(value) else value * np.ones_like(frequency)
