@@ -516,3 +516,95 @@ input level against that at the output level (doc/model.rst). The error
 fell to 0.38 to 0.79% at the four corners, with the phase margin error
 unchanged (1.2 to 1.8 degrees). One ratio for all five figures left 1.8 to
 3.9% at tt, because abp and abn rise where gmp, gmn and go fall.
+
+17. Output idle current that followed the input level
+=====================================================
+
+An operating-point survey of every device over the input range (plain
+operating points of the open-loop set-up with out servoed at mid-supply,
+schematic views) found the output stage's idle current following the input
+level, and the top sources barely above the tail (findings AF, AG). The
+figures before the repair come from the iq_cm and headroom benches run on
+the circuit of commit 4cc6583, and those after from the same benches in the
+sign-off runs of commit 907a313. Currents are in uA at CM 0 V, mid-supply
+and VDD.
+
+=========  ======================  ======================  ======================  ======================
+Corner     Supply, before          Supply, after           Idle, before            Idle, after
+=========  ======================  ======================  ======================  ======================
+tt         101.9 / 117.6 / 118.9   112.3 / 112.3 / 112.7   29.6 / 45.5 / 46.7      28.9 / 29.0 / 29.5
+ss_cold    76.5 / 88.4 / 89.4      84.3 / 83.8 / 84.2      21.0 / 33.2 / 34.2      20.1 / 19.9 / 20.3
+ff_hot     144.6 / 165.5 / 166.9   158.9 / 159.7 / 160.2   43.3 / 64.1 / 65.4      42.1 / 42.9 / 43.4
+fs_cold    92.7 / 107.4 / 108.6    102.9 / 102.6 / 103.1   27.1 / 41.7 / 42.9      27.4 / 27.1 / 27.6
+=========  ======================  ======================  ======================  ======================
+
+Cause. The class-AB control sits in the output branch of the summing
+circuit, whose current is the top source's less the n pair's drain current.
+The p pair's current lands on the bottom mirror, which adapts, so only the n
+pair's current reached the control: 14.3 uA at CM 0 V and 7.4 uA at
+mid-supply at tt. As the control's current fell, its devices' Vgs fell, and
+the translinear loop gave the output devices the difference. The top
+sources measured 14.3 uA against a 14.2 uA tail at tt in the p region,
+because ibt was 3.43 uA and the copies sit at other Vds than their diodes.
+
+Fix. An eighth of the tail less 0.156 of the switch current leaves the input
+stage at a new port ips (xmb6 from ibt, xmb7 from Mb4, 19% over an eighth so
+that it takes all of xmb6's current once the switch has the tail). That is
+an eighth of the p pair's share. In the summing block it enters the diode
+xmqd, and the sinks xmq1 and xmq2 (4 x xmqd, nfet_01v8_lvt at L 16 um) take
+half the p pair's share from each top node. The n pair and the sinks then
+always take half the tail from each top node, and the control current is
+15.8 to 15.9 uA at tt at every CM, up 11% inside the transition, where
+Mb5 is in triode and the n pair takes less than the switch hands over. The
+sinks draw their current from the top sources, so the supply current does
+not move with the input (iq_cm_ratio 1.02 to 1.03). The top sources went
+to W 145 um (21.9 uA at tt), and xmot to 1.3 times xmr1, so the tail is
+12.1 uA and fold_margin reads 0.24 to 0.32 at the four corners. The
+summing block's cascode bias branches run at half current and the class-AB
+sink diode at 1.7 uA, which paid for the larger top sources.
+
+Attempts on the control's halves. The output devices must carry one
+current, so the loop sets how the control current splits between xmabp and
+xmabn, and the split moves with the corner.
+
+- xmabn narrowed from W 5 to 3.5 um with xmabp at L 0.5 um: 1.03 at tt,
+  but 1.50 at ss_cold and 1.41 at ff_hot. xmabp sees gp - gn, 0.35 V at
+  ss_cold and 0.95 V at ff_hot, against its diode replica's 0.44 to 0.56 V,
+  so drain-induced barrier lowering at L 0.5 um moves its current with the
+  supply.
+- xmabp, xmabpr and xmfp at L 1 um (W 46, 16 and 80 um): 1.41 at worst
+  over the 11 crossings, but the model's own capacitance of gp came out at
+  -0.54 pF at tt, and the model's transient failed with a time step too
+  small. xmabp's source sits on gp and its gate on the stack node vabp,
+  which follows gp through xmabp's gate capacitance. xmabp carries three
+  times the stack's current, so its gm through that node outweighs the
+  capacitance below the node's pole. A P stack at twice the current brought
+  cgp to -0.14 pF only, for 2.7 uA more supply current.
+- Every control device and its replica at L 0.5 um: 1.58 at ss_cold and
+  1.60 at sf, 0 C, 1.62 V, worse.
+- Kept: xmabp and xmabpr at L 0.5 um as before (W 20 and 8 um), xmabn at W
+  3.2 um with both stacks at 2.7 uA. The split reads 1.01, 1.32, 1.32 and
+  1.07 at tt, ss_cold, ff_hot and fs_cold, and 1.40 at sf, 0 C, 1.62 V, and
+  cgp is +74 fF at tt.
+
+Headroom. The headroom bench found xmcp2 21 mV over its Vdsat at ff_hot,
+CM 0 V, because the floating source's xmfp carries most of the floating
+current at the size of xmabp, which carries half, so fp sat above gp. xmfp
+is now twice xmabp (99 mV at ff_hot). xmncd went from L 2 to L 6 um, which
+lifts the NMOS cascode gate and gives the bottom mirror 102 mV over its
+Vdsat at CM 0 V at tt (the NMOS cascodes keep 245 mV or more). The least
+margin is 55 to 81 mV at the four corners.
+
+What it cost. The tail at its design value lowers the UGF by 13% (1.88 MHz
+at ss_cold against 2.21 MHz) and the gain-of-two bandwidth with it. The
+bottom mirror now carries the full control current in the n region (15.8
+uA at tt, 7.4 uA before), and its flicker sets the noise from 0.5 to 150 Hz
+at mid-supply, which rose from 5.2 to 9.4 uVrms at tt. At CM 0.1 V the
+top sources carry 21.9 uA and the sinks add their own noise, so the worst
+noise at 10 kHz rose from 40.5 to 51.3 nV/rtHz, against the stretch limit
+of 60. The DC gain at ff_hot fell from 73.3 to 70.7 dB. A quieter bottom
+mirror (lower gm at the same area, within the headroom now gained) is open
+for later work. The mirror and the top sources carry more current, so their
+mismatch moves more current: over the 200 offset samples at ss_cold the
+offset sigma at mid-supply rose from 0.93 to 1.55 mV, and at 0.1 V from
+1.76 to 1.84 mV, inside the 2.0 mV budget (offset_yield 1.00).

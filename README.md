@@ -8,7 +8,11 @@ tail current between them. A PMOS switch at the p pair's common source takes ove
 common mode rises, and a 1:1 NMOS mirror hands its current to the n pair. A folded-cascode summing
 circuit and a class-AB output stage with a floating current source follow. The ECG signal idles at
 mid-supply at the ADC, so the handover from the p pair to the n pair is placed below mid-supply -
-0.15 V at every corner, and a signal about mid-supply sees the n pair alone.
+0.15 V at every corner, and a signal about mid-supply sees the n pair alone. A copy of the p pair's
+share of the tail leaves the input stage at ips, and sinks at the summing block's top fold nodes take
+it there, so the n pair and the sinks always take half the tail from each top node. The class-AB
+control current, the output idle current and the supply current then stay the same at every input
+level.
 
 ## 1. Block diagram
 
@@ -27,6 +31,7 @@ currents, each into a diode of the block that uses it.
         | Msw, vsw stack   |--->| PMOS cascodes    |-->| class-AB control gp-gn  |--- out
         | 1:1 NMOS mirror  |dp1 | NMOS cascoded    |gp | Mp and Mn output        |
         | n pair           |dp2 | mirror           |gn | Rz and Cc to gp and gn  |-- en
+        | p share copy     |ips | p share sinks    |   |                         |
         +------------------+    +------------------+   +-------------------------+
 ```
 
@@ -35,8 +40,8 @@ The blocks and their ports, in SPICE order, are listed below. The buffer is inn 
 | Cell | File | Ports |
 |---|---|---|
 | bias_ref | cells/bias_ref.spice | vdd vss ibt ibs iab en |
-| input_stage | cells/input_stage.spice | vdd vss inp inn ibt dp1 dp2 dn1 dn2 |
-| summing | cells/summing.spice | vdd vss dn1 dn2 dp1 dp2 ibs fp fn gp gn |
+| input_stage | cells/input_stage.spice | vdd vss inp inn ibt dp1 dp2 dn1 dn2 ips |
+| summing | cells/summing.spice | vdd vss dn1 dn2 dp1 dp2 ibs ips fp fn gp gn |
 | class_ab | cells/class_ab.spice | vdd vss fp fn gp gn out iab en |
 | drago_rail | cells/drago_rail.spice | inp inn out vdd vss en |
 | divider | cells/divider.spice | top tap bottom vss |
@@ -75,43 +80,67 @@ operating point.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 65 dB | 77.9 | 77.8 | 73.3 | 77.3 | openloop | met |
-| ugf | at least 1.5 MHz | 3.09 | 2.21 | 4.24 | 2.87 | openloop | met |
-| ugf_spread | at most 0.40 | 0.173 | 0.170 | 0.171 | 0.202 | openloop | met |
-| phase_margin | at least 55 deg | 79.9 | 83.3 | 73.3 | 78.5 | loopgain | met |
-| settling | at most 4 us | 0.65 | 0.97 | 0.37 | 0.72 | step | met |
+| dc_gain | at least 65 dB | 76.5 | 75.7 | 70.7 | 75.4 | openloop | met |
+| ugf | at least 1.5 MHz | 2.65 | 1.88 | 3.64 | 2.60 | openloop | met |
+| ugf_spread | at most 0.40 | 0.167 | 0.151 | 0.182 | 0.147 | openloop | met |
+| phase_margin | at least 55 deg | 80.4 | 83.0 | 74.7 | 79.4 | loopgain | met |
+| settling | at most 4 us | 0.75 | 1.06 | 0.47 | 0.78 | step | met |
 | offset_yield | at least 0.99 | | 1.00 (200 of 200) | | | offset, 200 mismatch samples | met |
-| swing at 1.62 V | at most 80 mV | 28.3 | 29.3 | 29.7 | 23.5 | swing | met |
-| startup | at most 20 us | 9.42 | 11.0 | 8.53 | 10.9 | startup | met |
-| supply_current | at most 130 uA | 117.6 | | | | iq | met |
-| function_tt | at most 10 mV | 0.45 | | | | follow | met |
-| function | at most 10 mV | 0.45 | 0.44 | 0.61 | 0.38 | follow | met |
-| noise (stretch) | at most 60 nV/rtHz | 40.5 | 41.7 | 40.8 | 41.2 | noise | met |
-| model_agreement | at most 10% | 0.64 | 0.38 | 0.79 | 0.57 | model | met |
-| thd (stretch) | at most -60 dBc | -100.8 | | | | thd (model) | met |
+| swing at 1.62 V | at most 80 mV | 30.0 | 30.7 | 32.3 | 24.7 | swing | met |
+| startup | at most 20 us | 9.39 | 10.9 | 8.52 | 10.8 | startup | met |
+| supply_current | at most 130 uA | 112.3 | | | | iq | met |
+| function_tt | at most 10 mV | 0.50 | | | | follow | met |
+| function | at most 10 mV | 0.50 | 0.55 | 0.71 | 0.43 | follow | met |
+| noise (stretch) | at most 60 nV/rtHz | 49.7 | 51.3 | 50.3 | 50.6 | noise | met |
+| model_agreement | at most 10% | 1.38 | 1.00 | 1.89 | 0.48 | model | met |
+| thd (stretch) | at most -60 dBc | -99.1 | | | | thd (model) | met |
 | midband_yield (project) | at least 0.99 | | 1.00 (200 of 200) | | | offset, 200 mismatch samples | met |
-| thd_midband (project, stretch) | at most -70 dBc | -94.1 (worst of 20) | | | | thd_mid, 20 mismatch samples | met |
-| cmrr_midband (project, stretch) | at least 60 dB | 76.2 (least of 20) | | | | cmrr_mid, 20 mismatch samples | met |
-| model_ugf (project) | at least 1.5 MHz | 3.10 | 2.21 | 4.26 | 2.88 | model (model's own) | met |
-| model_ugf_spread (project) | at most 0.40 | 0.172 | 0.171 | 0.170 | 0.200 | model (model's own) | met |
-| model_pm_error (project) | at most 5 deg | 1.21 | 1.69 | 1.18 | 1.77 | model | met |
+| thd_midband (project, stretch) | at most -70 dBc | -92.1 (worst of 20) | | | | thd_mid, 20 mismatch samples | met |
+| cmrr_midband (project, stretch) | at least 60 dB | 70.5 (least of 20) | | | | cmrr_mid, 20 mismatch samples | met |
+| iq_cm_ratio (project) | at most 1.10 | 1.025 | 1.022 | 1.026 | 1.020 | iq_cm | met |
+| model_ugf (project) | at least 1.5 MHz | 2.68 | 1.90 | 3.70 | 2.60 | model (model's own) | met |
+| model_ugf_spread (project) | at most 0.40 | 0.154 | 0.143 | 0.167 | 0.144 | model (model's own) | met |
+| model_pm_error (project) | at most 5 deg | 1.70 | 1.60 | 1.88 | 1.91 | model | met |
 | op (project) | at most 0 levels | 0 | 0 | 0 | 0 | op | met |
 | op_false (project) | at most 0 levels | 0 | 0 | 0 | 0 | op | met |
-| pd_current_tt (project) | at most 10 nA | 7.69 | | | | pd_current | met |
-| pd_current (project) | at most 1000 nA | 7.69 | 6.23 | 369 | 16.7 | pd_current | met |
+| pd_current_tt (project) | at most 10 nA | 7.03 | | | | pd_current | met |
+| pd_current (project) | at most 1000 nA | 7.03 | 5.62 | 372 | 16.2 | pd_current | met |
 | out_leakage (project) | at most 10 nA | 0.88 | | | | out_leakage | met |
-| out_leakage_corners (project, stretch) | at most 10 nA | 0.88 | 0.034 | 41.4 | 1.22 | out_leakage | missed at ff_hot, printed |
-| wake (project) | at most 20 us | 3.61 | 5.27 | 2.48 | 4.36 | wake | met |
+| out_leakage_corners (project, stretch) | at most 10 nA | 0.88 | 0.042 | 41.4 | 1.22 | out_leakage | missed at ff_hot, printed |
+| wake (project) | at most 20 us | 4.63 | 6.68 | 3.18 | 5.36 | wake | met |
 
-The offset sigma at ss_cold over the 200 samples is 1.76, 0.93 and 0.89 mV at 0.1 V, mid-supply and
-VDD - 0.1 V, and the worst sample is 5.10 mV. The offset step between mid-supply - 0.2 V and
-mid-supply + 0.2 V has a sigma of 0.100 mV and reaches 0.297 mV, so all 200 samples are within the
-0.5 mV of the midband_yield row (the offset run of `signoff run signoff/drago_rail.toml` on the
-circuit of commit 2756728, extracted input stage). The noise row takes the worst of three input levels
-(0.1 V, mid-supply and VDD - 0.1 V), which is 0.1 V at every corner, where the p pair's current adds
-to the top sources' in the summing block's bottom mirror. That mirror is nfet_01v8_lvt and the tail
-is 12 uA, which brought the worst level from 113.6 to 125.4 nV/rtHz down to 40.5 to 41.7 nV/rtHz
-(doc/design_failures.rst, section 12). Items not built yet are listed in signoff/pending.
+The figures are those of the run of commit 907a313. The offset sigma at ss_cold over the 200
+samples is 1.84, 1.55 and 1.46 mV at 0.1 V, mid-supply and VDD - 0.1 V, and the worst sample is
+5.64 mV. The offset step between mid-supply - 0.2 V and mid-supply + 0.2 V has a sigma of 0.101 mV
+and reaches 0.338 mV, so all 200 samples are within the 0.5 mV of the midband_yield row. The noise
+row takes the worst of three input levels (0.1 V, mid-supply and VDD - 0.1 V), which is 0.1 V at
+every corner, where the top sources, the p share sinks and the p pair's current all reach the
+summing block's bottom mirror. The noise bench also integrates the input noise from 0.5 to 150 Hz,
+the band of the ECG: 13.1, 9.4 and 8.8 uVrms at 0.1 V, mid-supply and VDD - 0.1 V at tt (9.2 and
+10.3 uVrms at mid-supply at ss_cold and ff_hot), mostly the bottom mirror's flicker. The constant
+control current doubled the mirror's current at mid-supply, which raised that band noise from
+5.2 uVrms and the offset sigma there from 0.93 mV (doc/design_failures.rst, section 17). Items not
+built yet are listed in signoff/pending.
+
+The supply current with out servoed at mid-supply is 112.3, 112.3 and 112.7 uA at tt with the input
+at 0 V, mid-supply and VDD, and the output idle current 28.9, 29.0 and 29.5 uA, where they were
+101.9 to 118.9 uA and 29.6 to 46.7 uA before the class-AB control current was held (iq_cm bench,
+and the headroom bench on the schematic views). The following table gives the project's rows of
+`signoff run signoff/drago_rail_schematic.toml`, which read device currents and so run on the
+schematic views of every block.
+
+| Row | Limit | tt | ss_cold | ff_hot | fs_cold | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| op, op_false | at most 0 levels | 0 | 0 | 0 | 0 | op | met |
+| midband_clearance | at least 0 V | 0.185 | 0.077 | 0.296 | 0.052 | transition | met |
+| fold_margin | at least 0.15 | 0.281 | 0.263 | 0.320 | 0.236 | transition | met |
+| headroom | at least 0 V | 0.073 | 0.062 | 0.055 | 0.081 | headroom | met |
+
+fold_margin is the least over CM of a top source's current less its sink's, over the whole tail,
+less one. headroom is the least Vds - Vdsat (Vsd - |Vdsat| for PMOS) of every signal-path device at
+CM 0 V, mid-supply and VDD, judging a device at a level only where it carries a tenth or more of
+its largest current there. The class-AB control's two halves carry currents within 1.01, 1.32, 1.32
+and 1.07 of each other at the four corners.
 
 The project's rows op and op_false run a plain `.op` of the follower and of the servo'd open loop,
 with no hints and no transient fallback, at every level of the open-loop grid and at 0.405 V. Every
@@ -149,22 +178,22 @@ phase margin of both versions against load capacitance from 10 pF to 1 nF.
 The gain-of-two version has a configuration of its own, signoff/drago_rail_g2.toml, with the
 corners of the first and the project's own rows, since the specification locks none for it. Its
 input stage and divider are simulated from their extractions. The following table gives each row
-from one run of `signoff run signoff/drago_rail_g2.toml`.
+from one run of `signoff run signoff/drago_rail_g2.toml` on commit 907a313.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| g2_gain_error | at most 0.5% | 0.029 | 0.028 | 0.034 | 0.030 | g2_gain | met |
+| g2_gain_error | at most 0.5% | 0.035 | 0.036 | 0.049 | 0.036 | g2_gain | met |
 | g2_gain_yield | at least 0.99 | | 1.00 (200 of 200) | | | g2_gain, 200 mismatch samples | met |
-| g2_bandwidth | at least 0.75 MHz | 1.95 | 1.31 | 3.03 | 1.89 | g2_bandwidth | met |
-| g2_phase_margin | at least 55 deg | 80.3 | 82.7 | 76.3 | 79.7 | g2_loopgain | met |
-| g2_settling | at most 4 us | 0.82 | 1.24 | 0.52 | 0.89 | g2_step | met |
-| g2_swing at 1.62 V | at most 80 mV | 34.0 | 34.8 | 36.1 | 28.3 | g2_swing | met |
-| g2_model_bandwidth | at most 10% | 0.63 | 0.39 | 0.97 | 0.77 | g2_model | met |
+| g2_bandwidth | at least 0.75 MHz | 1.63 | 1.10 | 2.48 | 1.58 | g2_bandwidth | met |
+| g2_phase_margin | at least 55 deg | 81.0 | 83.1 | 77.6 | 80.7 | g2_loopgain | met |
+| g2_settling | at most 4 us | 0.98 | 1.45 | 0.64 | 1.05 | g2_step | met |
+| g2_swing at 1.62 V | at most 80 mV | 35.6 | 36.1 | 38.4 | 29.4 | g2_swing | met |
+| g2_model_bandwidth | at most 10% | 0.26 | 0.10 | 0.49 | 0.24 | g2_model | met |
 
 The gain is taken from ref stepped 0.1 V each way about mid-supply with inp held there, so the
 input stage stays at one level and its offset drops out. Over the 200 mismatch samples at ss_cold
-the gain error reaches 0.29% and out - ref 5.1 mV, and the input offset changes by up
-to 3.95 mV (sigma 0.67 mV) over the input levels of a full output swing, because
+the gain error reaches 0.21% and out - ref 9.2 mV, and the input offset changes by up
+to 2.73 mV (sigma 0.55 mV) over the input levels of a full output swing, because
 that swing crosses the steering transition. The loop gain is taken by double injection of a voltage
 and a current between out and the divider's top, so the tap's pole stays in the loop. The input
 noise at 10 kHz, divider included, is 38.1 nV/rtHz at tt with out at 0.1 V (34.6 at mid-supply),
