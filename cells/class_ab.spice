@@ -33,7 +33,7 @@ xmn   out  gn   vss vss sky130_fd_pr__nfet_01v8_lvt w=17  l=1   as=4.93  ad=4.93
 
 * Miller compensation, one branch to each gate
 * Each Cc is two 28 x 28 um units, inside the kit generator's 30 um limit.
-xrzp  out  rzp  vss     sky130_fd_pr__res_high_po w=1.41 l=33  $ nulling resistor to gp, 7.9 kohm at tt, least phase margin 74.8 deg at ff_hot
+xrzp  out  rzp  vss     sky130_fd_pr__res_high_po w=1.41 l=33  $ nulling resistor to gp, 7.9 kohm at tt, least phase margin 74.3 deg at ff_hot
 xccp1 gp   rzp          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ 1.6 pF unit, top plate at the gate
 xccp2 gp   rzp          sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ 3.2 pF in all keeps the UGF near 3 MHz at the 12 uA tail
 xrzn  out  rzn  vss     sky130_fd_pr__res_high_po w=1.41 l=33                                       $ nulling resistor to gn, 7.9 kohm at tt

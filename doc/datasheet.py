@@ -834,6 +834,12 @@ def more_figures(limits, figures, runs, crossings, crossing_config, bbox, stage,
                                ("Noise at 10 kHz, CM VDD/2", "noise", "en_10k_mid_nv", "nV/rtHz"),
                                ("Noise at 10 kHz, CM VDD - 0.1 V", "noise", "en_10k_high_nv", "nV/rtHz"),
                                ("Noise at 10 kHz, worst level", "noise", "en_10k_nv", "nV/rtHz")]),
+        wrap("The ECG band is 0.5 Hz to 150 Hz. The input noise integrated over that band, from the same runs "
+             "(.noise swept from 0.1 Hz), is given in the following table. It is mostly the flicker of the "
+             "summing block's bottom mirror."),
+        corner_table(figures, [("Noise 0.5 to 150 Hz, CM 0.1 V", "noise", "en_band_low_uv", "uVrms"),
+                               ("Noise 0.5 to 150 Hz, CM VDD/2", "noise", "en_band_mid_uv", "uVrms"),
+                               ("Noise 0.5 to 150 Hz, CM VDD - 0.1 V", "noise", "en_band_high_uv", "uVrms")]),
 
         heading("5.5 Supply current", "-"),
         wrap(f"The quiescent supply current with the input at mid-supply, averaged over a transient after the "
@@ -841,6 +847,28 @@ def more_figures(limits, figures, runs, crossings, crossing_config, bbox, stage,
              f"the {source_of(runs, 'iq')}."),
         corner_table(figures, [("Supply current", "iq", "idd_ua", "uA"),
                                ("Reference current", "iq", "iref_ua", "uA")]),
+        wrap(f"The supply current with out held at mid-supply by a bench-only DC servo, so that no load current "
+             f"flows, and the input common mode stepped from 0 V to VDD, is given in the following table, from "
+             f"{sim_command('iq_cm')} on the {source_of(runs, 'iq_cm')}, with the output stage's idle current "
+             f"from {sim_command('headroom', config=SCHEMATIC_CONFIG)} on the "
+             f"{source_of(runs, 'headroom_schematic')}. The project's row iq_cm_ratio holds the greatest over "
+             f"the least to 1.10."),
+        corner_table(figures, [("Supply current, CM 0 V", "iq_cm", "idd_cm0_ua", "uA"),
+                               ("Supply current, CM VDD/2", "iq_cm", "idd_mid_ua", "uA"),
+                               ("Supply current, CM VDD", "iq_cm", "idd_vdd_ua", "uA"),
+                               ("Greatest over least supply current over CM", "iq_cm", "iq_cm_ratio", ""),
+                               ("Output idle current, CM 0 V", "headroom_schematic", "idle_cm0_ua", "uA"),
+                               ("Output idle current, CM VDD/2", "headroom_schematic", "idle_mid_ua", "uA"),
+                               ("Output idle current, CM VDD", "headroom_schematic", "idle_vdd_ua", "uA"),
+                               ("Class-AB control halves, larger over smaller", "headroom_schematic",
+                                "control_split", "")]),
+        wrap(f"The least Vds - Vdsat (Vsd - |Vdsat| for PMOS) of the signal-path devices at CM 0 V, VDD/2 and "
+             f"VDD, with out held at mid-supply, is given in the following table from the same headroom runs. A "
+             f"device is judged at a level only where it carries a tenth or more of its largest current over "
+             f"the three levels. The project's row headroom holds it to 0 V or more."),
+        corner_table(figures, [("Least headroom, CM 0 V", "headroom_schematic", "headroom_low_v", "V"),
+                               ("Least headroom, CM VDD/2", "headroom_schematic", "headroom_mid_v", "V"),
+                               ("Least headroom, CM VDD", "headroom_schematic", "headroom_high_v", "V")]),
         wrap(f"The supply current at each range crossing is given in the following table, on the {EXTRACTED}, "
              f"from ``signoff sim {CROSSING_CONFIG} iq --corner C`` as recorded in the crossings record. The "
              f"specification sets its limit of 130 uA at typical alone."),
@@ -955,6 +983,16 @@ def steering(config, schematic_config, figures, runs, steps):
                                 "transition_high_v", "V"),
                                (f"Clearance below mid-supply - {transition.CLEARANCE_V:g} V", key,
                                 "midband_clearance_v", "V")], tuple(corners)),
+        wrap("The same runs give the fold currents. Each top source carries a sink that takes half the p pair's "
+             "share of the tail, and fold_margin is the least over CM of a top source less its sink, over the "
+             "whole tail, less one, held to 0.15 or more by the project's row of that name."),
+        corner_table(figures, [("ibt, input at VDD/2", key, "ibt_ua", "uA"),
+                               ("Tail, CM 0 V", key, "tail_low_ua", "uA"),
+                               ("Tail, CM VDD", key, "tail_high_ua", "uA"),
+                               ("Top source, input side, VDD/2", key, "top1_ua", "uA"),
+                               ("Top source, inn side, VDD/2", key, "top2_ua", "uA"),
+                               ("Both sinks together, CM 0 V", key, "sink_low_ua", "uA"),
+                               ("fold_margin", key, "fold_margin", "")], tuple(corners)),
         wrap(f"The offset bench also holds the input at mid-supply - {offset.MIDBAND_V:g} V and mid-supply + "
              f"{offset.MIDBAND_V:g} V, and the mid-band offset step ({STEP}) is the offset at the upper level "
              f"less that at the lower. Its spread over the {OFFSET_SAMPLES} mismatch samples at ss_cold is given "

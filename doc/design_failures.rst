@@ -526,7 +526,7 @@ schematic views) found the output stage's idle current following the input
 level, and the top sources barely above the tail (findings AF, AG). The
 figures before the repair come from the iq_cm and headroom benches run on
 the circuit of commit 4cc6583, and those after from the same benches in the
-sign-off runs of commit 907a313. Currents are in uA at CM 0 V, mid-supply
+sign-off runs of commit 15cbad9. Currents are in uA at CM 0 V, mid-supply
 and VDD.
 
 =========  ======================  ======================  ======================  ======================
@@ -584,16 +584,22 @@ xmabn, and the split moves with the corner.
   1.60 at sf, 0 C, 1.62 V, worse.
 - Kept: xmabp and xmabpr at L 0.5 um as before (W 20 and 8 um), xmabn at W
   3.2 um with both stacks at 2.7 uA. The split reads 1.01, 1.32, 1.32 and
-  1.07 at tt, ss_cold, ff_hot and fs_cold, and 1.40 at sf, 0 C, 1.62 V, and
+  1.07 at tt, ss_cold, ff_hot and fs_cold, and 1.41 at sf, 0 C, 1.62 V (make
+  crossings), and
   cgp is +74 fF at tt.
 
 Headroom. The headroom bench found xmcp2 21 mV over its Vdsat at ff_hot,
 CM 0 V, because the floating source's xmfp carries most of the floating
 current at the size of xmabp, which carries half, so fp sat above gp. xmfp
-is now twice xmabp (99 mV at ff_hot). xmncd went from L 2 to L 6 um, which
-lifts the NMOS cascode gate and gives the bottom mirror 102 mV over its
-Vdsat at CM 0 V at tt (the NMOS cascodes keep 245 mV or more). The least
-margin is 55 to 81 mV at the four corners.
+is now twice xmabp (99 mV at ff_hot). The bottom mirror kept only 37 to 43
+mV over its Vdsat at CM 0 V at the fast crossings once it carried the
+larger control current. xmncd at L 6 um lifted the NMOS cascode gate and
+gave the mirror 101 mV or more, but the bottom fold nodes rose with it, and
+the extracted crossings left the p pair 2 mV over its Vdsat at CM 0 V at
+fs, 85 C, 1.98 V (UGF spread 0.286 and DC gain 67.3 dB there). At L 4.5 um
+the two share the headroom: the mirror keeps 54 mV and the p pair 40 mV at
+their worst crossings, by operating points of the schematic views, and the
+headroom row reads 57 to 69 mV at the four corners.
 
 What it cost. The tail at its design value lowers the UGF by 13% (1.88 MHz
 at ss_cold against 2.21 MHz) and the gain-of-two bandwidth with it. The
@@ -601,8 +607,8 @@ bottom mirror now carries the full control current in the n region (15.8
 uA at tt, 7.4 uA before), and its flicker sets the noise from 0.5 to 150 Hz
 at mid-supply, which rose from 5.2 to 9.4 uVrms at tt. At CM 0.1 V the
 top sources carry 21.9 uA and the sinks add their own noise, so the worst
-noise at 10 kHz rose from 40.5 to 51.3 nV/rtHz, against the stretch limit
-of 60. The DC gain at ff_hot fell from 73.3 to 70.7 dB. A quieter bottom
+noise at 10 kHz rose from 40.5 to 50.9 nV/rtHz, against the stretch limit
+of 60. The DC gain at ff_hot fell from 73.3 to 70.8 dB. A quieter bottom
 mirror (lower gm at the same area, within the headroom now gained) is open
 for later work. The mirror and the top sources carry more current, so their
 mismatch moves more current: over the 200 offset samples at ss_cold the

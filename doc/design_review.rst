@@ -478,9 +478,9 @@ operating-point survey of every device over the input range.
      - Bench headroom on the whole buffer: Vds - Vdsat of every signal-path
        device at CM 0 V, mid-supply and VDD with out servoed at mid-supply.
        xmfp was made twice xmabp, so fp sits near gp (xmcp2 99 mV at
-       ff_hot), and xmncd at L 6 um holds the mirror at 102 mV over its
-       Vdsat. Every comment in cells/ gives the figure measured in the
-       whole buffer.
+       ff_hot), and xmncd at L 4.5 um shares the headroom at CM 0 V
+       between the bottom mirror and the p pair. Every comment in cells/
+       gives the figure measured in the whole buffer.
      - headroom row (at least 0 V) at every corner of
        signoff/drago_rail_schematic.toml and at the crossings (make
        crossings); tests of meas/headroom.py.
@@ -513,7 +513,8 @@ The block runs below were made with ``signoff sim signoff/drago_rail.toml
 BENCH --corner C``, one block bench at one corner, with the input stage
 simulated from its extraction and the other blocks from their schematics.
 Each block runs from bench bias currents (3 uA into ibt, 2 uA into ibs and
-iab) and is loaded with its next stage. Figures are in mV, uA and MHz. The same benches at the 11 range
+iab, and 0.75 uA into ips, the p share copy of a 6 uA p pair current) and is
+loaded with its next stage. The figures are those of commit 15cbad9. Figures are in mV, uA and MHz. The same benches at the 11 range
 crossings are in doc/crossings.rst.
 
 The input_block run holds out at mid-supply with a bench servo and prints the
@@ -527,22 +528,24 @@ Saturation in weak inversion needs about 4 UT, which is 123 mV at 85 C.
      - p pair Vds at CM 0 V
      - n pair Vds at CM = VDD
    * - tt (1.8 V, 27 C)
-     - 346
-     - 383
-   * - ss_cold (1.62 V, 0 C)
-     - 444
+     - 335
      - 416
+   * - ss_cold (1.62 V, 0 C)
+     - 436
+     - 440
    * - ff_hot (1.98 V, 85 C)
-     - 196
-     - 322
+     - 181
+     - 367
    * - ff, 85 C, 1.62 V (``--at vdd=1.62``)
-     - 156
-     - 284
+     - 141
+     - 329
 
-Over the crossings the p pair's least Vds at CM 0 V is 131 mV (4.3 UT), at fs,
-85 C and 1.98 V. The UGF at CM 0 V is the least of that crossing's sweep, and
-its spread of 0.179 and gain of 70.6 dB at CM 0.1 V are well inside their
-limits.
+Over the crossings the p pair's least Vds at CM 0 V is 117 mV (3.8 UT), at fs,
+85 C and 1.98 V, where the headroom bench gives it 39.8 mV over its Vdsat.
+That crossing's UGF spread of 0.169 and gain of 67.8 dB at CM 0.1 V are
+inside their limits. The p pair's Vds at CM 0 V is 8 to 15 mV less than
+before the idle-current repair, because the NMOS cascode gate now leaves the
+bottom mirror a margin of its own (design failures, section 17).
 
 The class_ab_block run drives the fold nodes with bench currents and prints
 the iab sink's Vds and the output quiescent current (finding F).
@@ -554,17 +557,17 @@ the iab sink's Vds and the output quiescent current (finding F).
      - iab sink Vds
      - Quiescent current of Mp and Mn
    * - tt (1.8 V, 27 C)
-     - 770
-     - 30.6
+     - 744
+     - 25.6
    * - ss_cold (1.62 V, 0 C)
-     - 330
-     - 27.2
+     - 302
+     - 21.9
    * - ff_hot (1.98 V, 85 C)
-     - 1306
-     - 34.2
+     - 1282
+     - 29.3
 
-Over the crossings the sink keeps 228 mV or more, and the output quiescent
-current 24.7 uA or more, both at sf, 0 C and 1.62 V.
+Over the crossings the sink keeps 210 mV or more, and the output quiescent
+current 18.8 uA or more, both at sf, 0 C and 1.62 V.
 
 The summing_block run prints the Vds (or Vsd) of each summing device at its
 quiescent point and the mirror's pole, taken where the mirror gate fn falls
@@ -581,20 +584,20 @@ quiescent point and the mirror's pole, taken where the mirror gate fn falls
      - Bottom mirror
      - Mirror pole
    * - tt (1.8 V, 27 C)
-     - 232
-     - 401
-     - 392
+     - 218
+     - 397
+     - 379
      - 184
-     - 23.3
+     - 25.8
    * - ss_cold (1.62 V, 0 C)
-     - 212
-     - 534
-     - 414
-     - 189
-     - 26.0
+     - 204
+     - 523
+     - 402
+     - 187
+     - 28.7
    * - ff_hot (1.98 V, 85 C)
-     - 266
-     - 212
-     - 352
-     - 185
-     - 19.6
+     - 242
+     - 217
+     - 336
+     - 190
+     - 22.0

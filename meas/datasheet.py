@@ -27,9 +27,9 @@ RUNS = "runs.csv"
 STATE = "commit.txt"
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-BENCHES = ("openloop", "loopgain", "step", "swing", "iq", "noise", "rejection", "model",
+BENCHES = ("openloop", "loopgain", "step", "swing", "iq", "iq_cm", "noise", "rejection", "model",
            "op", "pd_current", "out_leakage", "wake", "modes", "pm_load")
-SCHEMATIC_BENCHES = ("op",)
+SCHEMATIC_BENCHES = ("op", "headroom")
 TRANSITION = "transition"
 MODEL_BENCHES = ("model", "thd")
 G2_BENCHES = ("g2_gain", "g2_bandwidth", "g2_loopgain", "g2_step", "g2_swing", "g2_noise", "g2_iq",

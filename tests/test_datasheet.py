@@ -99,7 +99,7 @@ def test_plain_figures_in_a_mismatch_run_fail():
 
 def test_every_run_is_planned_once_within_the_cores():
     planned = runs.jobs(cores=2)
-    assert len({(one.key, one.corner) for one in planned}) == len(planned) == 1 + 14 * 3 + 3 + 4 + 2 + 10 * 3
+    assert len({(one.key, one.corner) for one in planned}) == len(planned) == 1 + 15 * 3 + 2 * 3 + 4 + 2 + 10 * 3
     assert all(one.cores <= 2 for one in planned)
     steering = [one for one in planned if one.key == "transition_schematic"]
     assert [one.corner for one in steering] == ["tt", "ss_cold", "ff_hot", "fs_cold"]
@@ -614,7 +614,10 @@ EDGES = {"tt": (0.38329, 0.57344, 1.8), "ss_cold": (0.41414, 0.59096, 1.62), "ff
 
 def steering_figures(steps):
     figures = {("transition_schematic", corner): {"transition_low_v": low, "transition_high_v": high,
-                                                  "midband_clearance_v": vdd / 2 - 0.15 - high}
+                                                  "midband_clearance_v": vdd / 2 - 0.15 - high,
+                                                  "ibt_ua": 2.99, "tail_low_ua": 12.39, "tail_high_ua": 12.13,
+                                                  "top1_ua": 21.94, "top2_ua": 21.94, "sink_low_ua": 12.13,
+                                                  "fold_margin": 0.281}
                for corner, (low, high, vdd) in EDGES.items()}
     figures[("offset", "ss_cold")] = {"midband_step_mv.least": float(np.min(steps)),
                                       "midband_step_mv.greatest": float(np.max(steps)), "midband_step_mv.sigma": 0.1}
@@ -660,8 +663,10 @@ def test_transition_corners_of_the_schematic_configuration(tmp_path):
 def test_steering_edges_land_in_their_cells():
     figures = steering_figures(steps())
     text = sheet.steering(CONFIG, SCHEMATIC_CONFIG, figures, steering_runs(figures), steps())
-    edges, step = tables(text)
+    edges, fold, step = tables(text)
     assert edges[0] == ["Parameter", "tt", "ss_cold", "ff_hot", "fs_cold", "Unit"]
+    assert [cell(fold, ["fold_margin"], corner) for corner in EDGES] == ["0.281"] * 4
+    assert [cell(fold, ["Top source, input side, VDD/2"], corner) for corner in EDGES] == ["21.9"] * 4
     assert [cell(edges, ["Lower edge, n pair at 10% of the tail"], corner) for corner in EDGES] == \
         ["0.383", "0.414", "0.335", "0.431"]
     assert [cell(edges, ["Upper edge, n pair at 90% of the tail"], corner) for corner in EDGES] == \
@@ -688,7 +693,7 @@ def test_greatest_step_in_magnitude_either_sign(outlier, least, greatest):
     found = steps(outlier)
     figures = steering_figures(found)
     text = sheet.steering(CONFIG, SCHEMATIC_CONFIG, figures, steering_runs(figures), found)
-    _, step = tables(text)
+    _, _, step = tables(text)
     assert step[1][1:3] == [least, greatest]
     words = " ".join(text.split())
     assert "The greatest step in magnitude is 0.750 mV, and 199 of the 200 samples are within the 0.5 mV" in words

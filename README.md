@@ -80,39 +80,39 @@ operating point.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 65 dB | 76.5 | 75.7 | 70.7 | 75.4 | openloop | met |
-| ugf | at least 1.5 MHz | 2.65 | 1.88 | 3.64 | 2.60 | openloop | met |
-| ugf_spread | at most 0.40 | 0.167 | 0.151 | 0.182 | 0.147 | openloop | met |
-| phase_margin | at least 55 deg | 80.4 | 83.0 | 74.7 | 79.4 | loopgain | met |
+| dc_gain | at least 65 dB | 75.4 | 74.7 | 70.8 | 74.6 | openloop | met |
+| ugf | at least 1.5 MHz | 2.66 | 1.88 | 3.67 | 2.60 | openloop | met |
+| ugf_spread | at most 0.40 | 0.165 | 0.150 | 0.178 | 0.145 | openloop | met |
+| phase_margin | at least 55 deg | 80.1 | 82.8 | 74.3 | 79.1 | loopgain | met |
 | settling | at most 4 us | 0.75 | 1.06 | 0.47 | 0.78 | step | met |
 | offset_yield | at least 0.99 | | 1.00 (200 of 200) | | | offset, 200 mismatch samples | met |
-| swing at 1.62 V | at most 80 mV | 30.0 | 30.7 | 32.3 | 24.7 | swing | met |
+| swing at 1.62 V | at most 80 mV | 30.1 | 30.7 | 32.4 | 24.8 | swing | met |
 | startup | at most 20 us | 9.39 | 10.9 | 8.52 | 10.8 | startup | met |
 | supply_current | at most 130 uA | 112.3 | | | | iq | met |
 | function_tt | at most 10 mV | 0.50 | | | | follow | met |
-| function | at most 10 mV | 0.50 | 0.55 | 0.71 | 0.43 | follow | met |
-| noise (stretch) | at most 60 nV/rtHz | 49.7 | 51.3 | 50.3 | 50.6 | noise | met |
-| model_agreement | at most 10% | 1.38 | 1.00 | 1.89 | 0.48 | model | met |
-| thd (stretch) | at most -60 dBc | -99.1 | | | | thd (model) | met |
+| function | at most 10 mV | 0.50 | 0.55 | 0.72 | 0.44 | follow | met |
+| noise (stretch) | at most 60 nV/rtHz | 49.4 | 50.9 | 49.9 | 50.3 | noise | met |
+| model_agreement | at most 10% | 1.17 | 0.90 | 1.46 | 0.30 | model | met |
+| thd (stretch) | at most -60 dBc | -99.3 | | | | thd (model) | met |
 | midband_yield (project) | at least 0.99 | | 1.00 (200 of 200) | | | offset, 200 mismatch samples | met |
-| thd_midband (project, stretch) | at most -70 dBc | -92.1 (worst of 20) | | | | thd_mid, 20 mismatch samples | met |
-| cmrr_midband (project, stretch) | at least 60 dB | 70.5 (least of 20) | | | | cmrr_mid, 20 mismatch samples | met |
-| iq_cm_ratio (project) | at most 1.10 | 1.025 | 1.022 | 1.026 | 1.020 | iq_cm | met |
-| model_ugf (project) | at least 1.5 MHz | 2.68 | 1.90 | 3.70 | 2.60 | model (model's own) | met |
-| model_ugf_spread (project) | at most 0.40 | 0.154 | 0.143 | 0.167 | 0.144 | model (model's own) | met |
-| model_pm_error (project) | at most 5 deg | 1.70 | 1.60 | 1.88 | 1.91 | model | met |
+| thd_midband (project, stretch) | at most -70 dBc | -92.6 (worst of 20) | | | | thd_mid, 20 mismatch samples | met |
+| cmrr_midband (project, stretch) | at least 60 dB | 70.7 (least of 20) | | | | cmrr_mid, 20 mismatch samples | met |
+| iq_cm_ratio (project) | at most 1.10 | 1.024 | 1.022 | 1.025 | 1.020 | iq_cm | met |
+| model_ugf (project) | at least 1.5 MHz | 2.69 | 1.90 | 3.71 | 2.61 | model (model's own) | met |
+| model_ugf_spread (project) | at most 0.40 | 0.152 | 0.141 | 0.164 | 0.142 | model (model's own) | met |
+| model_pm_error (project) | at most 5 deg | 1.87 | 1.69 | 2.26 | 2.06 | model | met |
 | op (project) | at most 0 levels | 0 | 0 | 0 | 0 | op | met |
 | op_false (project) | at most 0 levels | 0 | 0 | 0 | 0 | op | met |
 | pd_current_tt (project) | at most 10 nA | 7.03 | | | | pd_current | met |
 | pd_current (project) | at most 1000 nA | 7.03 | 5.62 | 372 | 16.2 | pd_current | met |
 | out_leakage (project) | at most 10 nA | 0.88 | | | | out_leakage | met |
 | out_leakage_corners (project, stretch) | at most 10 nA | 0.88 | 0.042 | 41.4 | 1.22 | out_leakage | missed at ff_hot, printed |
-| wake (project) | at most 20 us | 4.63 | 6.68 | 3.18 | 5.36 | wake | met |
+| wake (project) | at most 20 us | 4.65 | 6.70 | 3.20 | 5.37 | wake | met |
 
-The figures are those of the run of commit 907a313. The offset sigma at ss_cold over the 200
+The figures are those of the run of commit 15cbad9. The offset sigma at ss_cold over the 200
 samples is 1.84, 1.55 and 1.46 mV at 0.1 V, mid-supply and VDD - 0.1 V, and the worst sample is
-5.64 mV. The offset step between mid-supply - 0.2 V and mid-supply + 0.2 V has a sigma of 0.101 mV
-and reaches 0.338 mV, so all 200 samples are within the 0.5 mV of the midband_yield row. The noise
+5.63 mV. The offset step between mid-supply - 0.2 V and mid-supply + 0.2 V has a sigma of 0.100 mV
+and reaches 0.339 mV, so all 200 samples are within the 0.5 mV of the midband_yield row. The noise
 row takes the worst of three input levels (0.1 V, mid-supply and VDD - 0.1 V), which is 0.1 V at
 every corner, where the top sources, the p share sinks and the p pair's current all reach the
 summing block's bottom mirror. The noise bench also integrates the input noise from 0.5 to 150 Hz,
@@ -132,9 +132,9 @@ schematic views of every block.
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | op, op_false | at most 0 levels | 0 | 0 | 0 | 0 | op | met |
-| midband_clearance | at least 0 V | 0.185 | 0.077 | 0.296 | 0.052 | transition | met |
-| fold_margin | at least 0.15 | 0.281 | 0.263 | 0.320 | 0.236 | transition | met |
-| headroom | at least 0 V | 0.073 | 0.062 | 0.055 | 0.081 | headroom | met |
+| midband_clearance | at least 0 V | 0.185 | 0.076 | 0.295 | 0.051 | transition | met |
+| fold_margin | at least 0.15 | 0.281 | 0.263 | 0.320 | 0.235 | transition | met |
+| headroom | at least 0 V | 0.065 | 0.062 | 0.057 | 0.069 | headroom | met |
 
 fold_margin is the least over CM of a top source's current less its sink's, over the whole tail,
 less one. headroom is the least Vds - Vdsat (Vsd - |Vdsat| for PMOS) of every signal-path device at
@@ -154,18 +154,18 @@ bench modes, with no row, toggles en with the input at 0.1 V and at VDD - 0.1 V,
 through the supply ramp and raises it during the ramp, and every case ends following its input with
 the reference in its band (doc/datasheet.rst).
 
-The model's UGF lies at most 0.79% from the transistors' over the whole common-mode grid at the four
+The model's UGF lies at most 1.46% from the transistors' over the whole common-mode grid at the four
 corners, most in the steering transition. The model also answers for the loop: it carries both
 output gates with their own Miller branches, the summing paths' lag and the output stage over the
-output level and over the input level (the class-AB control current follows the pair that is on),
-each measured by block runs at the corner, and its follower phase margin lies within 1.8 degrees of
+output level and over the input level, each measured by block runs at the corner, and its follower
+phase margin lies within 2.3 degrees of
 the transistors' at every level of the four corners (project row
 model_pm_error, at most 5 degrees). The project's rows model_ugf and model_ugf_spread hold the model itself to the specification's UGF
 and spread limits, so that a circuit slip that moves the model fails on the model. The planted fault
 miller_cap_doubled (each class_ab Miller branch drawn with four units, the whole compensation) is
 caught by model_ugf. startup_stuck (the start-up device's gate on vdd) is caught by pd_current, and
 startup_ungated (the start-up pull-up left on with en low) by pd_current_tt. As a check of the model,
-the thd record on transistors (bench thd_transistors, no row) gives -89.0 dBc at tt
+the thd record on transistors (bench thd_transistors, no row) gives -93.2 dBc at tt
 (`signoff sim signoff/drago_rail.toml thd_transistors --corner tt`). The model's equations, the block
 runs that give its parameters and its limits are in doc/model.rst.
 
@@ -178,32 +178,33 @@ phase margin of both versions against load capacitance from 10 pF to 1 nF.
 The gain-of-two version has a configuration of its own, signoff/drago_rail_g2.toml, with the
 corners of the first and the project's own rows, since the specification locks none for it. Its
 input stage and divider are simulated from their extractions. The following table gives each row
-from one run of `signoff run signoff/drago_rail_g2.toml` on commit 907a313.
+from one run of `signoff run signoff/drago_rail_g2.toml` on commit 15cbad9.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| g2_gain_error | at most 0.5% | 0.035 | 0.036 | 0.049 | 0.036 | g2_gain | met |
+| g2_gain_error | at most 0.5% | 0.037 | 0.038 | 0.052 | 0.038 | g2_gain | met |
 | g2_gain_yield | at least 0.99 | | 1.00 (200 of 200) | | | g2_gain, 200 mismatch samples | met |
-| g2_bandwidth | at least 0.75 MHz | 1.63 | 1.10 | 2.48 | 1.58 | g2_bandwidth | met |
-| g2_phase_margin | at least 55 deg | 81.0 | 83.1 | 77.6 | 80.7 | g2_loopgain | met |
+| g2_bandwidth | at least 0.75 MHz | 1.64 | 1.10 | 2.49 | 1.58 | g2_bandwidth | met |
+| g2_phase_margin | at least 55 deg | 80.9 | 83.1 | 77.4 | 80.6 | g2_loopgain | met |
 | g2_settling | at most 4 us | 0.98 | 1.45 | 0.64 | 1.05 | g2_step | met |
-| g2_swing at 1.62 V | at most 80 mV | 35.6 | 36.1 | 38.4 | 29.4 | g2_swing | met |
-| g2_model_bandwidth | at most 10% | 0.26 | 0.10 | 0.49 | 0.24 | g2_model | met |
+| g2_swing at 1.62 V | at most 80 mV | 35.6 | 36.1 | 38.5 | 29.4 | g2_swing | met |
+| g2_model_bandwidth | at most 10% | 0.37 | 0.15 | 0.71 | 0.34 | g2_model | met |
 
 The gain is taken from ref stepped 0.1 V each way about mid-supply with inp held there, so the
 input stage stays at one level and its offset drops out. Over the 200 mismatch samples at ss_cold
-the gain error reaches 0.21% and out - ref 9.2 mV, and the input offset changes by up
-to 2.73 mV (sigma 0.55 mV) over the input levels of a full output swing, because
+the gain error reaches 0.21% and out - ref 9.1 mV, and the input offset changes by up
+to 2.75 mV (sigma 0.55 mV) over the input levels of a full output swing, because
 that swing crosses the steering transition. The loop gain is taken by double injection of a voltage
 and a current between out and the divider's top, so the tap's pole stays in the loop. The input
-noise at 10 kHz, divider included, is 38.1 nV/rtHz at tt with out at 0.1 V (34.6 at mid-supply),
-of which the divider's eight units give 12.7 nV/rtHz. With out at ref the supply current at tt is
-118 uA, and 90.6 and 206 uA with out 0.1 V from vss and from vdd, where out also carries the
-load and divider currents (`signoff sim signoff/drago_rail_g2.toml g2_iq --corner tt`, in `make
-datasheet` on commit 8ee4aed). The power-down current is that of the buffer. The phase margin at
-mid-supply falls with the load on out from 80.3 degrees at 10 pF to 16.8 at 1 nF at tt (79.9 to
-13.2 for the follower), so the
-driven-right-leg electrode is driven through its series resistor, which is outside the IP.
+noise at 10 kHz, divider included, is 49.7 nV/rtHz at tt with out at 0.1 V (45.8 at mid-supply),
+of which the divider's eight units give 12.7 nV/rtHz, and 9.4 uVrms from 0.5 to 150 Hz with out at
+mid-supply. With out at ref the supply current at tt is 112.3 uA, and 98.7 and 195.6 uA with out
+0.1 V from vss and from vdd, where out also carries the load and divider currents. The power-down
+current is that of the buffer. The phase margin at mid-supply falls with the load on out from 81.3
+degrees at 10 pF to 16.8 at 1 nF at tt (80.9 to 12.9 for the follower), so the
+driven-right-leg electrode is driven through its series resistor, which is outside the IP. These
+figures come from `signoff sim signoff/drago_rail_g2.toml g2_noise g2_iq g2_pm_load --corner tt` and
+`signoff sim signoff/drago_rail.toml pm_load --corner tt` on commit 15cbad9.
 
 The divider is drawn in Magic (layout/divider.tcl, 35.0 um by 51.9 um, 1838 um2): the two strings'
 units alternate as A B B A A B B A between a dummy at each end of the row, inside a p+ ring. Its
@@ -221,10 +222,10 @@ gain error 0.036% at most. The power-down current reads 1078 nA at fs, 85 C, 1.9
 buffer's does.
 
 The input stage has a sign-off of its own, `signoff run signoff/input_stage.toml`, which ends in
-SIGNOFF PASS. Its DRC (KLayout and Magic) is clean, its LVS matches, its extraction adds 805 fF of
+SIGNOFF PASS. Its DRC (KLayout and Magic) is clean, its LVS matches, its extraction adds 829 fF of
 wiring, and its row holds the summed gm of the two pairs, with the stage alone, to a spread of at
 most 0.40 over CM 0 V to VDD. Its bench feeds ibt with the current that xmb1 carries in the whole
-buffer at each corner (3.43, 2.67 and 4.74 uA at tt, ss_cold and ff_hot), so the pairs split where
+buffer at each corner (2.99, 2.33 and 4.13 uA at tt, ss_cold and ff_hot), so the pairs split where
 they do in the buffer. A row of that configuration cannot simulate bias_ref itself until bias_ref
 is drawn.
 
@@ -232,19 +233,22 @@ The following table gives that row at each corner, on the extracted input stage.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| gm_spread | at most 0.40 | 0.140 | 0.135 | 0.143 | input_alone |
+| gm_spread | at most 0.40 | 0.146 | 0.139 | 0.149 | input_alone |
 
 Every bench also ran once at 11 crossings of the supply, temperature and process ranges, on the
-schematic and on the extracted input stage (`make crossings`, both on commit 2756728). Every run
+schematic and on the extracted input stage (`make crossings`, both on commit 15cbad9). Every run
 found its operating point and every binding row held, and the plain operating point of the op bench
 was true at every level of every crossing on both views. On the extracted input stage the least
-phase margin there is 71.9 degrees (ff, 85 C, 1.62 V), the largest UGF spread 0.214 and the worst
-noise at 10 kHz 46.2 nV/rtHz (ss, 85 C, 1.62 V). The steering transition's upper edge lies 0.044 V
-or more under mid-supply - 0.15 V at every crossing, least at fs, 0 C, 1.62 V (transition bench, on
-the schematic views). One project row misses at a crossing: the power-down current is
-1078 nA at fs, 85 C, 1.98 V against 1 uA, because the lvt class-AB control device xmabp leaks with
-the whole supply across it (doc/design_failures.rst, section 14). It stands on signoff/pending. The
-figures are in doc/crossings.rst.
+phase margin there is 72.3 degrees (ff, 85 C, 1.62 V), the largest UGF spread 0.209, the least DC
+gain 67.8 dB (fs, 85 C, 1.98 V) and the worst noise at 10 kHz 56.7 nV/rtHz (ss, 85 C, 1.62 V). The
+supply current over the input level stays within 1.028 of its least value, fold_margin is 0.235 or
+more and the least headroom 25.9 mV (xmcp1 at CM 0 V, fs, 85 C, 1.98 V), and the class-AB control's
+halves stay within 1.41 of each other (sf, 0 C, 1.62 V). The steering transition's upper edge lies
+0.051 V or more under mid-supply - 0.15 V at every crossing, least at fs, 0 C, 1.62 V (transition
+and headroom benches, on the schematic views). One project row misses at a crossing: the power-down
+current is 1089 nA at fs, 85 C, 1.98 V against 1 uA, because the lvt class-AB control device xmabp
+leaks with the whole supply across it (doc/design_failures.rst, section 14). It stands on
+signoff/pending. The figures are in doc/crossings.rst.
 
 ## 3. Use
 
