@@ -9,7 +9,7 @@ xmsd  ibs ibs vdd vdd  sky130_fd_pr__pfet_01v8 w=13.5  l=6     as=3.915  ad=3.91
 xmsc1 nb  ibs vdd vdd  sky130_fd_pr__pfet_01v8 w=6.75  l=6     as=1.9575  ad=1.9575  ps=14.08   pd=14.08  $ copy into the NMOS bias diode, 1.15 uA at tt
 xmnb  nb  nb  vss vss  sky130_fd_pr__nfet_01v8     w=1   l=4   as=0.29  ad=0.29  ps=2.58   pd=2.58  $ NMOS bias diode
 xmsc2 vbnc ibs vdd vdd sky130_fd_pr__pfet_01v8 w=6.75  l=6     as=1.9575  ad=1.9575  ps=14.08   pd=14.08  $ copy into the NMOS cascode diode, 1.14 uA at tt
-xmncd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6   l=4.5     as=0.174  ad=0.174  ps=1.78    pd=1.78  $ strong inversion at L 4.5, holds the mirror Vds at 0.19 V at tt, so the mirror keeps 54 mV over its Vdsat and the p pair 40 mV over its own at CM 0 V at the worst crossings
+xmncd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6   l=4.5     as=0.174  ad=0.174  ps=1.78    pd=1.78  $ strong inversion at L 4.5, holds the mirror Vds at 0.19 V at tt, so the mirror keeps 51 mV over its Vdsat and the p pair 40 mV over its own at CM 0 V at their worst crossings
 xmnc1 vbpc nb  vss vss sky130_fd_pr__nfet_01v8     w=1   l=4   as=0.29  ad=0.29  ps=2.58   pd=2.58  $ sink for the PMOS cascode diode
 xmpcd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7   l=2     as=0.203  ad=0.203  ps=1.98    pd=1.98  $ strong inversion, sets the source Vsd near 0.22 V at tt
 

@@ -585,8 +585,7 @@ xmabn, and the split moves with the corner.
 - Kept: xmabp and xmabpr at L 0.5 um as before (W 20 and 8 um), xmabn at W
   3.2 um with both stacks at 2.7 uA. The split reads 1.01, 1.32, 1.32 and
   1.07 at tt, ss_cold, ff_hot and fs_cold, and 1.41 at sf, 0 C, 1.62 V (make
-  crossings), and
-  cgp is +74 fF at tt.
+  crossings), and cgp is +74 fF at tt.
 
 Headroom. The headroom bench found xmcp2 21 mV over its Vdsat at ff_hot,
 CM 0 V, because the floating source's xmfp carries most of the floating
@@ -597,8 +596,9 @@ larger control current. xmncd at L 6 um lifted the NMOS cascode gate and
 gave the mirror 101 mV or more, but the bottom fold nodes rose with it, and
 the extracted crossings left the p pair 2 mV over its Vdsat at CM 0 V at
 fs, 85 C, 1.98 V (UGF spread 0.286 and DC gain 67.3 dB there). At L 4.5 um
-the two share the headroom: the mirror keeps 54 mV and the p pair 40 mV at
-their worst crossings, by operating points of the schematic views, and the
+the two share the headroom: over the extracted crossings the mirror keeps
+50.9 mV (ff, 85 C, 1.98 V, passives high) and the p pair 39.8 mV (fs, 85 C,
+1.98 V), the least of all being xmcp1's 25.9 mV at fs, 85 C, 1.98 V, and the
 headroom row reads 57 to 69 mV at the four corners.
 
 What it cost. The tail at its design value lowers the UGF by 13% (1.88 MHz
