@@ -214,12 +214,13 @@ ss_cold and ff_hot, to 0.25% (worst 0.19%). The planted fault divider_tap_mispla
 from the strap between the second and third units of string A, so the gain is 1 + 2/6) is caught
 by LVS, because the merged strings then differ from the schematic's.
 
-The row benches of the gain-of-two version and g2_pd_current ran once at the 11 range crossings on
-the extracted input stage and divider (`signoff sim crossings/crossings_g2.toml BENCH --corner C
---samples 0`, outside CI, on commit 2756728). Every row held there: phase margin 75.8 to 83.4
-degrees, bandwidth 1.31 to 3.03 MHz, settling 0.52 to 1.24 us, swing at 1.62 V 28.3 to 43.5 mV and
-gain error 0.036% at most. The power-down current reads 1078 nA at fs, 85 C, 1.98 V, as the
-buffer's does.
+The benches g2_gain, g2_bandwidth, g2_loopgain, g2_step, g2_swing and g2_pd_current ran once at the
+11 range crossings on the extracted input stage and divider (`signoff sim crossings/crossings_g2.toml
+BENCH --corner C --samples 0`, outside CI, on commit d204e35, whose circuit is that of 15cbad9).
+Every row they feed held there: phase margin 76.7 to 83.8 degrees, bandwidth 1.10 to 2.49 MHz,
+settling 0.64 to 1.45 us, swing at 1.62 V 29.4 to 46.1 mV and gain error 0.065% at most. The
+power-down current reads 1089 nA at fs, 85 C, 1.98 V, as the buffer's does. g2_model did not run at
+the crossings.
 
 The input stage has a sign-off of its own, `signoff run signoff/input_stage.toml`, which ends in
 SIGNOFF PASS. Its DRC (KLayout and Magic) is clean, its LVS matches, its extraction adds 829 fF of
