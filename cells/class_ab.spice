@@ -24,12 +24,12 @@ xmfp  fn   vabp fp  fp  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5     as=11.6   
 xmfn  fp   vabn fn  vss sky130_fd_pr__nfet_01v8_lvt w=1   l=2   as=0.29  ad=0.29  ps=2.58   pd=2.58  $ N half of the floating source, 1.7 to 2.3 uA at tt
 
 * class-AB control
-xmabp gn   vabp gp  gp  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5     as=5.8    ad=5.8    ps=40.58   pd=40.58  $ 2.5 x replica, 7.9 uA at tt, within 1.32 of xmabn at every corner; L 0.5 as its replica; well at gp
+xmabp gn   vabp gp  gp  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.5     as=5.8    ad=5.8    ps=40.58   pd=40.58  $ 2.5 x replica, 7.9 uA at tt, within 1.32 of xmabn at the four corners and 1.41 over the crossings; L 0.5 as its replica; well at gp
 xmabn gp   vabn gn  vss sky130_fd_pr__nfet_01v8_lvt w=3.2   l=1   as=0.928  ad=0.928  ps=6.98  pd=6.98  $ 1.6 x replica, 7.9 uA at tt
 
 * output devices
 xmp   out  gp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34  l=1   as=9.86  ad=9.86  ps=68.58  pd=68.58  $ 29.0 uA idle at tt at every input level (28.9 to 29.5 uA), lvt for the stack at 1.62 V
-xmn   out  gn   vss vss sky130_fd_pr__nfet_01v8_lvt w=17  l=1   as=4.93  ad=4.93  ps=34.58  pd=34.58  $ 29.0 uA idle at tt at every input level, takes the load to 19 mV of vss at 1.62 V
+xmn   out  gn   vss vss sky130_fd_pr__nfet_01v8_lvt w=17  l=1   as=4.93  ad=4.93  ps=34.58  pd=34.58  $ 29.0 uA idle at tt at every input level, takes the load to 19.2 mV of vss at tt and 1.62 V
 
 * Miller compensation, one branch to each gate
 * Each Cc is two 28 x 28 um units, inside the kit generator's 30 um limit.

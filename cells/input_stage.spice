@@ -25,7 +25,7 @@ xmb5  tn  tsw vss vss  sky130_fd_pr__nfet_01v8     w=66  l=4   nf=8  as=9.57  ad
 
 * p share copy, about an eighth of the p pair's share out through ips
 xmb6  ips ibt vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=2   l=2   nf=2  as=0.29  ad=0.29  ps=2.58  pd=2.58  $ an eighth of the tail, half of ibt as a copy of xmb1; 2 fingers of 1 um
-xmb7  ips tsw vss vss  sky130_fd_pr__nfet_01v8     w=10  l=4   nf=2  as=2.9   ad=2.9   ps=21.16 pd=21.16 $ 0.156 of the switch current as a copy of Mb4, 19% over an eighth, so it takes all of xmb6's current once the switch has the tail; 2 fingers of 5 um
+xmb7  ips tsw vss vss  sky130_fd_pr__nfet_01v8     w=10  l=4   nf=2  as=2.9   ad=2.9   ps=21.16 pd=21.16  $ 0.156 of the switch current as a copy of Mb4, 25% over an eighth, so it takes all of xmb6's current once the switch has the tail (ips at 80 mV and xmqd off at tt, mid-supply); 2 fingers of 5 um
 
 * n pair, bulk at vss
 xm1n  dn1 inp tn  vss  sky130_fd_pr__nfet_01v8_lvt w=56  l=3   nf=8  as=8.12  ad=8.12  ps=58.32 pd=58.32  $ L 3 for a Vth 27 mV under L 1.5 at the same W/L and gm/Id, Vgs 0.52 V at ss_cold, mid-supply; 168 um2 for offset; 6.16 uA at tt, mid-supply; 8 fingers of 7 um

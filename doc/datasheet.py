@@ -760,6 +760,17 @@ def crossing_gaps(rows):
             for index, (cause, found) in enumerate(causes.items())]
 
 
+# input levels of the noise benches, and of the benches that run from rail to rail
+EDGE_LEVELS = ("CM 0.1 V", "CM VDD/2", "CM VDD - 0.1 V")
+RAIL_LEVELS = ("CM 0 V", "CM VDD/2", "CM VDD")
+
+
+def level_rows(label, bench, pattern, unit, levels=EDGE_LEVELS, keys=None):
+    """Rows of one figure at each of three input levels, its name the pattern filled with each level's key."""
+    keys = keys or (("low", "mid", "high") if levels == EDGE_LEVELS else ("cm0", "mid", "vdd"))
+    return [(f"{label}, {words}", bench, pattern.format(key), unit) for words, key in zip(levels, keys)]
+
+
 def corner_table(figures, rows, corners=CORNERS):
     """Rows of (label, bench, name, unit) against the locked corners, or those given."""
     return table(["Parameter", *corners, "Unit"],
@@ -830,16 +841,12 @@ def more_figures(limits, figures, runs, crossings, crossing_config, bbox, stage,
              f"{source_of(runs, 'noise')}. Each worst figure is the greatest of the three levels, and the stretch "
              f"limit of 60 nV/rtHz at 10 kHz applies to it."),
         corner_table(figures, [("Noise at 1 kHz, worst level", "noise", "en_1k_nv", "nV/rtHz"),
-                               ("Noise at 10 kHz, CM 0.1 V", "noise", "en_10k_low_nv", "nV/rtHz"),
-                               ("Noise at 10 kHz, CM VDD/2", "noise", "en_10k_mid_nv", "nV/rtHz"),
-                               ("Noise at 10 kHz, CM VDD - 0.1 V", "noise", "en_10k_high_nv", "nV/rtHz"),
+                               *level_rows("Noise at 10 kHz", "noise", "en_10k_{}_nv", "nV/rtHz"),
                                ("Noise at 10 kHz, worst level", "noise", "en_10k_nv", "nV/rtHz")]),
         wrap("The ECG band is 0.5 Hz to 150 Hz. The input noise integrated over that band, from the same runs "
              "(.noise swept from 0.1 Hz), is given in the following table. It is mostly the flicker of the "
              "summing block's bottom mirror."),
-        corner_table(figures, [("Noise 0.5 to 150 Hz, CM 0.1 V", "noise", "en_band_low_uv", "uVrms"),
-                               ("Noise 0.5 to 150 Hz, CM VDD/2", "noise", "en_band_mid_uv", "uVrms"),
-                               ("Noise 0.5 to 150 Hz, CM VDD - 0.1 V", "noise", "en_band_high_uv", "uVrms")]),
+        corner_table(figures, level_rows("Noise 0.5 to 150 Hz", "noise", "en_band_{}_uv", "uVrms")),
 
         heading("5.5 Supply current", "-"),
         wrap(f"The quiescent supply current with the input at mid-supply, averaged over a transient after the "
@@ -853,22 +860,18 @@ def more_figures(limits, figures, runs, crossings, crossing_config, bbox, stage,
              f"from {sim_command('headroom', config=SCHEMATIC_CONFIG)} on the "
              f"{source_of(runs, 'headroom_schematic')}. The project's row iq_cm_ratio holds the greatest over "
              f"the least to 1.10."),
-        corner_table(figures, [("Supply current, CM 0 V", "iq_cm", "idd_cm0_ua", "uA"),
-                               ("Supply current, CM VDD/2", "iq_cm", "idd_mid_ua", "uA"),
-                               ("Supply current, CM VDD", "iq_cm", "idd_vdd_ua", "uA"),
+        corner_table(figures, [*level_rows("Supply current", "iq_cm", "idd_{}_ua", "uA", RAIL_LEVELS),
                                ("Greatest over least supply current over CM", "iq_cm", "iq_cm_ratio", ""),
-                               ("Output idle current, CM 0 V", "headroom_schematic", "idle_cm0_ua", "uA"),
-                               ("Output idle current, CM VDD/2", "headroom_schematic", "idle_mid_ua", "uA"),
-                               ("Output idle current, CM VDD", "headroom_schematic", "idle_vdd_ua", "uA"),
+                               *level_rows("Output idle current", "headroom_schematic", "idle_{}_ua", "uA",
+                                           RAIL_LEVELS),
                                ("Class-AB control halves, larger over smaller", "headroom_schematic",
                                 "control_split", "")]),
         wrap(f"The least Vds - Vdsat (Vsd - |Vdsat| for PMOS) of the signal-path devices at CM 0 V, VDD/2 and "
              f"VDD, with out held at mid-supply, is given in the following table from the same headroom runs. A "
              f"device is judged at a level only where it carries a tenth or more of its largest current over "
              f"the three levels. The project's row headroom holds it to 0 V or more."),
-        corner_table(figures, [("Least headroom, CM 0 V", "headroom_schematic", "headroom_low_v", "V"),
-                               ("Least headroom, CM VDD/2", "headroom_schematic", "headroom_mid_v", "V"),
-                               ("Least headroom, CM VDD", "headroom_schematic", "headroom_high_v", "V")]),
+        corner_table(figures, level_rows("Least headroom", "headroom_schematic", "headroom_{}_v", "V",
+                                         RAIL_LEVELS, ("low", "mid", "high"))),
         wrap(f"The supply current at each range crossing is given in the following table, on the {EXTRACTED}, "
              f"from ``signoff sim {CROSSING_CONFIG} iq --corner C`` as recorded in the crossings record. The "
              f"specification sets its limit of 130 uA at typical alone."),

@@ -548,7 +548,7 @@ sources measured 14.3 uA against a 14.2 uA tail at tt in the p region,
 because ibt was 3.43 uA and the copies sit at other Vds than their diodes.
 
 Fix. An eighth of the tail less 0.156 of the switch current leaves the input
-stage at a new port ips (xmb6 from ibt, xmb7 from Mb4, 19% over an eighth so
+stage at a new port ips (xmb6 from ibt, xmb7 from Mb4, 25% over an eighth so
 that it takes all of xmb6's current once the switch has the tail). That is
 an eighth of the p pair's share. In the summing block it enters the diode
 xmqd, and the sinks xmq1 and xmq2 (4 x xmqd, nfet_01v8_lvt at L 16 um) take

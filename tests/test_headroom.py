@@ -279,33 +279,26 @@ def test_supplies_that_disagree_are_refused(tmp_path, run_post):
     assert_refused(run_post, tmp_path, "disagree on VDD")
 
 
-@pytest.mark.parametrize("damage", ["stray text", "word in a row", "short row"])
-def test_garbled_file_is_refused(tmp_path, run_post, damage):
-    path = tmp_path / headroom.DATA
-    write(tmp_path)
-    lines = path.read_text().splitlines()
-    if damage == "stray text":
-        lines.insert(3, "Error: no such vector xmcp2_vds")
-    elif damage == "word in a row":
-        lines[3] = lines[3].replace(lines[3].split()[5], "nan(ind)")
-    else:
-        lines[3] = " ".join(lines[3].split()[:-2])
-    path.write_text("\n".join(lines) + "\n")
-    code, found, _, _ = run_post(headroom, tmp_path)
-    assert code == 1 and not found
+def _cut_half(lines):
+    lines[-1] = lines[-1][: len(lines[-1]) // 2]
+    return lines
 
 
-@pytest.mark.parametrize("damage", ["last row cut", "last block header alone", "empty"])
-def test_truncated_file_is_refused(tmp_path, run_post, damage):
+DAMAGE = {
+    "stray text": lambda lines: lines[:3] + ["Error: no such vector xmcp2_vds"] + lines[3:],
+    "word in a row": lambda lines: lines[:3] + [lines[3].replace(lines[3].split()[5], "nan(ind)")] + lines[4:],
+    "short row": lambda lines: lines[:3] + [" ".join(lines[3].split()[:-2])] + lines[4:],
+    "last row cut": _cut_half,
+    "last block header alone": lambda lines: lines[:-1],
+    "empty": lambda lines: [],
+}
+
+
+@pytest.mark.parametrize("damage", list(DAMAGE))
+def test_garbled_or_truncated_file_is_refused(tmp_path, run_post, damage):
     path = tmp_path / headroom.DATA
     write(tmp_path)
-    lines = path.read_text().splitlines()
-    if damage == "last row cut":
-        lines[-1] = lines[-1][: len(lines[-1]) // 2]
-    elif damage == "last block header alone":
-        lines = lines[:-1]
-    else:
-        lines = []
+    lines = DAMAGE[damage](path.read_text().splitlines())
     path.write_text("\n".join(lines) + "\n")
     code, found, _, _ = run_post(headroom, tmp_path)
     assert code == 1 and not found
