@@ -456,8 +456,10 @@ def description(limits, config, state, runs):
         heading("1. Description", "="),
         wrap("drago-rail is a rail-to-rail input and output unity-gain buffer on SKY130. It drives the ADC in "
              "the analog front end of a wearable ECG and bio-impedance patch, whose input is taken as 10 pF in "
-             "parallel with 10 kohm to mid-supply. Its unity-gain frequency stays nearly constant as the input "
-             "common mode moves from 0 V to VDD, so the buffer settles alike at every electrode level."),
+             "parallel with 10 kohm to mid-supply. With out held at mid-supply, its open-loop unity-gain frequency "
+             "stays nearly constant as the input common mode moves from 0 V to VDD. As a follower, the loop's "
+             "unity-gain frequency falls with out near a rail, most where the 10 kohm load to mid-supply draws "
+             "current."),
         wrap("Two complementary input pairs of lvt devices (nfet_01v8_lvt and pfet_01v8_lvt) are biased in weak "
              "to moderate inversion, at a gm/Id of about 20, where gm follows the drain current. The summed gm is "
              "held constant by steering one tail current between the pairs. A PMOS switch at the p pair's common "
@@ -687,11 +689,13 @@ def status_of(row, values, pending):
 
 def signoff_rows(limits, config, values, verdict, pending, crossings):
     commit, tables = crossings
-    rows, notes, lacking, alone = [], [], [], []
+    rows, notes, lacking, alone, open_loop = [], [], [], [], []
     own = [row["name"] for row in config.get("spec", [])]
     for row in limits["spec"] + config.get("spec", []):
         least, typical, greatest = spread(locked(values, row))
         bench, name = row["figure"].split(".")
+        if bench == "openloop":
+            open_loop.append(row["name"])
         crossing = crossing_range(tables, bench, name) or "no crossing run"
         status = status_of(row, values, pending)
         rows.append([row["name"] + " (project)" * (row["name"] in own), limit_words(row), least, typical, greatest,
@@ -729,6 +733,9 @@ def signoff_rows(limits, config, values, verdict, pending, crossings):
         notes.append(f"The rows {listing(alone)} are held at one corner alone, so their crossing figures are given "
                      f"for information and are not held to the limit.")
     notes += crossing_gaps(lacking)
+    if open_loop:
+        notes.insert(0, f"{listing(open_loop)} are taken open loop, with out held at mid-supply by a bench-only DC "
+                        f"servo, so the load carries no current.")
     if notes:
         text.append(wrap(" ".join(notes)))
     return "\n\n".join(text)

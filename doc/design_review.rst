@@ -505,6 +505,12 @@ operating-point survey of every device over the input range.
        W 4 um, L 16 um, 64 um2 each, in strong inversion.
      - iq_cm_ratio row; offset_yield and midband_yield rows (200 samples
        at ss_cold).
+   * - AW
+     - dc_gain, ugf and ugf_spread had no stated condition, so read as the
+       loaded follower's, whose loop UGF falls with out near a rail.
+     - Low
+     - Datasheet and README state that a servo holds out at mid-supply.
+     - tests of doc/datasheet.py.
 
 2. Block runs
 =============

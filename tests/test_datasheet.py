@@ -803,6 +803,28 @@ def test_project_rows_are_listed_with_their_corners():
     assert "model_ugf, model_ugf_spread and model_pm_error, because the model benches are not run at the crossings" in words
 
 
+OPEN_LOOP_ROWS = [{"name": "dc_gain", "figure": "openloop.gain_min_db", "min": 65, "unit": "dB"},
+                  {"name": "ugf", "figure": "openloop.ugf_min_mhz", "min": 1.5, "unit": "MHz"},
+                  {"name": "settling", "figure": "step.settle_us", "max": 4, "unit": "us"},
+                  {"name": "ugf_spread", "figure": "openloop.ugf_spread", "max": 0.40}]
+
+
+def test_open_loop_rows_name_the_servo_first():
+    values = project_values()
+    for row, figures in zip(OPEN_LOOP_ROWS, ([75.4, 74.7, 70.8, 74.6], [2.66, 1.88, 3.67, 2.60],
+                                             [0.75, 1.06, 0.47, 0.78], [0.165, 0.150, 0.178, 0.145])):
+        values[row["name"]] = list(zip(("tt", "ss_cold", "ff_hot", "fs_cold"), figures))
+    _, crossings = sheet.read_crossings(CASES / "datasheet_crossings.rst")
+    text = sheet.signoff_rows({"spec": OPEN_LOOP_ROWS}, CONFIG, values, "PASS", {}, ("5e18f39", crossings))
+    notes = " ".join(text.split("\n\n")[-1].split())
+    assert notes.startswith("dc_gain, ugf and ugf_spread are taken open loop, with out held at mid-supply by a "
+                            "bench-only DC servo, so the load carries no current. ")
+    assert notes.count("open loop") == 1
+
+    text = sheet.signoff_rows({"spec": []}, CONFIG, project_values(), "PASS", {}, ("5e18f39", crossings))
+    assert "open loop" not in text
+
+
 def test_a_missed_project_row_is_missed_at_the_project_corner():
     values = project_values()
     values["wake"][-1] = ("fs_cold", 25.0)

@@ -1,18 +1,18 @@
 # drago-rail
 
 drago-rail is a rail-to-rail input and output unity-gain buffer on SKY130 that drives the ADC of a
-wearable ECG and bio-impedance patch. It runs from 1.62 to 1.98 V and from 0 to 85 C. Its unity-gain
-frequency stays within 0.40 of its least value as the input common mode moves from 0 V to VDD. Two
-complementary lvt pairs in weak-to-moderate inversion keep the summed gm constant by steering one
-tail current between them. A PMOS switch at the p pair's common source takes over the tail as the
-common mode rises, and a 1:1 NMOS mirror hands its current to the n pair. A folded-cascode summing
-circuit and a class-AB output stage with a floating current source follow. The ECG signal idles at
-mid-supply at the ADC, so the handover from the p pair to the n pair is placed below mid-supply -
-0.15 V at every corner, and a signal about mid-supply sees the n pair alone. A copy of the p pair's
-share of the tail leaves the input stage at ips, and sinks at the summing block's top fold nodes take
-it there, so the n pair and the sinks always take half the tail from each top node. The class-AB
-control current, the output idle current and the supply current then stay the same at every input
-level.
+wearable ECG and bio-impedance patch. It runs from 1.62 to 1.98 V and from 0 to 85 C. With out held
+at mid-supply, its open-loop unity-gain frequency stays within 0.40 of its least value as the input
+common mode moves from 0 V to VDD. Two complementary lvt pairs in weak-to-moderate inversion keep
+the summed gm constant by steering one tail current between them. A PMOS switch at the p pair's
+common source takes over the tail as the common mode rises, and a 1:1 NMOS mirror hands its current
+to the n pair. A folded-cascode summing circuit and a class-AB output stage with a floating current
+source follow. The ECG signal idles at mid-supply at the ADC, so the handover from the p pair to the
+n pair is placed below mid-supply - 0.15 V at every corner, and a signal about mid-supply sees the n
+pair alone. A copy of the p pair's share of the tail leaves the input stage at ips, and sinks at the
+summing block's top fold nodes take it there, so the n pair and the sinks always take half the tail
+from each top node. The class-AB control current, the output idle current and the supply current
+then stay the same at every input level.
 
 ## 1. Block diagram
 
@@ -109,18 +109,19 @@ operating point.
 | out_leakage_corners (project, stretch) | at most 10 nA | 0.88 | 0.042 | 41.4 | 1.22 | out_leakage | missed at ff_hot, printed |
 | wake (project) | at most 20 us | 4.65 | 6.70 | 3.20 | 5.37 | wake | met |
 
-The figures are those of the run of commit 15cbad9. The offset sigma at ss_cold over the 200
-samples is 1.84, 1.55 and 1.46 mV at 0.1 V, mid-supply and VDD - 0.1 V, and the worst sample is
-5.63 mV. The offset step between mid-supply - 0.2 V and mid-supply + 0.2 V has a sigma of 0.100 mV
-and reaches 0.339 mV, so all 200 samples are within the 0.5 mV of the midband_yield row. The noise
-row takes the worst of three input levels (0.1 V, mid-supply and VDD - 0.1 V), which is 0.1 V at
-every corner, where the top sources, the p share sinks and the p pair's current all reach the
-summing block's bottom mirror. The noise bench also integrates the input noise from 0.5 to 150 Hz,
-the band of the ECG: 13.1, 9.4 and 8.8 uVrms at 0.1 V, mid-supply and VDD - 0.1 V at tt (9.2 and
-10.3 uVrms at mid-supply at ss_cold and ff_hot), mostly the bottom mirror's flicker. The constant
-control current doubled the mirror's current at mid-supply, which raised that band noise from
-5.2 uVrms and the offset sigma there from 0.93 mV (doc/design_failures.rst, section 17). Items not
-built yet are listed in signoff/pending.
+The figures are those of the run of commit 15cbad9. dc_gain, ugf and ugf_spread are taken open loop,
+with out held at mid-supply by a bench-only DC servo, so the load carries no current. The offset
+sigma at ss_cold over the 200 samples is 1.84, 1.55 and 1.46 mV at 0.1 V, mid-supply and
+VDD - 0.1 V, and the worst sample is 5.63 mV. The offset step between mid-supply - 0.2 V and
+mid-supply + 0.2 V has a sigma of 0.100 mV and reaches 0.339 mV, so all 200 samples are within the
+0.5 mV of the midband_yield row. The noise row takes the worst of three input levels (0.1 V,
+mid-supply and VDD - 0.1 V), which is 0.1 V at every corner, where the top sources, the p share
+sinks and the p pair's current all reach the summing block's bottom mirror. The noise bench also
+integrates the input noise from 0.5 to 150 Hz, the band of the ECG: 13.1, 9.4 and 8.8 uVrms at
+0.1 V, mid-supply and VDD - 0.1 V at tt (9.2 and 10.3 uVrms at mid-supply at ss_cold and ff_hot),
+mostly the bottom mirror's flicker. The constant control current doubled the mirror's current at
+mid-supply, which raised that band noise from 5.2 uVrms and the offset sigma there from 0.93 mV
+(doc/design_failures.rst, section 17). Items not built yet are listed in signoff/pending.
 
 The supply current with out servoed at mid-supply is 112.3, 112.3 and 112.7 uA at tt with the input
 at 0 V, mid-supply and VDD, and the output idle current 28.9, 29.0 and 29.5 uA, where they were
@@ -149,7 +150,7 @@ views of every block in `signoff run signoff/drago_rail_schematic.toml`, so an i
 first simulation needs no nodeset. Before the reference's PMOS mirror was moved to lvt, 29 of the
 79 levels failed on the schematic views at fs_cold (doc/design_failures.rst, section 13). The
 power-down rows are the project's, since the specification has no power-down. The output leakage is
-held to 10 nA at tt and printed at every corner by a stretch row, which reads 48.7 nA at ff_hot. The
+held to 10 nA at tt and printed at every corner by a stretch row, which reads 41.4 nA at ff_hot. The
 bench modes, with no row, toggles en with the input at 0.1 V and at VDD - 0.1 V, holds it low
 through the supply ramp and raises it during the ramp, and every case ends following its input with
 the reference in its band (doc/datasheet.rst).
