@@ -506,11 +506,11 @@ operating-point survey of every device over the input range.
      - iq_cm_ratio row; offset_yield and midband_yield rows (200 samples
        at ss_cold).
    * - AW
-     - dc_gain, ugf and ugf_spread had no stated condition, so read as the
-       loaded follower's, whose loop UGF falls with out near a rail.
+     - dc_gain, ugf and ugf_spread stated no condition, so read as the
+       loaded follower's, whose loop UGF falls near a rail.
      - Low
      - Datasheet and README state that a servo holds out at mid-supply.
-     - tests of doc/datasheet.py.
+     - a test of the section 4 sentence.
 
 2. Block runs
 =============
